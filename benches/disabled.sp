@@ -1,0 +1,15 @@
+* disabled: input current at 600 mV with en pulled low
+.include fixture.sp
+
+.param vdd=0.6 vtest=1.8
+.param vio=0 iload=0 vstart=0 renable=50
+
+.control
+save v(vout) i(vgen) v(en)
+tran 0.05n 300n
+meas tran iin_a avg i(vgen) from=250n to=300n
+let iin_ua = -iin_a * 1e6
+print iin_ua
+meas tran en_v avg v(en) from=250n to=300n
+.endc
+.end

@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# measure.py: figures of the transient benches
+# ---------------------------------------------------------------------------
+"""Figures that ngspice's .meas can't give safely, read from wrdata files.
+
+Usage: python3 benches/measure.py BENCH [FOLDER]
+FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def read_waves(path, count):
+    """Time and `count` vectors from a wrdata file (time and value in pairs)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    time, vectors = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * count:
+            raise MeasureError(f"{path}:{number} has {len(words)} columns, not {2 * count}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not numeric") from None
+        if any(not math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite")
+        if any(values[2 * index] != values[0] for index in range(count)):
+            raise MeasureError(f"{path}:{number} has vectors on different time points")
+        if time and values[0] < time[-1]:
+            raise MeasureError(f"{path}:{number} goes back in time")
+        time.append(values[0])
+        for index in range(count):
+            vectors[index].append(values[2 * index + 1])
+    if len(time) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    return time, vectors
+
+
+# ---------------------------------------------------------------------------
+# Window statistics
+# ---------------------------------------------------------------------------
+
+def _window(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    points = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    return [(start, interpolate(time, values, start)), *points, (stop, interpolate(time, values, stop))]
+
+
+def interpolate(time, values, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            span = time[index] - time[index - 1]
+            if span == 0:
+                return values[index]
+            share = (at - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise MeasureError(f"{at:g} s lies after the run")
+
+
+def mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    points = _window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def slope(time, values, start, stop):
+    """Least-squares slope over [start, stop], weighted by time step, in units per second."""
+    points = _window(time, values, start, stop)
+    weights = []
+    for index, (t, v) in enumerate(points):
+        left = points[index - 1][0] if index else t
+        right = points[index + 1][0] if index + 1 < len(points) else t
+        weights.append(((right - left) / 2, t, v))
+    total = sum(weight for weight, _, _ in weights)
+    t_mean = sum(weight * t for weight, t, _ in weights) / total
+    v_mean = sum(weight * v for weight, _, v in weights) / total
+    spread = sum(weight * (t - t_mean) ** 2 for weight, t, _ in weights)
+    if spread == 0:
+        raise MeasureError("the window holds no time span")
+    return sum(weight * (t - t_mean) * (v - v_mean) for weight, t, v in weights) / spread
+
+
+# ---------------------------------------------------------------------------
+# Logic levels
+# ---------------------------------------------------------------------------
+
+def is_high(signal, supply, floor=0.2):
+    """A logic output is high above half its supply, once the supply is above the floor."""
+    return supply > floor and signal > supply / 2
+
+
+def first_assertion(time, signal, supply, start_share=0.1):
+    """Time of the first rise of a logic output after t = 0.
+
+    The output must start below start_share of its supply, so that an output
+    already high at the start can't read as a zero delay. Returns None when it
+    never rises.
+    """
+    if signal[0] >= start_share * supply[0]:
+        raise MeasureError(f"the output starts at {signal[0]:.3g} V, not below {start_share:g} of its supply ({supply[0]:.3g} V)")
+    for index in range(1, len(time)):
+        if time[index] > 0 and is_high(signal[index], supply[index]) and not is_high(signal[index - 1], supply[index - 1]):
+            return _crossing(time, signal, supply, index)
+    return None
+
+
+def _crossing(time, signal, supply, index):
+    before = signal[index - 1] - supply[index - 1] / 2
+    after = signal[index] - supply[index] / 2
+    share = before / (before - after) if before != after else 1.0
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def thresholds(supply, signal):
+    """Supply level at the first rise of the output, and at its first fall after that."""
+    rise = fall = None
+    for index in range(1, len(supply)):
+        was, now = is_high(signal[index - 1], supply[index - 1]), is_high(signal[index], supply[index])
+        if rise is None and now and not was:
+            rise = supply[index]
+        elif rise is not None and was and not now:
+            fall = supply[index - 1]
+            break
+    return rise, fall
+
+
+def highest_false_high(supply, signal, below):
+    """The highest supply level under `below` at which the output is high, or 0."""
+    levels = [level for level, value in zip(supply, signal) if level < below and is_high(value, level)]
+    return max(levels, default=0.0)
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# shares the lowest threshold that the specification allows
+LOWEST_THRESHOLD_V = 0.88
+
+
+def startup(folder):
+    time, (vout, pg, pg_t, vddio) = read_waves(folder / "waves.txt", 4)
+    figures = {}
+    t_pg = first_assertion(time, pg, vout)
+    t_pgt = first_assertion(time, pg_t, vddio)
+    if t_pg is not None:
+        figures["t_pg_ns"] = t_pg * 1e9
+    if t_pgt is not None:
+        figures["t_pgt_ns"] = t_pgt * 1e9
+    figures["vout_start_v"] = vout[0]
+    return figures
+
+
+def loaded(folder):
+    time, (vout, iin, tail) = read_waves(folder / "waves.txt", 3)
+    stop = time[-1]
+    start = stop - 50e-9
+    return {
+        "vout_v": mean(time, vout, start, stop),
+        "iin_ma": abs(mean(time, iin, start, stop)) * 1e3,
+        "footer_drop_mv": mean(time, tail, start, stop) * 1e3,
+        "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,
+    }
+
+
+def pgood(folder):
+    _, (vout, pg) = read_waves(folder / "waves.txt", 2)
+    rise, fall = thresholds(vout, pg)
+    figures = {}
+    if rise is not None:
+        figures["vth_rise_v"] = rise
+    if fall is not None:
+        figures["vth_fall_v"] = fall
+    if rise is not None and fall is not None:
+        figures["hysteresis_mv"] = (rise - fall) * 1e3
+    return figures
+
+
+def pgstart(folder):
+    _, (vout, pg) = read_waves(folder / "waves.txt", 2)
+    return {"false_pg_v": highest_false_high(vout, pg, LOWEST_THRESHOLD_V)}
+
+
+BENCHES = {"startup": startup, "loaded": loaded, "pgood": pgood, "pgstart": pgstart}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: no folder given and SIGNOFF_DIR unset", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](pathlib.Path(folder))
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

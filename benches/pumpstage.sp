@@ -1,0 +1,60 @@
+pumpstage: one pump stage with its gate boost
+* ---------------------------------------------------------------------------
+* pumpstage.sp: first pump stage against a held output
+* ---------------------------------------------------------------------------
+* Clocks are sinusoids centred on vdd with 1.6 x vdd peak to peak, the
+* oscillator's budgeted swing (0.40 V at 250 mV, 0.48 V at 300 mV). The
+* stage is the first of the chain, so its pfet gates take the clocks and
+* its nfet gates a boost cell on the output, as the top stage does. The
+* held output returns its current to in, so the stage input current is
+* the supply current plus the output current.
+.param vdd    = 0.3
+.param clkpp  = {1.6*vdd}
+.param freq   = 1.6e9
+.param vstep  = 0.2
+
+.include ../spice/pump.spice
+
+* ---------------------------------------------------------------------------
+* Supply and clocks
+* ---------------------------------------------------------------------------
+vsupply   supply    0         {vdd}
+rsupply   supply    in        10
+vclk      clksrc    0         sin({vdd} {clkpp/2} {freq} 0 0 0)
+rclk      clksrc    clk       50
+vclkb     clkbsrc   0         sin({vdd} {clkpp/2} {freq} 0 0 180)
+rclkb     clkbsrc   clkb      50
+
+* ---------------------------------------------------------------------------
+* Stage, output held at in + vstep
+* ---------------------------------------------------------------------------
+xstage    in        out       clk  clkb  boost_a  boost_b  clkb  clk  flying_a  flying_b  0  pumpstage
+xboost    out       clk       clkb      boost_a   boost_b   0         pumpboost
+vhold     hold      in        {vstep}
+rhold     out       hold      100
+
+.ic v(out)={vdd+vstep} v(boost_a)={vdd+vstep+0.35*clkpp} v(boost_b)={vdd+vstep+0.35*clkpp}
+
+.control
+save v(in) v(out) v(clk) v(clkb) v(flying_a) v(boost_a) i(vhold) i(vsupply) i(vclk) i(vclkb)
+tran 5p 300n 0 10p
+meas tran iout     avg i(vhold)     from=250n to=300n
+meas tran iout_0   avg i(vhold)     from=200n to=250n
+meas tran isup     avg i(vsupply)   from=250n to=300n
+meas tran fly_max  max v(flying_a)  from=290n to=300n
+meas tran fly_min  min v(flying_a)  from=290n to=300n
+meas tran gate_max max v(boost_a)   from=290n to=300n
+meas tran gate_min min v(boost_a)   from=290n to=300n
+let i_out_ua   = iout*1e6
+let i_out_0_ua = iout_0*1e6
+let i_in_ua    = (iout - isup)*1e6
+let flying_pp  = fly_max - fly_min
+echo "i_out_ua = $&i_out_ua"
+echo "i_out_early_ua = $&i_out_0_ua"
+echo "i_in_ua = $&i_in_ua"
+echo "flying_pp_v = $&flying_pp"
+echo "flying_low_v = $&fly_min"
+echo "boost_low_v = $&gate_min"
+echo "boost_high_v = $&gate_max"
+.endc
+.end

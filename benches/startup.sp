@@ -1,0 +1,31 @@
+* startup: power-good delay from 50 mV below the rising threshold
+.include fixture.sp
+
+.param vdd=0.3 vtest=1.8
+.param vio={vtest} iload=1u vstart=0.95 rforce=1e12
+
+* threshold run only: vout forced slowly
+vforce   force  0      pwl(0 0.80 10u 1.10)
+rforce   force  vout   {rforce}
+
+.ic v(pg)=0 v(pg_t)=0
+
+.control
+save v(vout) v(pg) v(pg_t) v(vddio)
+
+* rising threshold, oscillator held off
+alter rforce = 1
+alter renable = 50
+tran 5n 10u
+meas tran vth_rise_v find v(vout) when v(pg)=0.5 rise=1
+let vstart_new = vth_rise_v - 0.05
+alterparam vstart = $&vstart_new
+reset
+
+* start-up from 50 mV below it
+alter rforce = 1e12
+alter renable = 1e12
+tran 0.01n 300n
+wrdata waves.txt v(vout) v(pg) v(pg_t) v(vddio)
+.endc
+.end

@@ -1,0 +1,82 @@
+testpath: divider current, ratio error and isolation
+* ---------------------------------------------------------------------------
+* testpath.sp: test divider in and out of test mode
+* ---------------------------------------------------------------------------
+
+.include ../spice/testpath.spice
+
+.param vset = 1.95
+.param vdio = {vtest}
+.param rdio = 50
+.param vtst = {vtest}
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+* vout and vddio rise from 0 V, test follows, so the shifter starts cold
+vvout   vsrc   0  pwl(0 0  1u {vset})
+rvout   vsrc   vout  100
+
+vvddio  vdsrc  0  pwl(0 0  1u {vdio})
+rvddio  vdsrc  vddio  {rdio}
+rvdleak vddio  0  1e12
+
+vtest   tsrc   0  pwl(0 0  1.2u 0  1.201u {vtst})
+rtest   tsrc   test  50
+
+* ---------------------------------------------------------------------------
+* Test path and pad load
+* ---------------------------------------------------------------------------
+xtp     vout  vddio  test  atest  0  testpath
+rload   atest 0  1g
+cload   atest 0  10p
+
+.control
+save v(vout) v(atest) i(vvout)
+
+* test mode at 1.95 V, 120 us settles 10 pF through the tap
+tran 50n 120u 0 200n
+meas tran itest avg i(vvout) from=110u to=120u
+meas tran va find v(atest) at=120u
+meas tran vo find v(vout) at=120u
+let idiv_ua = -itest*1e6
+let err = abs(va/(vo/4) - 1)*100
+set err_high = $&err
+print idiv_ua
+
+* test mode at 1.0 V
+alterparam vset = 1.0
+reset
+tran 50n 120u 0 200n
+meas tran va find v(atest) at=120u
+meas tran vo find v(vout) at=120u
+let err = abs(va/(vo/4) - 1)*100
+set err_low = $&err
+
+* outside test mode, vddio at 0 V
+alterparam vset = 1.95
+alterparam vdio = 0
+alterparam vtst = 0
+reset
+tran 50n 20u 0 200n
+meas tran iz avg i(vvout) from=15u to=20u
+set ioff_zero = $&iz
+
+* outside test mode, vddio open
+alterparam rdio = 1e12
+reset
+tran 50n 20u 0 200n
+meas tran io avg i(vvout) from=15u to=20u
+set ioff_open = $&io
+
+let e1 = $err_high
+let e2 = $err_low
+let error_pct = e1*(e1 gt e2) + e2*(e1 le e2)
+let i1 = -$ioff_zero*1e9
+let i2 = -$ioff_open*1e9
+let ioff_na = i1*(i1 gt i2) + i2*(i1 le i2)
+print error_pct
+print ioff_na
+.endc
+
+.end

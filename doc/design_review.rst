@@ -1,0 +1,182 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: findings against the plan and their cover
+.. ---------------------------------------------------------------------------
+
+=============================
+seskickstart design review
+=============================
+
+1. Plan review
+==============
+
+The plan was given, with the specification, to reviewers who had no part in
+it. Each finding below came with a concrete failing case. The table gives the
+case, its severity, the fix taken into the design, and the bench, row, test or
+run that shows it if it comes back. A cover that belongs to a part not built
+yet names that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 1
+     - Pump switches see 0.34 to 0.42 V of gate drive at 250 mV, ss, 0 C
+       against thresholds near 0.5 and 0.6 V, so transfer stalls.
+     - high
+     - Low-Vt switches with body bias, characterised as one stage at
+       250 mV, ss, 0 C against 0.20 V a stage at 6 uA.
+     - Bench ``pumpstage`` at ss_cold and 250 mV (design notes, section 2);
+       row pg_delay_250mV at every corner.
+   * - 2
+     - A three-junction clamp can't hold 1.90 V at ff, 0 C and also stay under
+       5 uA at 1.40 V, 70 C. The corners never paired ff with 0 C.
+     - high
+     - Two small junctions in series. Output rows run at 0 and 70 C at every
+       corner.
+     - Rows vout_300mV_2uA and vout_600mV_noload at both temperatures; bench
+       ``clamp`` at 0 and 70 C.
+   * - 3
+     - An enable buffer at input level can't drive the footer gate and
+       p-well in 20 ns, and an OR with the tester's enable adds a slow path.
+     - high
+     - No buffer. en drives the footer gate and p-well directly, strapped to
+       vin by the node. The tester raises en and start on one tclk edge.
+     - Benches tie en to vin through the 300 kohm strap, so its current counts
+       in iin_300mV_typical and iin_disabled.
+   * - 4
+     - Four 1.1 Mohm units draw 0.513 uA at ff, 70 C, low res.
+     - high
+     - Four 1.5 Mohm units.
+     - Row divider_current at every corner.
+   * - 5
+     - With vddio at 0 V or open, a pfet top switch gated from test conducts
+       and the divider drains vout.
+     - high
+     - test shifted into the vout domain, switch gate defaults off, weak
+       pull-down on test. Field benches run with vddio at 0 V.
+     - Project row testpath_ioff (under 10 nA); benches ``loaded``,
+       ``noload``, ``disabled`` with vddio at 0 V; bench ``modes``.
+   * - 6
+     - vout settles slower than the 300 ns run, so a start at 1.6 V reads
+       above 1.4 V even when the loaded level is 1.3 V.
+     - medium
+     - ``loaded`` starts at 1.40 V and ``noload`` at 1.95 V with the pump
+       stages at their levels; ``loaded`` prints the slope of the last 50 ns.
+     - Benches ``loaded`` and ``noload``; known-answer tests of the mean and
+       slope in ``tests/test_measure.py``.
+   * - 7
+     - 50 mV below the rising threshold lies inside the hysteresis band, so
+       pg may already be high and the delay reads 0.
+     - medium
+     - Detector started low by .ic; the run fails unless pg is below 10% of
+       vout at t = 0; only an edge after t = 0 counts.
+     - Bench ``startup``; tests of the delay measurement on a trace that
+       starts high.
+   * - 8
+     - A symmetric oscillator starts from round-off, so its start time follows
+       the tolerances.
+     - medium
+     - Seeded differential trrandom current sized from the tank's .noise.
+     - Bench ``oscstart``, row osc_startup_250mV.
+   * - 9
+     - A second measurement from a charged vout gives a short count.
+     - medium
+     - kick_test accepts start only while the synchronised pg_t is low.
+     - kick_test and its bench ``ctrl_sim`` (not built yet).
+   * - 10
+     - 1.7 uA net charges 5.2 pF by 50 mV in 153 ns against 150 ns, and the
+       internal capacitance on vout was not counted.
+     - medium
+     - Pump budget of 6 uA into 1.12 V at 250 mV, ss, 0 C, and 5.35 pF on
+       vout.
+     - Row pg_delay_250mV at every corner; bench ``pumpstage``.
+   * - 11
+     - About 0.5 pF of tank resonates at 2.25 GHz, not 1.6 GHz.
+     - medium
+     - Capacitance budget per side inside 0.78 to 1.50 pF; pair sized from
+       the gm/ID tables.
+     - Frequency printed by ``oscstart``; the model (not built yet) takes it.
+   * - 12
+     - A footer gated at the input needs about 40 mm for 15 mV at 0.5 mA and
+       leaks too much when off.
+     - high
+     - Pair AC-coupled and biased from en, so disabled the pair and footer
+       are two off devices in series. Footer states read from the tables.
+     - Row footer_drop_300mV at every corner, row iin_disabled. See finding
+       14, which found the estimate held.
+   * - 13
+     - Threshold shares of 40, 25 and 40 mV add to 105 mV against 90 mV.
+     - low
+     - Process 30, temperature 20, mismatch 40 mV.
+     - Rows pg_threshold and pg_threshold_mismatch at 0, 27 and 70 C.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification gave the two cases below.
+Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The en strap had no value. A wire would short the harvester when the
+       node pulls en low, and a bench that drives en directly omits its
+       current. A resistor large enough for 10 uA disabled slows en.
+     - high
+     - The strap is 300 kohm (2 uA at 600 mV, inside the disabled budget). en
+       loads only the cold-start footer, the p-well and the gate bias, so its
+       time constant stays near 150 ns. Every bench feeds en through it.
+     - Benches ``disabled`` (strap current inside iin_ua), ``loaded``,
+       ``startup``, ``oscstart``. The en rise in the cold-start time belongs
+       to the model (not built yet).
+   * - R2
+     - At a cold start the detector's junctions carry almost nothing near
+       0.5 V, so an offset can raise pg early, and the node then disables the
+       macro. No row limited it, and no run started from 0 V.
+     - high
+     - The comparator output has a defined low below its working range.
+       ``pgood`` ramps from 0 V, so a false high reads as a low threshold in
+       every mismatch sample. ``pgstart`` prints the highest vout with pg
+       falsely high. A cold whole-circuit start is the make target ``cold``.
+     - Rows pg_threshold and pg_threshold_mismatch; project row
+       pg_false_start; ``make cold``, recorded in the design notes.
+
+3. Review of the changed oscillator
+===================================
+
+The gm/ID tables showed that the plan's footer and start-up can't work at the
+specification's inputs on this kit. Finding 14 records the case, and the
+design was changed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 14
+     - nfet_01v8_lvt at vgs = vbs = 0.3 V carries 8 nA/um at tt and 1 nA/um
+       at ss, 0 C. A footer gated at 300 mV then needs tens of mm for 0.5 mA
+       at 15 mV, and the pair's fT (60 MHz at tt) is far below the
+       200 MHz x C/Cgg that a start from noise needs with this tank.
+     - high
+     - A second footer, gated from vout by an en-controlled driver, carries
+       the pair's current once vout is up. The footer on en alone serves the
+       cold start at higher input. The oscillator gains a vout port.
+     - Rows footer_drop_300mV, function_typical, iin_disabled;
+       ``oscstart`` prints the swing from rest; ``make cold``.

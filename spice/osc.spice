@@ -1,0 +1,100 @@
+* ---------------------------------------------------------------------------
+* osc.spice: bulk-switched inductive-load oscillator
+* ---------------------------------------------------------------------------
+* Every nfet below sits in one isolated p-well tied to en, which forward-
+* biases the sources by about vin while enabled and grounds the well when
+* disabled. The deep n-well sits at vin.
+
+.subckt osc vin en vout clk clkb vss
+
+* ---------------------------------------------------------------------------
+* Sizes
+* ---------------------------------------------------------------------------
+* pair, about 1 mA peak at a gate of 0.6 V (4 uA/um, tt)
+.param wpair  = 300
+* 1 pF coupling, gate follows the opposite drain by about 0.85
+.param wcross = 22.4
+* 37 kohm, 40 ns with the gate node against a 0.6 ns period
+.param lbias  = 36
+* 4 Mohm from fg, 0.13 uA at vout 1.0 V
+.param lref   = 4000
+* gate bias 0.50 V at 0.13 uA (tt), 0.55 V at vout 1.4 V
+.param lgbias = 6
+* cold-start footer, 0.1 pF on en
+.param wfoot1 = 200
+* 7.8 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV)
+.param wfoot2 = 100
+
+* ---------------------------------------------------------------------------
+* Cross-coupled pair
+* ---------------------------------------------------------------------------
+* nf=40 fingers of 5 um, drains inside
+xpair1   clk   gate1  tail  en  sky130_fd_pr__nfet_01v8_lvt w={wpair} l=0.15 nf=40
++ ad={wpair*0.29*20/40} as={wpair*0.29*21/40} pd={2*20*(wpair/40+0.29)} ps={2*21*(wpair/40+0.29)}
+xpair2   clkb  gate2  tail  en  sky130_fd_pr__nfet_01v8_lvt w={wpair} l=0.15 nf=40
++ ad={wpair*0.29*20/40} as={wpair*0.29*21/40} pd={2*20*(wpair/40+0.29)} ps={2*21*(wpair/40+0.29)}
+
+* gate coupling from the opposite drain
+xcross1  gate1 clkb   sky130_fd_pr__cap_mim_m3_1 w={wcross} l={wcross}
+xcross2  gate2 clk    sky130_fd_pr__cap_mim_m3_1 w={wcross} l={wcross}
+
+* gate bias from gb
+xbias1   gb    gate1  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
+xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
+
+* ---------------------------------------------------------------------------
+* Gate bias reference
+* ---------------------------------------------------------------------------
+* At a gate bias of vin the pair can neither start nor sustain below about
+* 0.4 V, so the bias comes from fg, which follows vout while en is high.
+* A long diode-connected device in the pair's p-well sets it near 0.5 V,
+* where the pair runs at about 0.6 mA (tt, 300 mV).
+xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
+xgbias   gb    gb     vss   en  sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lgbias} nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgbcap   gb    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ---------------------------------------------------------------------------
+* Footers
+* ---------------------------------------------------------------------------
+* cold-start footer on en
+xfoot1   tail  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot1} l=0.15 nf=20
++ ad={wfoot1*0.29*10/20} as={wfoot1*0.29*11/20} pd={2*10*(wfoot1/20+0.29)} ps={2*11*(wfoot1/20+0.29)}
+
+* running footer on fg
+xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf=20
++ ad={wfoot2*0.29*10/20} as={wfoot2*0.29*11/20} pd={2*10*(wfoot2/20+0.29)} ps={2*11*(wfoot2/20+0.29)}
+
+* ---------------------------------------------------------------------------
+* Footer gate driver, supplied from vout
+* ---------------------------------------------------------------------------
+* en against a keeper
+xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
++ ad=5.8 as=7.25 pd=42.3 ps=52.9
+xkeep    hold  fg     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* inverter
+xdrivep  fg    hold   vout  vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdriven  fg    hold   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---------------------------------------------------------------------------
+* Wells
+* ---------------------------------------------------------------------------
+* p-well 30 x 30 um inside a deep n-well 40 x 40 um
+* The kit's pw2dn diode carries no DC current in ngspice and leaves its
+* nodes singular, so the p-well junction is its zero-bias capacitance
+* (0.38 fF/um2 over 900 um2, 0.37 fF/um over 120 um). It never forward-
+* biases because en can't rise above vin.
+cwell    en    vin    0.39p
+xdeep    vss   vin    sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 perim=160
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+cwire1   clk   vss    100f
+cwire2   clkb  vss    100f
+
+.ends

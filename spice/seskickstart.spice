@@ -1,0 +1,31 @@
+* ---------------------------------------------------------------------------
+* seskickstart.spice: cold-start macro, analog top level
+* ---------------------------------------------------------------------------
+.include spiral10n.spice
+.include osc.spice
+.include pump.spice
+.include clamp.spice
+.include pgood.spice
+.include lshift.spice
+.include testpath.spice
+
+.subckt seskickstart vin en vout pg vddio test atest pg_t vss
+
+* spirals, outside the drawn core
+xl1      vin   clk             spiral10n
+xl2      vin   clkb            spiral10n
+
+* core
+xosc     vin   en    vout clk clkb vss        osc
+xpump    vin   clk   clkb vout vss            pump
+
+* output
+xclamp   vout  vss                            clamp
+xpgood   vout  pg    vss                      pgood
+xlshift  vout  pg    vddio pg_t vss           lshift
+xtest    vout  vddio test  atest vss          testpath
+
+* vout route to the pad and the four loads
+cwire    vout  vss   30f
+
+.ends

@@ -1,0 +1,223 @@
+# ---------------------------------------------------------------------------
+# test_measure.py: known answers for the bench figures
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def write(folder, time, *vectors):
+    lines = [" ".join(f"{t:.12g} {vector[index]:.12g}" for vector in vectors) for index, t in enumerate(time)]
+    (folder / "waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def steps(stop, count):
+    return [stop * index / count for index in range(count + 1)]
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_waves(tmp_path / "waves.txt", 2)
+
+
+@pytest.mark.parametrize("name, says", [("garbled_waves.txt", "not numeric"),
+                                        ("skewed_waves.txt", "different time points"),
+                                        ("short_row_waves.txt", "columns")])
+def test_garbled_file_fails(name, says):
+    with pytest.raises(measure.MeasureError, match=says):
+        measure.read_waves(CASES / name, 2)
+
+
+def test_empty_file_fails(tmp_path):
+    (tmp_path / "waves.txt").write_text("\n")
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.read_waves(tmp_path / "waves.txt", 1)
+
+
+def test_main_fails_on_missing_waves(tmp_path, capsys):
+    assert measure.main(["measure.py", "loaded", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_main_refuses_unknown_bench():
+    assert measure.main(["measure.py", "nobench", "."]) == 2
+
+
+# ---------------------------------------------------------------------------
+# Mean and slope
+# ---------------------------------------------------------------------------
+
+def test_mean_and_slope_of_a_ramp():
+    time = steps(300e-9, 3000)
+    ramp = [1.40 + 2e5 * t for t in time]
+    assert measure.mean(time, ramp, 250e-9, 300e-9) == pytest.approx(1.40 + 2e5 * 275e-9, rel=1e-9)
+    assert measure.slope(time, ramp, 250e-9, 300e-9) == pytest.approx(2e5, rel=1e-6)
+
+
+def test_slope_keeps_its_sign():
+    time = steps(300e-9, 300)
+    falling = [1.45 - 1e5 * t for t in time]
+    assert measure.slope(time, falling, 250e-9, 300e-9) == pytest.approx(-1e5, rel=1e-6)
+
+
+def test_mean_on_uneven_steps():
+    time = [0, 1e-9, 1.5e-9, 4e-9, 10e-9]
+    square = [0, 0, 1, 1, 1]
+    assert measure.mean(time, square, 0, 10e-9) == pytest.approx((0.5 * 0.5 + 8.5) / 10)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.mean([0, 1e-9], [0, 1], 0.5e-9, 2e-9)
+
+
+def test_loaded_known_answer(tmp_path):
+    time = steps(300e-9, 600)
+    vout = [1.40 + 1e5 * t for t in time]
+    iin = [-0.8e-3] * len(time)
+    tail = [0.012] * len(time)
+    write(tmp_path, time, vout, iin, tail)
+    figures = measure.loaded(tmp_path)
+    assert figures["vout_v"] == pytest.approx(1.40 + 1e5 * 275e-9)
+    assert figures["iin_ma"] == pytest.approx(0.8)
+    assert figures["footer_drop_mv"] == pytest.approx(12)
+    assert figures["vout_slope_mv_per_us"] == pytest.approx(100)
+
+
+# ---------------------------------------------------------------------------
+# Delay to the first assertion
+# ---------------------------------------------------------------------------
+
+def delayed_edge(time, at, supply):
+    return [supply if t >= at else 0.0 for t in time]
+
+
+def test_delay_of_a_late_edge():
+    time = steps(300e-9, 3000)
+    vout = [0.95 + 2e5 * t for t in time]
+    pg = [v if t >= 180e-9 else 0.0 for t, v in zip(time, vout)]
+    assert measure.first_assertion(time, pg, vout) == pytest.approx(180e-9, abs=0.2e-9)
+
+
+def test_output_high_at_start_fails():
+    time = steps(300e-9, 300)
+    vout = [0.95] * len(time)
+    with pytest.raises(measure.MeasureError, match="starts at"):
+        measure.first_assertion(time, vout, vout)
+
+
+def test_no_edge_gives_none():
+    time = steps(300e-9, 300)
+    vout = [0.95] * len(time)
+    assert measure.first_assertion(time, [0.0] * len(time), vout) is None
+
+
+def test_only_an_edge_after_zero_counts():
+    time = [-2e-9, -1e-9] + steps(300e-9, 300)
+    vout = [0.95] * len(time)
+    pg = [0.0, 0.9] + [0.0 if t < 100e-9 else 0.95 for t in time[2:]]
+    pg[0] = 0.0
+    pg[2] = 0.0
+    assert measure.first_assertion(time, pg, vout) == pytest.approx(100e-9, abs=1.1e-9)
+
+
+def test_falling_edge_is_not_an_assertion():
+    time = steps(300e-9, 300)
+    vout = [0.95] * len(time)
+    pg = [0.0 if t < 50e-9 or t > 60e-9 else 0.95 for t in time]
+    pg_falling_first = [0.0] * len(time)
+    assert measure.first_assertion(time, pg, vout) == pytest.approx(50e-9, abs=1.1e-9)
+    assert measure.first_assertion(time, pg_falling_first, vout) is None
+
+
+def test_startup_reads_both_domains(tmp_path):
+    time = steps(300e-9, 3000)
+    vout = [0.95] * len(time)
+    vddio = [1.8] * len(time)
+    write(tmp_path, time, vout, delayed_edge(time, 120e-9, 0.95), delayed_edge(time, 135e-9, 1.8), vddio)
+    figures = measure.startup(tmp_path)
+    assert figures["t_pg_ns"] == pytest.approx(120, abs=0.2)
+    assert figures["t_pgt_ns"] == pytest.approx(135, abs=0.2)
+
+
+def test_startup_keeps_domains_apart(tmp_path):
+    time = steps(300e-9, 3000)
+    vout = [0.95] * len(time)
+    vddio = [1.8] * len(time)
+    write(tmp_path, time, vout, delayed_edge(time, 135e-9, 0.95), delayed_edge(time, 120e-9, 1.8), vddio)
+    figures = measure.startup(tmp_path)
+    assert figures["t_pg_ns"] == pytest.approx(135, abs=0.2)
+    assert figures["t_pgt_ns"] == pytest.approx(120, abs=0.2)
+
+
+# ---------------------------------------------------------------------------
+# Thresholds
+# ---------------------------------------------------------------------------
+
+def triangle(peak, count):
+    half = [peak * index / count for index in range(count + 1)]
+    return half + half[-2::-1]
+
+
+def comparator(vout, rise, fall):
+    state, out = False, []
+    for index, level in enumerate(vout):
+        going_up = index == 0 or level >= vout[index - 1]
+        if going_up and level >= rise:
+            state = True
+        if not going_up and level <= fall:
+            state = False
+        out.append(level if state else 0.0)
+    return out
+
+
+def test_thresholds_known_answer():
+    vout = triangle(1.3, 1300)
+    rise, fall = measure.thresholds(vout, comparator(vout, 1.00, 0.91))
+    assert rise == pytest.approx(1.00, abs=0.002)
+    assert fall == pytest.approx(0.91, abs=0.002)
+
+
+def test_thresholds_in_both_orders():
+    vout = triangle(1.3, 1300)
+    low_first = measure.thresholds(vout, comparator(vout, 0.95, 0.85))
+    high_first = measure.thresholds(vout, comparator(vout, 1.05, 0.98))
+    assert low_first[0] < high_first[0]
+    assert low_first[0] - low_first[1] == pytest.approx(0.10, abs=0.003)
+    assert high_first[0] - high_first[1] == pytest.approx(0.07, abs=0.003)
+
+
+def test_false_high_at_low_supply_reads_as_low_threshold(tmp_path):
+    vout = triangle(1.3, 1300)
+    pg = comparator(vout, 1.00, 0.91)
+    for index, level in enumerate(vout[:700]):
+        if 0.45 <= level <= 0.55:
+            pg[index] = level
+    write(tmp_path, list(range(len(vout))), vout, pg)
+    figures = measure.pgood(tmp_path)
+    assert figures["vth_rise_v"] == pytest.approx(0.45, abs=0.002)
+    assert measure.pgstart(tmp_path)["false_pg_v"] == pytest.approx(0.55, abs=0.002)
+
+
+def test_clean_detector_has_no_false_high(tmp_path):
+    vout = triangle(1.3, 1300)
+    write(tmp_path, list(range(len(vout))), vout, comparator(vout, 1.00, 0.91))
+    assert measure.pgstart(tmp_path)["false_pg_v"] == 0.0
+    assert measure.pgood(tmp_path)["hysteresis_mv"] == pytest.approx(90, abs=3)
+
+
+def test_detector_that_never_trips_gives_no_threshold(tmp_path):
+    vout = triangle(1.3, 1300)
+    write(tmp_path, list(range(len(vout))), vout, [0.0] * len(vout))
+    assert measure.pgood(tmp_path) == {}
