@@ -74,6 +74,12 @@ xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 xkeep    hold  fg     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* The keeper is off while fg is high, so en low alone would leave hold to
+* leakage and the oscillator running. This pull-up sees vout - en, about
+* 12 nA at vout 1.0 V with en low, and a quarter of that with en high.
+xrelease hold  en     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * inverter
 xdrivep  fg    hold   vout  vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
