@@ -18,7 +18,7 @@ startup: setup
 
 # cold transistor start-up from 0 V, too long for CI
 cold: setup
-	signoff sim signoff/seskickstart.toml cold --corner tt
+	signoff sim signoff/seskickstart.toml cold --corner tt --at vdd=0.3,0.6
 	$(PYTHON) benches/plot.py cold build/signoff/seskickstart.sim.cold build/cold.png
 
 # own code, then sign-off of every configuration

@@ -3,10 +3,13 @@ pumpchain: six-stage pump against held outputs
 * pumpchain.sp: whole pump at three held output voltages
 * ---------------------------------------------------------------------------
 * Each output is held by a source through 100 ohm, and every stage node
-* starts on the straight line from vdd to the held voltage. Clock load is
-* the in-phase part of the clock pin current, sum(i dv/dt) / sum(dv/dt^2).
+* starts on the straight line from vdd to the held voltage. The boost nodes
+* start where the operating point puts them, as in a real start. Clock load
+* is the in-phase part of the clock pin current, sum(i dv/dt) / sum(dv/dt^2).
 .param vdd    = 0.3
-.param clkpp  = {1.6*vdd}
+* The oscillator at 300 mV did not sustain with this pump as its load, so
+* the clocks take its budgeted swing, 0.55 V peak to peak behind 50 ohm.
+.param clkpp  = 0.55
 .param freq   = 1.6e9
 .param vlow   = 1.0
 .param vmid   = 1.4
@@ -53,18 +56,15 @@ rhold3    out3      hold3     100
 .ic v(xpump1.node1)={vdd+1*(vlow-vdd)/6}  v(xpump1.node2)={vdd+2*(vlow-vdd)/6}
 +   v(xpump1.node3)={vdd+3*(vlow-vdd)/6}  v(xpump1.node4)={vdd+4*(vlow-vdd)/6}
 +   v(xpump1.node5)={vdd+5*(vlow-vdd)/6}  v(out1)={vlow}
-+   v(xpump1.boost_a)={vlow+0.35*clkpp}   v(xpump1.boost_b)={vlow+0.35*clkpp}
 .ic v(xpump2.node1)={vdd+1*(vmid-vdd)/6}  v(xpump2.node2)={vdd+2*(vmid-vdd)/6}
 +   v(xpump2.node3)={vdd+3*(vmid-vdd)/6}  v(xpump2.node4)={vdd+4*(vmid-vdd)/6}
 +   v(xpump2.node5)={vdd+5*(vmid-vdd)/6}  v(out2)={vmid}
-+   v(xpump2.boost_a)={vmid+0.35*clkpp}   v(xpump2.boost_b)={vmid+0.35*clkpp}
 .ic v(xpump3.node1)={vdd+1*(vhigh-vdd)/6} v(xpump3.node2)={vdd+2*(vhigh-vdd)/6}
 +   v(xpump3.node3)={vdd+3*(vhigh-vdd)/6} v(xpump3.node4)={vdd+4*(vhigh-vdd)/6}
 +   v(xpump3.node5)={vdd+5*(vhigh-vdd)/6} v(out3)={vhigh}
-+   v(xpump3.boost_a)={vhigh+0.35*clkpp} v(xpump3.boost_b)={vhigh+0.35*clkpp}
 
 .control
-save i(vhold1) i(vhold2) i(vhold3) i(vsupply3) v(clk3) v(clkb3) i(vclk3) i(vclkb3) v(clksrc3) v(clkbsrc3) v(xpump3.boost_a) v(xpump3.node3) v(xpump3.flying3_a)
+save i(vhold1) i(vhold2) i(vhold3) i(vsupply3) v(clk3) v(clkb3) i(vclk3) i(vclkb3) v(clksrc3) v(clkbsrc3) v(xpump3.boost6_a) v(xpump3.node3) v(xpump3.flying3_a)
 tran 5p 300n 0 10p
 meas tran i1       avg i(vhold1)    from=250n to=300n
 meas tran i2       avg i(vhold2)    from=250n to=300n
@@ -87,8 +87,8 @@ meas tran sa    integ sclk   from=250n to=300n
 meas tran qb    integ qclkb  from=250n to=300n
 meas tran sb    integ sclkb  from=250n to=300n
 meas tran pdrv  avg   pclk   from=250n to=300n
-meas tran boost_low  min v(xpump3.boost_a)    from=290n to=300n
-meas tran boost_high max v(xpump3.boost_a)    from=290n to=300n
+meas tran boost_low  min v(xpump3.boost6_a)   from=290n to=300n
+meas tran boost_high max v(xpump3.boost6_a)   from=290n to=300n
 meas tran fly_low    min v(xpump3.flying3_a)  from=290n to=300n
 meas tran fly_high   max v(xpump3.flying3_a)  from=290n to=300n
 meas tran node3      avg v(xpump3.node3)      from=290n to=300n

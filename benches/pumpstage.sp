@@ -2,14 +2,13 @@ pumpstage: one pump stage with its gate boost
 * ---------------------------------------------------------------------------
 * pumpstage.sp: first pump stage against a held output
 * ---------------------------------------------------------------------------
-* Clocks are sinusoids centred on vdd with 1.6 x vdd peak to peak, the
-* oscillator's budgeted swing (0.40 V at 250 mV, 0.48 V at 300 mV). The
-* stage is the first of the chain, so its pfet gates take the clocks and
-* its nfet gates a boost cell on the output, as the top stage does. The
-* held output returns its current to in, so the stage input current is
-* the supply current plus the output current.
+* The held output returns its current to in, so the stage input current is
+* the supply current plus the output current. The boost nodes start where
+* the operating point puts them.
 .param vdd    = 0.3
-.param clkpp  = {1.6*vdd}
+* The oscillator at 300 mV did not sustain with the pump as its load, so
+* the clocks take its budgeted swing, 0.55 V peak to peak behind 50 ohm.
+.param clkpp  = 0.55
 .param freq   = 1.6e9
 .param vstep  = 0.2
 
@@ -28,12 +27,11 @@ rclkb     clkbsrc   clkb      50
 * ---------------------------------------------------------------------------
 * Stage, output held at in + vstep
 * ---------------------------------------------------------------------------
-xstage    in        out       clk  clkb  boost_a  boost_b  clkb  clk  flying_a  flying_b  0  pumpstage
-xboost    out       clk       clkb      boost_a   boost_b   0         pumpboost
+xstage    in        out       clk  clkb  flying_a  flying_b  boost_a  boost_b  0  pumpstage
 vhold     hold      in        {vstep}
 rhold     out       hold      100
 
-.ic v(out)={vdd+vstep} v(boost_a)={vdd+vstep+0.35*clkpp} v(boost_b)={vdd+vstep+0.35*clkpp}
+.ic v(out)={vdd+vstep}
 
 .control
 save v(in) v(out) v(clk) v(clkb) v(flying_a) v(boost_a) i(vhold) i(vsupply) i(vclk) i(vclkb)

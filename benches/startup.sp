@@ -10,6 +10,9 @@ rforce   force  vout   {rforce}
 
 .ic v(pg)=0 v(pg_t)=0
 
+* pump stages at their levels
+.include pumplevels.sp
+
 .control
 save v(vout) v(pg) v(pg_t) v(vddio)
 
