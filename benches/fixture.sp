@@ -12,7 +12,7 @@ vgen     gen    0      {vdd}
 rgen     gen    vin    10
 
 * node: en strapped to vin, pulled low at hand-over
-rstrap   vin    en     300k
+rstrap   vin    en     100k
 ven      enlow  0      0
 renable  enlow  en     {renable}
 

@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 vgen     gen    0      {vdd}
 rgen     gen    vin    10
-rstrap   vin    en     300k
+rstrap   vin    en     100k
 
 * ---------------------------------------------------------------------------
 * Oscillator, spirals and pump

@@ -74,7 +74,14 @@ finding 1).
 2.2 Pump stage
 --------------
 
-See section 4 once the stage bench has run.
+Bench ``pumpstage`` drives one stage from 0.40 V peak-to-peak sine clocks at
+250 mV, ss, 0 C and holds its output 0.2 V above its input. The first stage
+design (gates boosted from the neighbouring stages, 79 fF flying capacitors)
+gave 0.33 uA against the budget of 6 uA (run ``pumpstage`` at ss_cold,
+vdd = 0.25). The budget can't be met with low-Vt switches driven by a 0.4 V
+clock at ss, 0 C, where nfet_01v8_lvt gives about 13 nA/um at 0.4 V. The
+switch style was therefore chosen at tt: a local gate boost in every stage
+(section 3.7).
 
 3. Design failures
 ==================
@@ -105,3 +112,111 @@ higher input. F2 is gated by fg, which an en-controlled driver supplied from
 vout holds at vout while en is high, so the footer drop is set by a 1 V gate
 once vout is up. en low pulls fg to ground, so F2 still cuts the pair off when
 disabled. The oscillator cell gained a vout port for the driver.
+
+3.3 The oscillator can't sustain at 300 mV with its gates biased at vin
+----------------------------------------------------------------------
+
+Cause: with the gates biased from en (at vin) the gate peaks of about 0.5 V
+come while the device's own drain is near 0 V, so the pair's large-signal
+current stays far below the fundamental that the tank needs. With vout held
+at 1.0 V the first oscillator cut died within 5 ns at 300 mV (tt) and
+sustained at 400 mV (1.18 mA from vin). From rest it self-started only from
+about 0.7 V.
+
+Fix: the gates are biased from a node gb near 0.5 V, set by a long
+diode-connected device in the pair's p-well fed from fg through 4 Mohm. With
+vout held at 1.0 V the oscillator then runs at 300 mV (tt) with 0.61 V
+peak-to-peak clocks, 0.60 mA from vin and 9 mV across the footers (hand run of
+osc, spirals and pump; gate bias swept 0.40 to 0.60 V, best pump output near
+0.50 to 0.55 V). The cost is that gb needs vout, so there is no cold start
+from 0 V (section 3.8).
+
+3.4 Footer driver held the oscillator on after hand-over
+--------------------------------------------------------
+
+Cause: the first stage of the footer driver is ratioed against a keeper whose
+gate is on fg. While running fg is high, so the keeper is off, and when the
+node pulled en low only leakage could raise the stage. Bench ``modes`` showed
+the clocks still at 0.59 V peak to peak 70 ns after en fell, with fg at
+1.16 V.
+
+Fix: a second long pfet from vout with its gate on en. It passes about 12 nA
+with en low and vout at 1.0 V, and a quarter of that with en high. ``modes``
+now shows fg falling 0.8 us after en and the clocks stopped at 2 us (tt).
+
+3.5 Kit p-well to deep n-well diode
+-----------------------------------
+
+Cause: sky130_fd_pr__model__parasitic__diode_pw2dn carries no DC current in
+ngspice and leaves its nodes singular. It pushed en to 0.57 V with vin at
+0.3 V.
+
+Fix: the p-well junction is modelled by its zero-bias capacitance (0.39 pF
+for a 30 x 30 um well). It can't forward-bias, since en never rises above
+vin.
+
+3.6 Tank kick from the operating point
+--------------------------------------
+
+Cause: an initial condition of 0 V on one drain forces 24 mA through a spiral
+in the operating point, since the spirals are DC shorts. The released kick
+drove the tank to 3.5 V peak to peak and pulled en down.
+
+Fix: the whole-circuit benches start each drain only 10 mV off vin, as noise
+would, and the oscillator grows from there.
+
+3.7 Pump current
+----------------
+
+Cause: in the first pump the switch gates were taken from the neighbouring
+stages' flying nodes. Their 30 to 40 fF of gate load on 79 fF flying
+capacitors cut the flying swing to about 0.3 V from a 0.48 V clock, where
+nfet_01v8_lvt gives 0.1 to 0.2 uA/um, so the pump gave 0.44 uA at 1.0 V and
+0.80 uA at 1.45 V against 3 and 4.3 uA (bench ``pumpchain``, tt). That scheme
+also had two stable states near 1.0 V.
+
+Fix: each stage has its own gate boost, two 50 fF MIM boost nodes coupled to
+the opposite clock and clamped to the stage output by a cross-coupled 2 um
+pair, so the nfet switches see 0.65 to 0.7 V of drive. Flying capacitors grew
+to 288 fF so that the flying swing stays at 0.51 V from a 0.55 V clock.
+``pumpchain`` gives 5.98 uA at 1.0 V and 5.82 uA at 1.45 V with 0.22 pF of
+clock load per side (tt, 0.55 V sine clocks through 50 ohm).
+
+Open: at 600 mV a pfet drain rises 0.45 to 0.56 V above its n-well, over the
+0.4 V limit on forward bias (hand run, vout held at 1.9 V, 91 uA).
+
+3.8 No cold start within the input range
+----------------------------------------
+
+Cause: sections 3.1 and 3.3. ``make cold`` runs the whole circuit from
+vout = 0 V with the harvester connected, 2 us at tt. At 300 mV and at 600 mV
+gb stays at ground (2.7 mV and 20 mV at 2 us), the clocks do not start, and
+vout stays near ground. The record is the run ``cold`` at tt, vdd 0.3 and
+0.6.
+
+Fix: none yet. A start needs either an output precharged to about 0.9 V or a
+gate bias that does not wait for vout. The row cold_start_model belongs to the
+model, which is not built yet.
+
+3.9 Clamp over temperature
+--------------------------
+
+Cause: two diode-connected npn_05v5 (W 1, L 1) in series draw 0.53 uA at
+1.40 V and 594 uA at 1.90 V at tt, 27 C, but 8.6 uA at 1.40 V at ff, 70 C and
+6.9 uA at ss, 70 C, against a budget of 5 uA. Two junctions give a current
+ratio of about 67 between 1.40 V at 70 C and 1.90 V at 0 C, and scaling moves
+both ends together. Two small pnp (W 0.68) gave 9.8 uA and 154 uA, two large
+pnp 113 uA at 1.40 V, and 1 um2 p+/n-well diodes under 1.4 uA even at 1.90 V.
+
+Fix: open. With 6 uA from the pump the output rows still hold at tt.
+
+3.10 Power-good delay
+---------------------
+
+Cause: the detector's comparator moves its output only 50 times its input,
+and its input moves 0.25 mV per mV of vout, so on a slow ramp vout must pass
+the trip by about 30 mV before the output swings, with 20 fF on a 4.4 uS
+stage. Bench ``pgdelay`` gives 269 ns on a 0.2 mV/ns ramp and 280 ns on a
+100 mV step (tt), against 100 ns. Doubling and tripling the tail current,
+smaller inverters and a capacitor across the core's resistor gave 289 to
+350 ns, or broke the 1 uA budget or the low state at low vout.

@@ -48,8 +48,11 @@ xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
 * At a gate bias of vin the pair can neither start nor sustain below about
 * 0.4 V, so the bias comes from fg, which follows vout while en is high.
 * A long diode-connected device in the pair's p-well sets it near 0.5 V,
-* where the pair runs at about 0.6 mA (tt, 300 mV).
+* where the pair runs at about 0.6 mA (tt, 300 mV). The second feed from en
+* gives the gates a bias at vin when vout is at 0 V, for a restart at the
+* top of the input range.
 xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
+xrefen   en    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
 xgbias   gb    gb     vss   en  sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lgbias} nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgbcap   gb    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5

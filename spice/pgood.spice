@@ -8,14 +8,14 @@
 * Resistor core, unit 90 um of res_high_po_0p35 (90 kohm)
 * ---------------------------------------------------------------------------
 * The comparator trips where nx meets na, at
-* vout = VBE(q1) + (rb + 5 r0) / r2 * VT ln(32) plus the mirror's fixed
-* offset, with the branch currents at 4 to 1 and the emitter areas at 1 to 8.
+* vout = VBE(q1) + (rb + 5 r0) / r2 * (VT ln(32) + the pair's offset),
+* with the branch currents at 4 to 1 and the emitter areas at 1 to 8.
 * An input offset reaches the threshold multiplied by about 5.
 * The unit is short because the poly's own capacitance to substrate sets the
 * core's time constant. At 180 kohm a unit the string lagged a 65 mV/us ramp
 * by about 100 mV.
 
-* r0, two units, the upper half unit shorted while pg is high
+* r0, two units, the upper unit shorted while pg is high
 xr0_1  vout   nr1    vss  sky130_fd_pr__res_high_po_0p35  l=45
 xr0_2  nr1    nr2    vss  sky130_fd_pr__res_high_po_0p35  l=45
 xr0_3  nr2    nt     vss  sky130_fd_pr__res_high_po_0p35  l=90
@@ -59,7 +59,7 @@ xrb_26 nb25   nb26   vss  sky130_fd_pr__res_high_po_0p35  l=90
 xrb_27 nb26   nb27   vss  sky130_fd_pr__res_high_po_0p35  l=90
 xrb_28 nb27   nx     vss  sky130_fd_pr__res_high_po_0p35  l=90
 
-* r2, fourteen units
+* r2, thirteen units
 xr2_1  nx     nc1    vss  sky130_fd_pr__res_high_po_0p35  l=90
 xr2_2  nc1    nc2    vss  sky130_fd_pr__res_high_po_0p35  l=90
 xr2_3  nc2    nc3    vss  sky130_fd_pr__res_high_po_0p35  l=90
@@ -72,8 +72,7 @@ xr2_9  nc8    nc9    vss  sky130_fd_pr__res_high_po_0p35  l=90
 xr2_10 nc9    nc10   vss  sky130_fd_pr__res_high_po_0p35  l=90
 xr2_11 nc10   nc11   vss  sky130_fd_pr__res_high_po_0p35  l=90
 xr2_12 nc11   nc12   vss  sky130_fd_pr__res_high_po_0p35  l=90
-xr2_13 nc12   nc13   vss  sky130_fd_pr__res_high_po_0p35  l=90
-xr2_14 nc13   ne     vss  sky130_fd_pr__res_high_po_0p35  l=90
+xr2_13 nc12   ne     vss  sky130_fd_pr__res_high_po_0p35  l=90
 
 * ---------------------------------------------------------------------------
 * Junctions, 1 and 8 separate cells
@@ -89,48 +88,81 @@ xq2_7  vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_8  vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---------------------------------------------------------------------------
+* Core compensation
+* ---------------------------------------------------------------------------
+* The poly's distributed capacitance alone delays nx - na by about 400 ns
+* on a 0.2 mV/ns ramp. This capacitor from vout to nx cancels that lag,
+* as in a compensated probe divider.
+xcff   vout   nx     sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+
+* ---------------------------------------------------------------------------
 * Comparator
 * ---------------------------------------------------------------------------
-* tail biased from na, about 0.3 uA at the trip point
-xmt    ns   na   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=8   ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail biased from na, about 0.5 uA at the trip point for the snap time
+xmt    ns   na   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input pair, 16 um2 each for 1.4 mV sigma, gm/ID near 25
-* output side on nx, so o1 falls above the threshold
-xm1    d1   na   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=2  nf=2  ad=1.16 as=2.32 pd=9.16 ps=18.32
-xm2    o1   nx   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=8 l=2  nf=2  ad=1.16 as=2.32 pd=9.16 ps=18.32
+* Input pair in 4/2 units, three on na and two on nx. The 3 to 2 ratio is
+* a built-in offset of about 14 mV that holds pg low while nx - na is near
+* zero at low vout. The r2 ratio absorbs it.
+xm1_1  oa   na   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_2  oa   na   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1_3  oa   na   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2_1  ox   nx   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2_2  ox   nx   ns   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=2  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Degenerated mirror at 1 to 1.5 in 2 um units. The excess pulls o1 high
-* while the pair is balanced, which holds pg low below the working range.
-* It costs a fixed input offset near 14 mV, absorbed in the r2 ratio. The
-* degeneration (gm R near 1.2) halves the pfets' 5 mV sigma as seen at the
-* input. More of it starves the pair below 0.8 V at ss and 0 C.
-xrd1   vout  p1  vss  sky130_fd_pr__res_high_po_0p35  l=400
-xrd2   vout  p2  vss  sky130_fd_pr__res_high_po_0p35  l=267
-xm3_1  d1   d1   p1   p1    sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3_2  d1   d1   p1   p1    sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4_1  o1   d1   p2   p2    sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4_2  o1   d1   p2   p2    sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4_3  o1   d1   p2   p2    sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Regenerative load in 0.5/1 units, four diode cells and four plus one
+* 0.42/1 cross-coupled a side, a ratio near 1.2 for about 6 mV of
+* hysteresis each way at the input, below the built-in offset. Small
+* cells keep the latch nodes near 40 fF, which sets the snap time.
+xmda_1 oa   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmda_2 oa   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmda_3 oa   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmda_4 oa   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmca_1 oa   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmca_2 oa   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmca_3 oa   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmca_4 oa   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmca_5 oa   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdx_1 ox   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmdx_2 ox   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmdx_3 ox   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmdx_4 ox   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmcx_1 ox   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmcx_2 ox   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmcx_3 ox   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmcx_4 ox   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmcx_5 ox   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
-* Output and hysteresis
+* Gain stage and output
 * ---------------------------------------------------------------------------
-* Below its working range the pair carries almost nothing and o1 rests near
-* d1, well above the low threshold of this skewed inverter, so pg stays low.
-xm5    n1   o1   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm6    n1   o1   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7    pgb  n1   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm8    pgb  n1   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Push-pull from both sides of the latch, two cells against four in each
+* diode. The na side's mirror pulls n2 down and the nx side's pfet pulls
+* it up, so n2 follows the latch state and draws no current in the high
+* state.
+xmg_1  n2   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmg_2  n2   ox   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmh_1  nm   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmh_2  nm   oa   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=1  ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmm    nm   nm   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms    n2   nm   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* small first inverter, n2 has only the mirror current to slew it
+xm7    pgb  n2   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm8    pgb  n2   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm9    pg   pgb  vout vout  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.5     ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm10   pg   pgb  vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=2 l=0.5     ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Gate capacitors that hold each stage's state while vout ramps below the
-* range where leakage alone could set it
-xcn1   vss  n1   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Gate capacitors that hold pg low while vout ramps below the range where
+* leakage alone could set it
 xcpgb  vout pgb  vout vout  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2  ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpg   vss  pg   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=4 l=4  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hysteresis switch, shorts 45 um of r0
-xmh    nr1  pgb  vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hysteresis switch, shorts the upper unit of r0. Its gate comes from pg
+* through one more inverter, so that the loop passes through pg and a
+* state set on pg by the benches holds the whole detector.
+xm11   pgd  pg   vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm12   pgd  pg   vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsw   nr2  pgd  vout vout  sky130_fd_pr__pfet_01v8_lvt  w=1 l=0.35    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pgood
