@@ -157,8 +157,13 @@ Each was checked against the design as built.
 ===================================
 
 The gm/ID tables showed that the plan's footer and start-up can't work at the
-specification's inputs on this kit. Finding 14 records the case, and the
-design was changed as below.
+specification's inputs on this kit (finding 14). The oscillator was changed:
+a second footer gated from vout by an en-controlled driver, the pair's gates
+biased near 0.5 V from that driver, and the node's strap fixed. The
+specification and the changed plan were then given to a reviewer who had no
+part in the change, with the instruction to break it. Its cases were worked
+by hand and by short ngspice runs on the cells of that moment (findings 15
+to 21).
 
 .. list-table::
    :header-rows: 1
@@ -173,10 +178,78 @@ design was changed as below.
      - nfet_01v8_lvt at vgs = vbs = 0.3 V carries 8 nA/um at tt and 1 nA/um
        at ss, 0 C. A footer gated at 300 mV then needs tens of mm for 0.5 mA
        at 15 mV, and the pair's fT (60 MHz at tt) is far below the
-       200 MHz x C/Cgg that a start from noise needs with this tank.
+       200 MHz x C/Cgg that a start from noise needs with this tank. With
+       gates at vin the pair does not even sustain at 300 mV.
      - high
-     - A second footer, gated from vout by an en-controlled driver, carries
-       the pair's current once vout is up. The footer on en alone serves the
-       cold start at higher input. The oscillator gains a vout port.
-     - Rows footer_drop_300mV, function_typical, iin_disabled;
-       ``oscstart`` prints the swing from rest; ``make cold``.
+     - A second footer gated from vout by an en-controlled driver. The pair's
+       gates are biased near 0.5 V from the same driver. The oscillator gains
+       a vout port.
+     - Rows footer_drop_300mV, function_typical, iin_300mV_typical;
+       ``oscstart``; ``make cold``.
+   * - 15
+     - With vout at 0 V the gate bias is 0 V, so nothing starts at any input
+       (fT near 1 MHz). The operating point leaves vout at 14 mV (300 mV)
+       and 83 mV (600 mV).
+     - high
+     - Partly fixed: a second 4 Mohm feed from en to the gate bias, so the
+       gates sit near vin when vout is 0 V. A start within the input range
+       is still out of reach (design notes, section 3.8).
+     - ``make cold`` at 300 and 600 mV; row osc_startup_250mV (open);
+       row cold_start_model (model, not built yet).
+   * - 16
+     - The tester holds en low until atest is below 5 mV, so every test
+       measurement is a cold start, and no die can pass.
+     - high
+     - Open. The test procedure must start from a vout that the macro can
+       restart from, or at an input above the cold-start input. It belongs
+       to kick_test.
+     - kick_test and ``ctrl_sim`` (not built yet).
+   * - 17
+     - With en high the release pull-up, whose current grows with vout - en,
+       beats the en-gated input of the footer driver at high vout. fg falls
+       at 1.32 V (ss, 0 C, 250 mV), 1.62 V (ss, 0 C, 300 mV) and 1.73 V
+       (tt, 27 C, 250 mV), and the oscillator stops until vout falls back by
+       about 0.3 V.
+     - high
+     - Open. The pull-up must be a current that does not grow with vout,
+       for example a mirror of a replica of the input device. At tt and
+       300 mV the trip lies above the clamp level.
+     - Row vout_300mV_2uA at ss_cold (the 300 ns run can't reach the trip);
+       a DC sweep of vout with en high and low is the missing bench.
+   * - 18
+     - Hand-over takes 0.25 us (vout 1.4 V) to 2.6 us (vout 1.0 V) at tt,
+       with the oscillator drawing 0.6 mA from the input meanwhile.
+     - low
+     - Bench ``modes`` measures the stop time over a 2 us run (0.8 us at
+       tt). The bound comes with the fix of finding 17.
+     - ``modes`` (t_stop_ns).
+   * - 19
+     - A brown-out below about 0.7 to 0.9 V of vout stops the pump, and the
+       gate bias then decays, so nothing restarts.
+     - high
+     - Partly fixed by the feed from en (finding 15). The lowest vout at
+       which the oscillator sustains is a missing row.
+     - ``make cold``; the row comes with the corner work.
+   * - 20
+     - en carries 1.1 to 1.65 pF (p-well and the n+ junctions in it), not
+       0.5 pF, so 300 kohm gives 0.33 to 0.5 us. The gate bias node carries
+       3 pF through 4 Mohm, about 7 us to charge from 0 V.
+     - medium
+     - The strap is now 100 kohm (6.0 uA at 600 mV, ff, 70 C, inside
+       10 uA). The gate bias delay goes into the model.
+     - Row iin_disabled; model (not built yet).
+   * - 21
+     - pfet_01v8 at W 0.42, L 20 stops ngspice at ss (Pclm not positive),
+       and nfet_01v8_lvt at w=4, nf=2 at ff.
+     - medium
+     - Not reproduced: an operating point of both sizes at ss 0 and 27 C and
+       ff 0 and 70 C ran clean, and ``loaded`` ran at ss_cold and ff_hot.
+     - Every signoff run at ss_cold and ff_hot.
+
+The reviewer also checked, and found no fault in, the oscillator running at
+300 mV (0.56 to 0.67 V peak to peak, 0.68 mA, 10 mV across the footers), at
+250 mV, ss, 0 C with vout from 0.95 to 1.25 V (0.45 to 0.54 V peak to peak),
+the gate bias over corners (0.47 to 0.55 V), the load of the bias branch on
+vout (0.11 uA), the disabled leakage, the cancelling of the gate-swing
+currents in the bias node, en at 600 mV and the tester domain with vddio at
+0 V or open.

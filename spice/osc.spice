@@ -18,8 +18,8 @@
 .param lbias  = 36
 * 4 Mohm from fg, 0.13 uA at vout 1.0 V
 .param lref   = 4000
-* gate bias 0.50 V at 0.13 uA (tt), 0.55 V at vout 1.4 V
-.param lgbias = 6
+* gate bias 0.52 V at vout 1.0 V (tt), longest lvt model
+.param lgbias = 20
 * cold-start footer, 0.1 pF on en
 .param wfoot1 = 200
 * 7.8 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV)
@@ -47,8 +47,8 @@ xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
 * ---------------------------------------------------------------------------
 * At a gate bias of vin the pair can neither start nor sustain below about
 * 0.4 V, so the bias comes from fg, which follows vout while en is high.
-* A long diode-connected device in the pair's p-well sets it near 0.5 V,
-* where the pair runs at about 0.6 mA (tt, 300 mV). The second feed from en
+* A long diode-connected device in the pair's p-well sets it near 0.52 V,
+* where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). The second feed from en
 * gives the gates a bias at vin when vout is at 0 V, for a restart at the
 * top of the input range.
 xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}

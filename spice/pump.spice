@@ -33,11 +33,11 @@ xnfet_b   flying_b  boost_b   in        out       sky130_fd_pr__nfet_01v8_lvt
 + w=4     l=0.15    nf=2      ad=0.58   as=1.16   pd=4.58   ps=9.16
 
 * output switches, opposite flying node
-* vsg 0.45 V at tt: 0.17 to 0.23 uA/um at 15 mV, 17 fF of gate
+* vsg 0.45 V at tt: 0.17 to 0.23 uA/um at 15 mV, 34 fF of gate
 xpfet_a   flying_a  flying_b  out       out       sky130_fd_pr__pfet_01v8_lvt
-+ w=8     l=0.35    nf=2      ad=1.16   as=2.32   pd=8.58   ps=17.16
++ w=16    l=0.35    nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
 xpfet_b   flying_b  flying_a  out       out       sky130_fd_pr__pfet_01v8_lvt
-+ w=8     l=0.35    nf=2      ad=1.16   as=2.32   pd=8.58   ps=17.16
++ w=16    l=0.35    nf=2      ad=2.32   as=4.64   pd=16.58  ps=33.16
 
 * boost clamps to the output
 * gate charge only, vgs 0.5 V
