@@ -148,6 +148,25 @@ def highest_false_high(supply, signal, below):
     return max(levels, default=0.0)
 
 
+def peak_to_peak(time, values, start, stop):
+    points = _window(time, values, start, stop)
+    return max(v for _, v in points) - min(v for _, v in points)
+
+
+def frequency(time, values, start, stop, level):
+    """Rising crossings of a differential signal through +level, after it was below -level, per second."""
+    rising, armed = [], False
+    for t, v in _window(time, values, start, stop):
+        if v < -level:
+            armed = True
+        elif v > level and armed:
+            rising.append(t)
+            armed = False
+    if len(rising) < 2:
+        return 0.0
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -157,8 +176,15 @@ LOWEST_THRESHOLD_V = 0.88
 
 
 def startup(folder):
+    _, (ramp, detector) = read_waves(folder / "threshold.txt", 2)
+    threshold, _ = thresholds(ramp, detector)
+    if threshold is None or threshold < LOWEST_THRESHOLD_V:
+        raise MeasureError(f"the detector's rising threshold on the ramp from 0 V is {threshold}, "
+                           f"below {LOWEST_THRESHOLD_V} V, so the start point is not 50 mV below a threshold")
     time, (vout, pg, pg_t, vddio) = read_waves(folder / "waves.txt", 4)
-    figures = {}
+    if abs(vout[0] - (threshold - 0.05)) > 0.01:
+        raise MeasureError(f"vout starts at {vout[0]:.3f} V, not 50 mV below the threshold of {threshold:.3f} V")
+    figures = {"vth_ramp_v": threshold}
     t_pg = first_assertion(time, pg, vout)
     t_pgt = first_assertion(time, pg_t, vddio)
     if t_pg is not None:
@@ -199,7 +225,18 @@ def pgstart(folder):
     return {"false_pg_v": highest_false_high(vout, pg, LOWEST_THRESHOLD_V)}
 
 
-BENCHES = {"startup": startup, "loaded": loaded, "pgood": pgood, "pgstart": pgstart}
+def oscstart(folder):
+    time, (supply, clk, clkb) = read_waves(folder / "waves.txt", 3)
+    stop = time[-1]
+    start = stop - 20e-9
+    swing = min(peak_to_peak(time, clk, start, stop), peak_to_peak(time, clkb, start, stop))
+    difference = [a - b for a, b in zip(clk, clkb)]
+    # tank noise alone must read as no oscillation
+    level = supply[0] / 4
+    return {"swing_ratio": swing / supply[0], "freq_ghz": frequency(time, difference, start, stop, level) / 1e9}
+
+
+BENCHES = {"oscstart": oscstart, "startup": startup, "loaded": loaded, "pgood": pgood, "pgstart": pgstart}
 
 
 def main(argv):

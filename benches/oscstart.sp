@@ -35,34 +35,8 @@ inoise   clk    clkb   dc 0 trrandom(2 10p 0 {sigmanoise} 0)
 .ic v(vout)=0
 
 .control
-save v(gen) v(clk) v(clkb) v(vout) v(en) v(xosc.tail)
+save v(gen) v(clk) v(clkb)
 tran 10p 300n 0 10p
-linearize v(gen) v(clk) v(clkb)
-let supply = v(gen)[0]
-
-* last 20 ns on the 10 ps grid
-let first = 28000
-let last  = 30000
-let clkwindow  = v(clk)[first,last]
-let clkbwindow = v(clkb)[first,last]
-let swingclk   = vecmax(clkwindow) - vecmin(clkwindow)
-let swingclkb  = vecmax(clkbwindow) - vecmin(clkbwindow)
-let swing      = swingclk
-if swingclkb < swingclk
-  let swing = swingclkb
-end
-let swing_ratio = swing / supply
-
-* Zero crossings of the difference count only above a quarter of the supply,
-* so tank noise alone reads as no oscillation.
-let difference = clkwindow - clkbwindow
-let signs      = difference gt 0
-let steps      = abs(signs[1,2000] - signs[0,1999])
-let crossings  = mean(steps) * length(steps)
-let freq_ghz   = 0
-if swing_ratio > 0.25
-  let freq_ghz = crossings / 2 / 20e-9 / 1e9
-end
-print swing_ratio freq_ghz
+wrdata waves.txt v(gen) v(clk) v(clkb)
 .endc
 .end

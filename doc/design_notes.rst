@@ -68,8 +68,7 @@ same device leaks 12 pA/um, so leakage is not what limits it. The footer can't
 meet the drop from an input-level gate at any corner.
 
 Gated at 1.0 V, the same device at L = 0.15 um carries 9.6 uA/um at 15 mV
-(ss, 0 C), so 0.5 mA needs 52 um. The footer was therefore split (section 3,
-finding 1).
+(ss, 0 C), so 0.5 mA needs 52 um. The footer was therefore split (section 4.2).
 
 2.2 Pump stage
 --------------
@@ -81,12 +80,53 @@ gave 0.33 uA against the budget of 6 uA (run ``pumpstage`` at ss_cold,
 vdd = 0.25). The budget can't be met with low-Vt switches driven by a 0.4 V
 clock at ss, 0 C, where nfet_01v8_lvt gives about 13 nA/um at 0.4 V. The
 switch style was therefore chosen at tt: a local gate boost in every stage
-(section 3.7).
+(section 4.7).
 
-3. Design failures
+3. Sizes
+========
+
+The main sizes of each block are listed below. The reason for every size
+stands beside its device in the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Main sizes
+     - Set by
+   * - osc
+     - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
+       bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
+       4 Mohm from fg and from en. Footers 200 um (en) and 100 um (fg).
+     - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
+       a 1.0 V gate (ss, 0 C).
+   * - pump
+     - Six stages. Flying MIM 12 x 12 um (288 fF) a side. nfet 4 um / 0.15
+       with boosted gates (two 50 fF boost nodes a stage), pfet 16 um / 0.35
+       gated from the opposite flying node. Wells at the stage output.
+     - Flying swing 0.51 V from a 0.55 V clock; 0.65 to 0.7 V of nfet drive.
+   * - clamp
+     - Two diode-connected npn_05v5 W 1 L 1 in series.
+     - 0.53 uA at 1.40 V and 594 uA at 1.90 V (tt, 27 C).
+   * - pgood
+     - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
+       MIM, comparator with a 3:2 built-in offset and a regenerative load,
+       push-pull gain stage, hysteresis switch on r0.
+     - Threshold 1.00 V, hysteresis 70 to 150 mV, 1 uA.
+   * - lshift
+     - Cross-coupled vddio stage with lvt pull-downs of 1 um and a keeper
+       that gives the low state while vout is 0 V.
+     - Delay 0.8 ns rising, 2.7 ns falling (tt).
+   * - testpath
+     - Four res_high_po_0p35 units of l = 1507 um (1.5 Mohm, measured
+       995 ohm/um at tt), lvt pfet 4 / 1 top switch, lvt pass gate 1 / 0.15,
+       1 Mohm pull-down on test.
+     - 0.32 uA at 1.95 V, 0.25% ratio error, 0.05 nA off (tt).
+
+4. Design failures
 ==================
 
-3.1 The oscillator can't start from noise at 250 to 300 mV
+4.1 The oscillator can't start from noise at 250 to 300 mV
 ----------------------------------------------------------
 
 Cause: a cross-coupled pair with a series-loss tank starts when
@@ -102,7 +142,7 @@ then swing to about twice the input. The benches that start near the
 operating point start the tank displaced. ``oscstart`` keeps the noise start
 from rest and prints what it gives, and row osc_startup_250mV stays open.
 
-3.2 Footer gated at the input can't carry the pair's current
+4.2 Footer gated at the input can't carry the pair's current
 ------------------------------------------------------------
 
 Cause: section 2.1.
@@ -113,7 +153,7 @@ vout holds at vout while en is high, so the footer drop is set by a 1 V gate
 once vout is up. en low pulls fg to ground, so F2 still cuts the pair off when
 disabled. The oscillator cell gained a vout port for the driver.
 
-3.3 The oscillator can't sustain at 300 mV with its gates biased at vin
+4.3 The oscillator can't sustain at 300 mV with its gates biased at vin
 ----------------------------------------------------------------------
 
 Cause: with the gates biased from en (at vin) the gate peaks of about 0.5 V
@@ -123,15 +163,15 @@ at 1.0 V the first oscillator cut died within 5 ns at 300 mV (tt) and
 sustained at 400 mV (1.18 mA from vin). From rest it self-started only from
 about 0.7 V.
 
-Fix: the gates are biased from a node gb near 0.5 V, set by a long
+Fix: the gates are biased from a node gb near 0.52 V, set by a long
 diode-connected device in the pair's p-well fed from fg through 4 Mohm. With
 vout held at 1.0 V the oscillator then runs at 300 mV (tt) with 0.61 V
 peak-to-peak clocks, 0.60 mA from vin and 9 mV across the footers (hand run of
 osc, spirals and pump; gate bias swept 0.40 to 0.60 V, best pump output near
 0.50 to 0.55 V). The cost is that gb needs vout, so there is no cold start
-from 0 V (section 3.8).
+from 0 V (section 4.8).
 
-3.4 Footer driver held the oscillator on after hand-over
+4.4 Footer driver held the oscillator on after hand-over
 --------------------------------------------------------
 
 Cause: the first stage of the footer driver is ratioed against a keeper whose
@@ -144,7 +184,7 @@ Fix: a second long pfet from vout with its gate on en. It passes about 12 nA
 with en low and vout at 1.0 V, and a quarter of that with en high. ``modes``
 now shows fg falling 0.8 us after en and the clocks stopped at 2 us (tt).
 
-3.5 Kit p-well to deep n-well diode
+4.5 Kit p-well to deep n-well diode
 -----------------------------------
 
 Cause: sky130_fd_pr__model__parasitic__diode_pw2dn carries no DC current in
@@ -155,7 +195,7 @@ Fix: the p-well junction is modelled by its zero-bias capacitance (0.39 pF
 for a 30 x 30 um well). It can't forward-bias, since en never rises above
 vin.
 
-3.6 Tank kick from the operating point
+4.6 Tank kick from the operating point
 --------------------------------------
 
 Cause: an initial condition of 0 V on one drain forces 24 mA through a spiral
@@ -165,7 +205,7 @@ drove the tank to 3.5 V peak to peak and pulled en down.
 Fix: the whole-circuit benches start each drain only 10 mV off vin, as noise
 would, and the oscillator grows from there.
 
-3.7 Pump current
+4.7 Pump current
 ----------------
 
 Cause: in the first pump the switch gates were taken from the neighbouring
@@ -185,10 +225,10 @@ clock load per side (tt, 0.55 V sine clocks through 50 ohm).
 Open: at 600 mV a pfet drain rises 0.45 to 0.56 V above its n-well, over the
 0.4 V limit on forward bias (hand run, vout held at 1.9 V, 91 uA).
 
-3.8 No cold start within the input range
+4.8 No cold start within the input range
 ----------------------------------------
 
-Cause: sections 3.1 and 3.3. ``make cold`` runs the whole circuit from
+Cause: sections 4.1 and 4.3. ``make cold`` runs the whole circuit from
 vout = 0 V with the harvester connected, 2 us at tt. At 300 mV and at 600 mV
 gb stays at ground (2.7 mV and 20 mV at 2 us), the clocks do not start, and
 vout stays near ground. The record is the run ``cold`` at tt, vdd 0.3 and
@@ -198,7 +238,7 @@ Fix: none yet. A start needs either an output precharged to about 0.9 V or a
 gate bias that does not wait for vout. The row cold_start_model belongs to the
 model, which is not built yet.
 
-3.9 Clamp over temperature
+4.9 Clamp over temperature
 --------------------------
 
 Cause: two diode-connected npn_05v5 (W 1, L 1) in series draw 0.53 uA at
@@ -210,7 +250,7 @@ pnp 113 uA at 1.40 V, and 1 um2 p+/n-well diodes under 1.4 uA even at 1.90 V.
 
 Fix: open. With 6 uA from the pump the output rows still hold at tt.
 
-3.10 Power-good delay
+4.10 Power-good delay
 ---------------------
 
 Cause: the detector's comparator moves its output only 50 times its input,
@@ -220,3 +260,37 @@ stage. Bench ``pgdelay`` gives 269 ns on a 0.2 mV/ns ramp and 280 ns on a
 100 mV step (tt), against 100 ns. Doubling and tripling the tail current,
 smaller inverters and a capacitor across the core's resistor gave 289 to
 350 ns, or broke the 1 uA budget or the low state at low vout.
+
+Fix: the core, not the comparator, was the main lag. Run alone on the
+0.2 mV/ns ramp, the core's difference voltage reached its static value 396 ns
+after vout did, and the bench saw about two thirds of that. A 50 fF MIM from
+vout to the core's upper node cancels most of it (an AC sweep at 0.97 V gave a
+lag of 227 ns with no capacitor, 57 ns with 16 um2 and 15 ns with 36 um2).
+The comparator became a pair with a built-in 3:2 offset that holds pg low
+where the core's difference is near 0 (below about 0.45 V of vout), a load
+of diode and cross-coupled pfet cells (about 6 mV of input hysteresis), and a
+push-pull gain stage. The hysteresis switch in r0 is driven from pg itself,
+because an initial condition on pg can't hold a detector whose switch is
+driven from an inner node (the operating point fell back to a transient one
+and started pg high).
+
+Result (run ``pgdelay`` at tt): 148 ns on the ramp and 91 ns on the step.
+Open: the ramp delay is over the 100 ns budget; iq is 0.91 uA at 0.9 V and
+27 C but 1.10 uA at 0 C and 1.44 uA at ff, 0 C (budget 1 uA); the spread of
+the threshold over 30 seeds doubled to 22 mV (sd) because the load cells are
+small; one seed at 0 C gives 48 mV of hysteresis; at ff, 70 C leakage gives a
+false high from 0.2 V.
+
+4.11 Startup at 250 mV
+----------------------
+
+Cause: at 250 mV the clocks can't exceed about 2 vin, and the whole circuit
+gave 0.48 V peak to peak (tt). The pump then gives about 2.5 uA at 0.97 V
+against about 2 uA of loads (1 uA, detector 0.9 uA, gate bias feed 0.12 uA),
+so vout rose only 25 mV in 300 ns. A gate bias of 0.49 V gave 0.43 V clocks
+and a falling vout. Wider pump switches (nfet 8 um, pfet 16 um) loaded the
+clocks and gave no more (run ``startup`` at tt, vdd 0.25, probed by hand).
+
+Fix: open. The gate bias was raised to 0.52 V (the longest lvt diode the kit
+models) and the pfet output switches widened to 16 um, which gave the most at
+both inputs. Row pg_delay_250mV stays open.

@@ -193,7 +193,7 @@ to 21).
      - high
      - Partly fixed: a second 4 Mohm feed from en to the gate bias, so the
        gates sit near vin when vout is 0 V. A start within the input range
-       is still out of reach (design notes, section 3.8).
+       is still out of reach (design notes, section 4.8).
      - ``make cold`` at 300 and 600 mV; row osc_startup_250mV (open);
        row cold_start_model (model, not built yet).
    * - 16

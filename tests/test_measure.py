@@ -141,7 +141,15 @@ def test_falling_edge_is_not_an_assertion():
     assert measure.first_assertion(time, pg_falling_first, vout) is None
 
 
+def write_threshold(folder, rise):
+    ramp = [1.2 * index / 1200 for index in range(1201)]
+    detector = [level if level >= rise else 0.0 for level in ramp]
+    lines = [f"{index * 1e-8:.6g} {level:.6g} {index * 1e-8:.6g} {value:.6g}" for index, (level, value) in enumerate(zip(ramp, detector))]
+    (folder / "threshold.txt").write_text("\n".join(lines) + "\n")
+
+
 def test_startup_reads_both_domains(tmp_path):
+    write_threshold(tmp_path, 1.00)
     time = steps(300e-9, 3000)
     vout = [0.95] * len(time)
     vddio = [1.8] * len(time)
@@ -152,6 +160,7 @@ def test_startup_reads_both_domains(tmp_path):
 
 
 def test_startup_keeps_domains_apart(tmp_path):
+    write_threshold(tmp_path, 1.00)
     time = steps(300e-9, 3000)
     vout = [0.95] * len(time)
     vddio = [1.8] * len(time)
@@ -221,3 +230,73 @@ def test_detector_that_never_trips_gives_no_threshold(tmp_path):
     vout = triangle(1.3, 1300)
     write(tmp_path, list(range(len(vout))), vout, [0.0] * len(vout))
     assert measure.pgood(tmp_path) == {}
+
+
+# ---------------------------------------------------------------------------
+# Oscillator swing and frequency
+# ---------------------------------------------------------------------------
+
+def tank(amplitude_clk, amplitude_clkb, frequency_hz, supply=0.3, stop=300e-9, step=5e-12):
+    import math
+    time = [index * step for index in range(int(stop / step) + 1)]
+    clk = [supply + amplitude_clk * math.sin(2 * math.pi * frequency_hz * t) for t in time]
+    clkb = [supply - amplitude_clkb * math.sin(2 * math.pi * frequency_hz * t) for t in time]
+    return time, [supply] * len(time), clk, clkb
+
+
+def test_oscstart_known_answer(tmp_path):
+    time, supply, clk, clkb = tank(0.3, 0.3, 1.6e9)
+    write(tmp_path, time, supply, clk, clkb)
+    figures = measure.oscstart(tmp_path)
+    assert figures["swing_ratio"] == pytest.approx(2.0, rel=0.01)
+    assert figures["freq_ghz"] == pytest.approx(1.6, rel=0.01)
+
+
+def test_oscstart_takes_the_smaller_side_in_both_orders(tmp_path):
+    time, supply, clk, clkb = tank(0.3, 0.15, 1.2e9)
+    write(tmp_path, time, supply, clk, clkb)
+    first = measure.oscstart(tmp_path)
+    write(tmp_path, time, supply, clkb, clk)
+    second = measure.oscstart(tmp_path)
+    assert first["swing_ratio"] == pytest.approx(1.0, rel=0.01)
+    assert second["swing_ratio"] == pytest.approx(1.0, rel=0.01)
+    assert first["freq_ghz"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_oscstart_noise_reads_as_no_oscillation(tmp_path):
+    time, supply, clk, clkb = tank(0.001, 0.001, 1.6e9)
+    write(tmp_path, time, supply, clk, clkb)
+    figures = measure.oscstart(tmp_path)
+    assert figures["freq_ghz"] == 0.0
+    assert figures["swing_ratio"] == pytest.approx(0.00667, rel=0.02)
+
+
+def test_frequency_ignores_a_single_edge():
+    time = steps(20e-9, 2000)
+    edge = [-1.0 if t < 10e-9 else 1.0 for t in time]
+    assert measure.frequency(time, edge, 0, 20e-9, 0.25) == 0.0
+
+
+def test_startup_refuses_a_false_low_threshold(tmp_path):
+    write_threshold(tmp_path, 0.30)
+    time = steps(300e-9, 300)
+    vout = [0.25] * len(time)
+    write(tmp_path, time, vout, [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
+    with pytest.raises(measure.MeasureError, match="below 0.88"):
+        measure.startup(tmp_path)
+
+
+def test_startup_refuses_a_wrong_start_point(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    time = steps(300e-9, 300)
+    vout = [0.90] * len(time)
+    write(tmp_path, time, vout, [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
+    with pytest.raises(measure.MeasureError, match="not 50 mV below"):
+        measure.startup(tmp_path)
+
+
+def test_startup_needs_its_threshold_run(tmp_path):
+    time = steps(300e-9, 300)
+    write(tmp_path, time, [0.95] * len(time), [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
+    with pytest.raises(measure.MeasureError, match="threshold.txt is missing"):
+        measure.startup(tmp_path)

@@ -24,7 +24,7 @@ The macro is a first cut on transistors. It runs at the typical corner from an o
                                      test, vddio --+--> atest
 ```
 
-The oscillator takes vout as well as en: a driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, section 3).
+The oscillator takes vout as well as en: a driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3).
 
 ## 2. Pins
 
