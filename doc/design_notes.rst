@@ -229,10 +229,14 @@ Open: at 600 mV a pfet drain rises 0.45 to 0.56 V above its n-well, over the
 ----------------------------------------
 
 Cause: sections 4.1 and 4.3. ``make cold`` runs the whole circuit from
-vout = 0 V with the harvester connected, 2 us at tt. At 300 mV and at 600 mV
-gb stays at ground (2.7 mV and 20 mV at 2 us), the clocks do not start, and
-vout stays near ground. The record is the run ``cold`` at tt, vdd 0.3 and
-0.6.
+vout = 0 V with the harvester connected, a 1 Mohm load and the tank 10 mV off
+balance, for 2 us at tt. At 300 mV the gate bias settles at 0.20 V and at
+600 mV at 0.31 V (en sags through the strap, since the p-well forward-biases
+the sources), the clocks do not start (below 1 uV peak to peak at 2 us), and
+vout stays at 8 and 15 mV. The record is the run ``cold`` at tt, vdd 0.3 and
+0.6, of the current netlists. With its gates biased from en through 37 kohm
+the first oscillator cut started from noise only from about 0.7 V (run
+``oscstart`` at tt, vdd 0.6 to 1.0).
 
 Fix: none yet. A start needs either an output precharged to about 0.9 V or a
 gate bias that does not wait for vout. The row cold_start_model belongs to the
