@@ -63,7 +63,7 @@ The footer must pass the pair's current, about 0.5 mA at 300 mV, with at most
 20 mV across it (15 mV in the budget). Gated from en at the input level, the
 best case is L = 0.5 um at 1.6 nA/um (ss, 0 C, 15 mV, body forward by 0.3 V),
 so 0.5 mA needs about 310 mm of width, and 76 mm at tt. Its gate would put
-hundreds of picofarads on en behind the 300 kohm strap. Off at ff, 70 C the
+hundreds of picofarads on en behind the strap. Off at ff, 70 C the
 same device leaks 12 pA/um, so leakage is not what limits it. The footer can't
 meet the drop from an input-level gate at any corner.
 
@@ -222,8 +222,11 @@ to 288 fF so that the flying swing stays at 0.51 V from a 0.55 V clock.
 ``pumpchain`` gives 5.98 uA at 1.0 V and 5.82 uA at 1.45 V with 0.22 pF of
 clock load per side (tt, 0.55 V sine clocks through 50 ohm).
 
+The pfet output switches were later widened to 16 um (section 4.11).
+
 Open: at 600 mV a pfet drain rises 0.45 to 0.56 V above its n-well, over the
-0.4 V limit on forward bias (hand run, vout held at 1.9 V, 91 uA).
+0.4 V limit on forward bias (hand run of the 8 um version, vout held at 1.9 V,
+91 uA).
 
 4.8 No cold start within the input range
 ----------------------------------------

@@ -46,7 +46,7 @@ yet names that part, and the part stands in ``signoff/pending``.
      - high
      - No buffer. en drives the footer gate and p-well directly, strapped to
        vin by the node. The tester raises en and start on one tclk edge.
-     - Benches tie en to vin through the 300 kohm strap, so its current counts
+     - Benches tie en to vin through the 100 kohm strap, so its current counts
        in iin_300mV_typical and iin_disabled.
    * - 4
      - Four 1.1 Mohm units draw 0.513 uA at ff, 70 C, low res.
@@ -135,9 +135,10 @@ Each was checked against the design as built.
        node pulls en low, and a bench that drives en directly omits its
        current. A resistor large enough for 10 uA disabled slows en.
      - high
-     - The strap is 300 kohm (2 uA at 600 mV, inside the disabled budget). en
-       loads only the cold-start footer, the p-well and the gate bias, so its
-       time constant stays near 150 ns. Every bench feeds en through it.
+     - The strap is 100 kohm (6.0 uA at 600 mV, ff, 70 C, inside the
+       10 uA). en loads the cold-start footer, the p-well and the n+
+       junctions in it, 1.1 to 1.65 pF, so its time constant is about
+       150 ns. Every bench feeds en through the strap.
      - Benches ``disabled`` (strap current inside iin_ua), ``loaded``,
        ``startup``, ``oscstart``. The en rise in the cold-start time belongs
        to the model (not built yet).
