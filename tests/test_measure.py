@@ -148,26 +148,17 @@ def write_threshold(folder, rise):
     (folder / "threshold.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_startup_reads_both_domains(tmp_path):
+@pytest.mark.parametrize("pg_at, pgt_at", [(120, 135), (135, 120)])
+def test_startup_keeps_the_domains_apart(tmp_path, pg_at, pgt_at):
     write_threshold(tmp_path, 1.00)
     time = steps(300e-9, 3000)
     vout = [0.95] * len(time)
     vddio = [1.8] * len(time)
-    write(tmp_path, time, vout, delayed_edge(time, 120e-9, 0.95), delayed_edge(time, 135e-9, 1.8), vddio)
+    write(tmp_path, time, vout, delayed_edge(time, pg_at * 1e-9, 0.95), delayed_edge(time, pgt_at * 1e-9, 1.8), vddio)
     figures = measure.startup(tmp_path)
-    assert figures["t_pg_ns"] == pytest.approx(120, abs=0.2)
-    assert figures["t_pgt_ns"] == pytest.approx(135, abs=0.2)
-
-
-def test_startup_keeps_domains_apart(tmp_path):
-    write_threshold(tmp_path, 1.00)
-    time = steps(300e-9, 3000)
-    vout = [0.95] * len(time)
-    vddio = [1.8] * len(time)
-    write(tmp_path, time, vout, delayed_edge(time, 135e-9, 0.95), delayed_edge(time, 120e-9, 1.8), vddio)
-    figures = measure.startup(tmp_path)
-    assert figures["t_pg_ns"] == pytest.approx(135, abs=0.2)
-    assert figures["t_pgt_ns"] == pytest.approx(120, abs=0.2)
+    assert figures["t_pg_ns"] == pytest.approx(pg_at, abs=0.2)
+    assert figures["t_pgt_ns"] == pytest.approx(pgt_at, abs=0.2)
+    assert figures["vth_ramp_v"] == pytest.approx(1.00, abs=0.002)
 
 
 # ---------------------------------------------------------------------------
@@ -277,21 +268,12 @@ def test_frequency_ignores_a_single_edge():
     assert measure.frequency(time, edge, 0, 20e-9, 0.25) == 0.0
 
 
-def test_startup_refuses_a_false_low_threshold(tmp_path):
-    write_threshold(tmp_path, 0.30)
+@pytest.mark.parametrize("rise, start, says", [(0.30, 0.25, "below 0.88"), (1.00, 0.90, "not 50 mV below")])
+def test_startup_refuses_a_bad_start(tmp_path, rise, start, says):
+    write_threshold(tmp_path, rise)
     time = steps(300e-9, 300)
-    vout = [0.25] * len(time)
-    write(tmp_path, time, vout, [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
-    with pytest.raises(measure.MeasureError, match="below 0.88"):
-        measure.startup(tmp_path)
-
-
-def test_startup_refuses_a_wrong_start_point(tmp_path):
-    write_threshold(tmp_path, 1.00)
-    time = steps(300e-9, 300)
-    vout = [0.90] * len(time)
-    write(tmp_path, time, vout, [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
-    with pytest.raises(measure.MeasureError, match="not 50 mV below"):
+    write(tmp_path, time, [start] * len(time), [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
+    with pytest.raises(measure.MeasureError, match=says):
         measure.startup(tmp_path)
 
 
