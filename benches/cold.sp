@@ -1,4 +1,7 @@
-* cold: whole circuit from 0 V output, harvester connected
+cold: whole circuit from 0 V output, harvester connected
+* ---------------------------------------------------------------------------
+* cold.sp: whole-circuit start from 0 V output
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.3 vtest=1.8

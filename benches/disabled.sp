@@ -1,4 +1,7 @@
-* disabled: input current at 600 mV with en pulled low
+disabled: input current at 600 mV with en pulled low
+* ---------------------------------------------------------------------------
+* disabled.sp: input current with en pulled low
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.6 vtest=1.8

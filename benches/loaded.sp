@@ -1,4 +1,7 @@
-* loaded: output at 300 mV delivering 2 uA
+loaded: output at 300 mV delivering 2 uA
+* ---------------------------------------------------------------------------
+* loaded.sp: whole-circuit output at 300 mV and 2 uA
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.3 vtest=1.8

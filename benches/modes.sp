@@ -1,4 +1,7 @@
-* modes: supply and mode sequences across the two domains
+modes: supply and mode sequences across the two domains
+* ---------------------------------------------------------------------------
+* modes.sp: supply and mode sequences
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.3 vtest=1.8

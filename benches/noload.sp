@@ -1,4 +1,7 @@
-* noload: highest output at 600 mV with no load
+noload: highest output at 600 mV with no load
+* ---------------------------------------------------------------------------
+* noload.sp: whole-circuit output at 600 mV, no load
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.6 vtest=1.8

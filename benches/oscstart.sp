@@ -1,4 +1,7 @@
-* oscstart: oscillator and pump from rest, started by seeded tank noise
+oscstart: oscillator and pump from rest, started by seeded tank noise
+* ---------------------------------------------------------------------------
+* oscstart.sp: oscillator and pump started by tank noise
+* ---------------------------------------------------------------------------
 .include ../spice/spiral10n.spice
 .include ../spice/osc.spice
 .include ../spice/pump.spice

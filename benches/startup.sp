@@ -1,4 +1,7 @@
-* startup: power-good delay from 50 mV below the rising threshold
+startup: power-good delay from 50 mV below the rising threshold
+* ---------------------------------------------------------------------------
+* startup.sp: whole-circuit power-good delay
+* ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.3 vtest=1.8
