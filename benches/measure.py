@@ -207,6 +207,16 @@ def loaded(folder):
     }
 
 
+def noload(folder):
+    time, (vout,) = read_waves(folder / "waves.txt", 1)
+    stop = time[-1]
+    start = stop - 50e-9
+    return {
+        "vout_max_v": max(v for _, v in _window(time, vout, start, stop)),
+        "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,
+    }
+
+
 def pgood(folder):
     _, (vout, pg) = read_waves(folder / "waves.txt", 2)
     rise, fall = thresholds(vout, pg)
@@ -236,7 +246,7 @@ def oscstart(folder):
     return {"swing_ratio": swing / supply[0], "freq_ghz": frequency(time, difference, start, stop, level) / 1e9}
 
 
-BENCHES = {"oscstart": oscstart, "startup": startup, "loaded": loaded, "pgood": pgood, "pgstart": pgstart}
+BENCHES = {"oscstart": oscstart, "startup": startup, "loaded": loaded, "noload": noload, "pgood": pgood, "pgstart": pgstart}
 
 
 def main(argv):

@@ -13,7 +13,6 @@ noload: highest output at 600 mV with no load
 .control
 save v(vout)
 tran 0.01n 300n
-meas tran vout_max_v max v(vout) from=250n to=300n
-meas tran vout_end_v find v(vout) at=300n
+wrdata waves.txt v(vout)
 .endc
 .end

@@ -6,9 +6,9 @@ pumpstage: one pump stage with its gate boost
 * the supply current plus the output current. The boost nodes start where
 * the operating point puts them.
 .param vdd    = 0.3
-* The oscillator at 300 mV did not sustain with the pump as its load, so
-* the clocks take its budgeted swing, 0.55 V peak to peak behind 50 ohm.
-.param clkpp  = 0.55
+* The whole circuit gives clocks of about 2 vdd - 0.03 V peak to peak at tt
+* (0.56 V at 300 mV, 0.48 V at 250 mV), here behind 50 ohm.
+.param clkpp  = {2*vdd-0.03}
 .param freq   = 1.6e9
 .param vstep  = 0.2
 

@@ -40,9 +40,8 @@ meas tran itest avg i(vvout) from=110u to=120u
 meas tran va find v(atest) at=120u
 meas tran vo find v(vout) at=120u
 let idiv_ua = -itest*1e6
-let err = abs(va/(vo/4) - 1)*100
-set err_high = $&err
-print idiv_ua
+let error_pct = abs(va/(vo/4) - 1)*100
+print idiv_ua error_pct
 
 * test mode at 1.0 V
 alterparam vset = 1.0
@@ -50,8 +49,8 @@ reset
 tran 50n 120u 0 200n
 meas tran va find v(atest) at=120u
 meas tran vo find v(vout) at=120u
-let err = abs(va/(vo/4) - 1)*100
-set err_low = $&err
+let error_pct = abs(va/(vo/4) - 1)*100
+print error_pct
 
 * outside test mode, vddio at 0 V
 alterparam vset = 1.95
@@ -60,22 +59,15 @@ alterparam vtst = 0
 reset
 tran 50n 20u 0 200n
 meas tran iz avg i(vvout) from=15u to=20u
-set ioff_zero = $&iz
+let ioff_na = -iz*1e9
+print ioff_na
 
 * outside test mode, vddio open
 alterparam rdio = 1e12
 reset
 tran 50n 20u 0 200n
 meas tran io avg i(vvout) from=15u to=20u
-set ioff_open = $&io
-
-let e1 = $err_high
-let e2 = $err_low
-let error_pct = e1*(e1 gt e2) + e2*(e1 le e2)
-let i1 = -$ioff_zero*1e9
-let i2 = -$ioff_open*1e9
-let ioff_na = i1*(i1 gt i2) + i2*(i1 le i2)
-print error_pct
+let ioff_na = -io*1e9
 print ioff_na
 .endc
 

@@ -73,14 +73,15 @@ Gated at 1.0 V, the same device at L = 0.15 um carries 9.6 uA/um at 15 mV
 2.2 Pump stage
 --------------
 
-Bench ``pumpstage`` drives one stage from 0.40 V peak-to-peak sine clocks at
-250 mV, ss, 0 C and holds its output 0.2 V above its input. The first stage
-design (gates boosted from the neighbouring stages, 79 fF flying capacitors)
-gave 0.33 uA against the budget of 6 uA (run ``pumpstage`` at ss_cold,
-vdd = 0.25). The budget can't be met with low-Vt switches driven by a 0.4 V
-clock at ss, 0 C, where nfet_01v8_lvt gives about 13 nA/um at 0.4 V. The
-switch style was therefore chosen at tt: a local gate boost in every stage
-(section 4.7).
+Bench ``pumpstage`` drives one stage from sine clocks of 2 vdd - 0.03 V peak
+to peak (0.47 V at 250 mV, the swing that the whole circuit gives at tt) and
+holds its output 0.2 V above its input. The budget at 250 mV, ss, 0 C is
+6 uA. The first stage design (gates boosted from the neighbouring stages,
+79 fF flying capacitors, 0.40 V clocks) gave 0.33 uA. The stage as built (a
+gate boost in every stage, section 4.7) gives 0.31 uA at ss, 0 C and
+1.99 uA at tt (runs ``pumpstage`` at ss_cold and tt, vdd 0.25). The budget
+can't be met with low-Vt switches at ss, 0 C, where nfet_01v8_lvt gives about
+13 nA/um at 0.4 V, and the switch style was chosen for the typical corner.
 
 3. Sizes
 ========
@@ -107,7 +108,7 @@ stands beside its device in the netlist.
      - Flying swing 0.51 V from a 0.55 V clock; 0.65 to 0.7 V of nfet drive.
    * - clamp
      - Two diode-connected npn_05v5 W 1 L 1 in series.
-     - 0.53 uA at 1.40 V and 594 uA at 1.90 V (tt, 27 C).
+     - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt).
    * - pgood
      - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
        MIM, comparator with a 3:2 built-in offset and a regenerative load,
@@ -116,12 +117,13 @@ stands beside its device in the netlist.
    * - lshift
      - Cross-coupled vddio stage with lvt pull-downs of 1 um and a keeper
        that gives the low state while vout is 0 V.
-     - Delay 0.8 ns rising, 2.7 ns falling (tt).
+     - Delay 0.8 ns rising, 2.7 ns falling (hand run, tt).
    * - testpath
      - Four res_high_po_0p35 units of l = 1507 um (1.5 Mohm, measured
        995 ohm/um at tt), lvt pfet 4 / 1 top switch, lvt pass gate 1 / 0.15,
        1 Mohm pull-down on test.
-     - 0.32 uA at 1.95 V, 0.25% ratio error, 0.05 nA off (tt).
+     - 0.32 uA at 1.95 V, 0.25% ratio error, 0.05 nA off (bench
+       ``testpath``, tt).
 
 4. Design failures
 ==================
@@ -249,8 +251,9 @@ model, which is not built yet.
 --------------------------
 
 Cause: two diode-connected npn_05v5 (W 1, L 1) in series draw 0.53 uA at
-1.40 V and 594 uA at 1.90 V at tt, 27 C, but 8.6 uA at 1.40 V at ff, 70 C and
-6.9 uA at ss, 70 C, against a budget of 5 uA. Two junctions give a current
+1.40 V and 594 uA at 1.90 V at tt, 27 C, and 8.6 uA at 1.40 V at ff, 70 C
+(bench ``clamp`` at tt and ff_hot), and 6.9 uA at ss, 70 C (hand run),
+against a budget of 5 uA. Two junctions give a current
 ratio of about 67 between 1.40 V at 70 C and 1.90 V at 0 C, and scaling moves
 both ends together. Two small pnp (W 0.68) gave 9.8 uA and 154 uA, two large
 pnp 113 uA at 1.40 V, and 1 um2 p+/n-well diodes under 1.4 uA even at 1.90 V.

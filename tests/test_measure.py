@@ -95,6 +95,22 @@ def test_loaded_known_answer(tmp_path):
     assert figures["vout_slope_mv_per_us"] == pytest.approx(100)
 
 
+def test_noload_takes_the_highest_point_of_the_window(tmp_path):
+    time = steps(300e-9, 3000)
+    vout = [1.95 - 1e5 * t + (0.02 if abs(t - 270e-9) < 1e-12 else 0.0) for t in time]
+    write(tmp_path, time, vout)
+    figures = measure.noload(tmp_path)
+    assert figures["vout_max_v"] == pytest.approx(1.95 - 1e5 * 270e-9 + 0.02, abs=1e-6)
+    assert figures["vout_slope_mv_per_us"] == pytest.approx(-100, rel=0.02)
+
+
+def test_noload_ignores_a_peak_before_the_window(tmp_path):
+    time = steps(300e-9, 3000)
+    vout = [2.5 if t < 100e-9 else 1.90 for t in time]
+    write(tmp_path, time, vout)
+    assert measure.noload(tmp_path)["vout_max_v"] == pytest.approx(1.90)
+
+
 # ---------------------------------------------------------------------------
 # Delay to the first assertion
 # ---------------------------------------------------------------------------
