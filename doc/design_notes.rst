@@ -100,12 +100,13 @@ stands beside its device in the netlist.
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
        4 Mohm from fg and from en. Footers 200 um (en) and 100 um (fg).
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
-       a 1.0 V gate (ss, 0 C).
+       a 1.0 V gate at ss, 0 C (gm/ID tables).
    * - pump
      - Six stages. Flying MIM 12 x 12 um (288 fF) a side. nfet 4 um / 0.15
        with boosted gates (two 50 fF boost nodes a stage), pfet 16 um / 0.35
        gated from the opposite flying node. Wells at the stage output.
-     - Flying swing 0.51 V from a 0.55 V clock; 0.65 to 0.7 V of nfet drive.
+     - Flying swing 0.51 V from a 0.55 V clock and 0.65 to 0.7 V of nfet
+       drive (bench ``pumpstage``, tt, 0.55 V clocks).
    * - clamp
      - Two diode-connected npn_05v5 W 1 L 1 in series.
      - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt).
@@ -113,7 +114,7 @@ stands beside its device in the netlist.
      - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
        MIM, comparator with a 3:2 built-in offset and a regenerative load,
        push-pull gain stage, hysteresis switch on r0.
-     - Threshold 1.00 V, hysteresis 70 to 150 mV, 1 uA.
+     - The budget: threshold 1.00 V, hysteresis 70 to 150 mV, 1 uA.
    * - lshift
      - Cross-coupled vddio stage with lvt pull-downs of 1 um and a keeper
        that gives the low state while vout is 0 V.
