@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * osc.spice: bulk-switched inductive-load oscillator
 * ---------------------------------------------------------------------------
-* Every nfet below sits in one isolated p-well tied to en, which forward-
-* biases the sources by about vin while enabled and grounds the well when
-* disabled. The deep n-well sits at vin.
+* The pair, the footers, the bias diode and the driver's input device sit in
+* one isolated p-well tied to en, which forward-biases the sources by about
+* vin while enabled and grounds the well when disabled. The deep n-well sits
+* at vin.
 
 .subckt osc vin en vout clk clkb vss
 
@@ -48,9 +49,9 @@ xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
 * At a gate bias of vin the pair can neither start nor sustain below about
 * 0.4 V, so the bias comes from fg, which follows vout while en is high.
 * A long diode-connected device in the pair's p-well sets it near 0.52 V,
-* where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). The second feed from en
-* gives the gates a bias at vin when vout is at 0 V, for a restart at the
-* top of the input range.
+* where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). The second feed
+* from en gives the gates a bias at vin when vout is at 0 V, for a restart
+* at the top of the input range.
 xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
 xrefen   en    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
 xgbias   gb    gb     vss   en  sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lgbias} nf=1
@@ -95,10 +96,11 @@ xdriven  fg    hold   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 * p-well 30 x 30 um inside a deep n-well 40 x 40 um
 * The kit's pw2dn diode carries no DC current in ngspice and leaves its
 * nodes singular, so the p-well junction is its zero-bias capacitance
-* (0.38 fF/um2 over 900 um2, 0.37 fF/um over 120 um). It never forward-
-* biases because en can't rise above vin.
+* (0.38 fF/um2 over 900 um2, 0.37 fF/um over 120 um). It can't forward-bias,
+* because the gate bias feed lifts en at most a few mV above vin.
 cwell    en    vin    0.39p
-xdeep    vss   vin    sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 perim=160
+* the diode takes its area in m2 and its perimeter in m
+xdeep    vss   vin    sky130_fd_pr__model__parasitic__diode_ps2dn area=1600e-12 perim=160e-6
 
 * ---------------------------------------------------------------------------
 * Wire loads
