@@ -24,7 +24,7 @@ The macro is a first cut on transistors. It runs at the typical corner from an o
                                      test, vddio --+--> atest
 ```
 
-The oscillator takes vout as well as en: a driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3).
+The oscillator also takes vout. A driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3).
 
 ## 2. Results
 
@@ -93,7 +93,7 @@ make startup    # start-up bench at typical, plot in build/startup.png
 make test       # tests of the measurement code, then signoff run on every configuration
 ```
 
-`make cold` runs the whole circuit from 0 V (too long for CI; its result is recorded in the design notes), and `make gmid` regenerates the gm/ID tables.
+`make startup` prints the rows of the bench at typical. Row pg_delay_250mV is still open there, so signoff exits 1, which make reports as an ignored error before it draws the plot. `make cold` runs the whole circuit from 0 V (too long for CI; its result is recorded in the design notes), and `make gmid` regenerates the gm/ID tables.
 
 ## 6. Sign-off
 
