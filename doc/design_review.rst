@@ -9,8 +9,9 @@ seskickstart design review
 1. Plan review
 ==============
 
-The plan was given, with the specification, to reviewers who had no part in
-it. Each finding below came with a concrete failing case. The table gives the
+The plan was reviewed against the specification before any design work, by
+a review that had no part in the plan. Each finding below came with a
+concrete failing case. The table gives the
 case, its severity, the fix taken into the design, and the bench, row, test or
 run that shows it if it comes back. A cover that belongs to a part not built
 yet names that part, and the part stands in ``signoff/pending``.
@@ -160,11 +161,11 @@ Each was checked against the design as built.
 The gm/ID tables showed that the plan's footer and start-up can't work at the
 specification's inputs on this kit (finding 14). The oscillator was changed:
 a second footer gated from vout by an en-controlled driver, the pair's gates
-biased near 0.5 V from that driver, and the node's strap fixed. The
-specification and the changed plan were then given to a reviewer who had no
-part in the change, with the instruction to break it. Its cases were worked
-by hand and by short ngspice runs on the cells of that moment (findings 15
-to 21).
+biased near 0.5 V from that driver, and the node's strap fixed. The changed
+plan was then reviewed against the specification afresh, by a review that
+had no part in the change and set out to break it. Its cases were worked by
+hand and by short ngspice runs on the cells of that moment (findings 15 to
+21).
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +248,7 @@ to 21).
        ff 0 and 70 C ran clean, and ``loaded`` ran at ss_cold and ff_hot.
      - Every signoff run at ss_cold and ff_hot.
 
-The reviewer also checked, and found no fault in, the oscillator running at
+That review also checked, and found no fault in, the oscillator running at
 300 mV (0.56 to 0.67 V peak to peak, 0.68 mA, 10 mV across the footers), at
 250 mV, ss, 0 C with vout from 0.95 to 1.25 V (0.45 to 0.54 V peak to peak),
 the gate bias over corners (0.47 to 0.55 V), the load of the bias branch on
