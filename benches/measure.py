@@ -171,7 +171,7 @@ def frequency(time, values, start, stop, level):
 # Benches
 # ---------------------------------------------------------------------------
 
-# shares the lowest threshold that the specification allows
+# lowest rising threshold that the specification allows
 LOWEST_THRESHOLD_V = 0.88
 
 
@@ -195,13 +195,17 @@ def startup(folder):
     return figures
 
 
+def last_50ns(time):
+    return time[-1] - 50e-9, time[-1]
+
+
 def loaded(folder):
     time, (vout, iin, tail) = read_waves(folder / "waves.txt", 3)
-    stop = time[-1]
-    start = stop - 50e-9
+    start, stop = last_50ns(time)
+    # ngspice counts the current that the generator delivers as negative
     return {
         "vout_v": mean(time, vout, start, stop),
-        "iin_ma": abs(mean(time, iin, start, stop)) * 1e3,
+        "iin_ma": -mean(time, iin, start, stop) * 1e3,
         "footer_drop_mv": mean(time, tail, start, stop) * 1e3,
         "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,
     }
@@ -209,8 +213,7 @@ def loaded(folder):
 
 def noload(folder):
     time, (vout,) = read_waves(folder / "waves.txt", 1)
-    stop = time[-1]
-    start = stop - 50e-9
+    start, stop = last_50ns(time)
     return {
         "vout_max_v": max(v for _, v in _window(time, vout, start, stop)),
         "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,

@@ -41,7 +41,11 @@ alterparam tio = 2n
 alterparam thand = 2n
 reset
 tran 0.05n 300n
-meas tran pgt_cold_v max v(pg_t) from=20n to=300n
+meas tran vio_end find v(vddio) at=300n
+let vio_on = 0.9 * vio_end
+meas tran t_io_on when v(vddio)=$&vio_on rise=1
+meas tran pgt_powerup_v max v(pg_t) from=0 to=$&t_io_on
+meas tran pgt_cold_v max v(pg_t) from=$&t_io_on to=300n
 meas tran iio_cold_a avg i(vseqio) from=200n to=300n
 let iio_cold_na = -iio_cold_a * 1e9
 print iio_cold_na

@@ -9,11 +9,12 @@ pgdelay: detector delay on a 0.2 mV/ns ramp and on a 100 mV step
 * ---------------------------------------------------------------------------
 * Sources
 * ---------------------------------------------------------------------------
-* First run: a 65 mV/us ramp from 0.80 V finds the rising threshold.
+* First run: a 10 mV/us ramp from 0.80 V finds the rising threshold. A
+* faster ramp reads it high by the detector's delay, which hides delay here.
 * Later runs start at vstart and move to vstop over trise from t = 10 ns.
 .param vstart = 0.80
 .param vstop  = 1.20
-.param trise  = 6.154u
+.param trise  = 40u
 
 vvout   vsrc  0  pwl(0 {vstart}  10n {vstart}  {10n + trise} {vstop})
 rvout   vsrc  vout  1k
@@ -34,7 +35,7 @@ xshift  vout  pg  vddio  pg_t  0  lshift
 save v(vout) v(pg)
 
 * rising threshold on the slow ramp
-tran 10n 6.2u 0 20n
+tran 10n 40.1u 0 20n
 let half = v(vout) / 2
 meas tran t_rise when v(pg) = half rise=1
 meas tran vth_ramp_v find v(vout) at=t_rise

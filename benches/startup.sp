@@ -7,9 +7,10 @@ startup: power-good delay from 50 mV below the rising threshold
 .param vdd=0.3 vtest=1.8
 .param vio={vtest} iload=1u vstart=0.95 rforce=1e12
 
-* threshold run only: vout forced slowly from 0 V, so that a false high
-* shows as a low threshold
-vforce   force  0      pwl(0 0 20u 1.20)
+* threshold run only: vout forced from 0 V, so that a false high shows as a
+* low threshold, and at 10 mV/us from 0.8 V, so that the detector's delay
+* doesn't read as a higher threshold
+vforce   force  0      pwl(0 0 13u 0.80 48u 1.15)
 rforce   force  vout   {rforce}
 
 .ic v(pg)=0 v(pg_t)=0
@@ -23,7 +24,7 @@ save v(vout) v(pg) v(pg_t) v(vddio)
 * rising threshold, oscillator held off
 alter rforce = 1
 alter renable = 50
-tran 5n 20u
+tran 5n 48u
 wrdata threshold.txt v(vout) v(pg)
 meas tran vth_rise_v find v(vout) when v(pg)=0.5 rise=1
 let vstart_new = vth_rise_v - 0.05

@@ -95,6 +95,12 @@ def test_loaded_known_answer(tmp_path):
     assert figures["vout_slope_mv_per_us"] == pytest.approx(100)
 
 
+def test_loaded_keeps_the_sign_of_the_input_current(tmp_path):
+    time = steps(300e-9, 300)
+    write(tmp_path, time, [1.4] * len(time), [0.8e-3] * len(time), [0.0] * len(time))
+    assert measure.loaded(tmp_path)["iin_ma"] == pytest.approx(-0.8)
+
+
 def test_noload_takes_the_highest_point_of_the_window(tmp_path):
     time = steps(300e-9, 3000)
     vout = [1.95 - 1e5 * t + (0.02 if abs(t - 270e-9) < 1e-12 else 0.0) for t in time]
