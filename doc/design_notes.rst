@@ -185,7 +185,8 @@ the clocks still at 0.59 V peak to peak 70 ns after en fell, with fg at
 
 Fix: a second long pfet from vout with its gate on en. It passes about 12 nA
 with en low and vout at 1.0 V, and a quarter of that with en high. ``modes``
-now shows fg falling 0.8 us after en and the clocks stopped at 2 us (tt).
+showed fg falling 0.8 us after en and the clocks stopped at 2 us (tt), and
+shows 0.25 us with the present netlists.
 
 4.5 Kit p-well to deep n-well diode
 -----------------------------------
@@ -267,8 +268,8 @@ Fix: open. With 6 uA from the pump the output rows still hold at tt.
 Cause: the detector's comparator moves its output only 50 times its input,
 and its input moves 0.25 mV per mV of vout, so on a slow ramp vout must pass
 the trip by about 30 mV before the output swings, with 20 fF on a 4.4 uS
-stage. Bench ``pgdelay`` gives 269 ns on a 0.2 mV/ns ramp and 280 ns on a
-100 mV step (tt), against 100 ns. Doubling and tripling the tail current,
+stage. Bench ``pgdelay`` gave 269 ns on a 0.2 mV/ns ramp and 280 ns on a
+100 mV step (tt, threshold read on a 65 mV/us ramp), against 100 ns. Doubling and tripling the tail current,
 smaller inverters and a capacitor across the core's resistor gave 289 to
 350 ns, or broke the 1 uA budget or the low state at low vout.
 
@@ -285,8 +286,9 @@ because an initial condition on pg can't hold a detector whose switch is
 driven from an inner node (the operating point fell back to a transient one
 and started pg high).
 
-Result (run ``pgdelay`` at tt): 148 ns on the ramp and 91 ns on the step.
-Open: the ramp delay is over the 100 ns budget; iq is 0.91 uA at 0.9 V and
+Result (run ``pgdelay`` at tt): 235 ns on the ramp and 127 ns on the step,
+measured from a threshold read on a 10 mV/us ramp (section 4.12). Open: both
+delays are over the 100 ns budget; iq is 0.91 uA at 0.9 V and
 27 C but 1.10 uA at 0 C and 1.44 uA at ff, 0 C (budget 1 uA); the spread of
 the threshold over 30 seeds doubled to 22 mV (sd) because the load cells are
 small; one seed at 0 C gives 48 mV of hysteresis; at ff, 70 C leakage gives a
@@ -298,10 +300,28 @@ false high from 0.2 V.
 Cause: at 250 mV the clocks can't exceed about 2 vin, and the whole circuit
 gave 0.48 V peak to peak (tt). The pump then gives about 2.5 uA at 0.97 V
 against about 2 uA of loads (1 uA, detector 0.9 uA, gate bias feed 0.12 uA),
-so vout rose only 25 mV in 300 ns. A gate bias of 0.49 V gave 0.43 V clocks
+so vout rose only 20 mV in 300 ns. A gate bias of 0.49 V gave 0.43 V clocks
 and a falling vout. Wider pump switches (nfet 8 um, pfet 16 um) loaded the
 clocks and gave no more (run ``startup`` at tt, vdd 0.25, probed by hand).
 
 Fix: open. The gate bias was raised to 0.52 V (the longest lvt diode the kit
 models) and the pfet output switches widened to 16 um, which gave the most at
 both inputs. Row pg_delay_250mV stays open.
+
+4.12 Thresholds read on a fast ramp
+-----------------------------------
+
+Cause: ``pgood``, ``pgdelay`` and the threshold run of ``startup`` first read
+the detector's thresholds on ramps of 60 to 65 mV/us. The detector's delay
+then adds to the rising threshold and subtracts from the falling one. At tt,
+27 C the rising threshold read 1.017 V and the hysteresis 96 mV; on a
+10 mV/us ramp they read 1.004 V and 67 mV, and on ramps of 5 and 2.5 mV/us
+0.996 and 1.000 V (hand runs of ``pgood``). ``startup`` therefore started
+vout about 15 mV less than 50 mV below the threshold, and ``pgdelay``
+measured its delay from a crossing that came late, which hid about 90 ns.
+
+Fix: the three benches cross both thresholds at 10 mV/us. ``pgood`` still
+starts from 0 V at 65 mV/us below 0.845 V, so a false high still reads as a
+low threshold. function_typical went from 112 to 130 ns, the detector delay
+from 148 to 235 ns, and the hysteresis at the corners to 52 to 77 mV, so the
+hysteresis rows miss at more samples.
