@@ -1,30 +1,40 @@
 # ---------------------------------------------------------------------------
 # Makefile: seskickstart benches, tests and sign-off
 # ---------------------------------------------------------------------------
+SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
+DRAWN   := pump
 
-.PHONY: setup startup cold test unit signoff gmid clean
+.PHONY: setup layout startup cold test unit signoff gmid clean
 
 # python packages
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# main job: start-up bench at typical, with its plot. A row still open at
-# this corner (pg_delay_250mV) makes signoff sim exit 1, which make reports
-# as ignored so that the plot is still drawn.
-startup: setup
-	-signoff sim signoff/seskickstart.toml startup --corner tt
+# drawn core, GDS and pictures under build/
+layout: setup
+	$(PYTHON) layout/core.py build/gds $(DRAWN)
+
+# main job: start-up bench at typical, with its plot. signoff sim exits 1
+# while a row is missed at this corner; the rows it printed as missed are
+# named and the plot is still drawn.
+startup: setup layout
+	@mkdir -p build
+	@signoff sim signoff/seskickstart.toml startup --corner tt | tee build/startup.log; \
+	status=$${PIPESTATUS[0]}; \
+	missed=$$(grep '^row ' build/startup.log | grep -v ', met' | cut -d, -f1 | cut -c5- | tr '\n' ' '); \
+	if [ $$status -ne 0 ]; then echo "startup: rows printed as missed at tt: $${missed:-none named, signoff exited $$status}"; fi
 	$(PYTHON) benches/plot.py startup $(STARTUP) build/startup.png
 
 # cold transistor start-up from 0 V, too long for CI
-cold: setup
+cold: setup layout
 	-signoff sim signoff/seskickstart.toml cold --corner tt --at vdd=0.3,0.6
 	$(PYTHON) benches/plot.py cold build/signoff/seskickstart.sim.cold build/cold.png
 
 # own code, then sign-off of every configuration
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
