@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := pump
 
-.PHONY: setup layout startup cold test unit signoff gmid clean
+.PHONY: setup layout startup cold crossings test unit signoff gmid clean
 
 # python packages
 setup:
@@ -32,6 +32,17 @@ startup: setup layout
 cold: setup layout
 	-signoff sim signoff/seskickstart.toml cold --corner tt --at vdd=0.3,0.6
 	$(PYTHON) benches/plot.py cold build/signoff/seskickstart.sim.cold build/cold.png
+
+# shortest bench of each block at the crossed corners, outside CI
+CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high
+CROSSING := oscstart pumpload clamp pgood pgstart testpath modes
+crossings: setup layout
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING); do for corner in $(CROSSED); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    > build/crossings/$$bench.$$corner.log 2>&1; \
+	  echo "$$bench $$corner exit $$?"; grep '^row ' build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # own code, then sign-off of every configuration
 test: setup unit layout signoff

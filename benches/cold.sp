@@ -1,23 +1,43 @@
-cold: whole circuit from 0 V output, harvester connected
+cold: whole circuit from 0 V output, harvester connected at t = 0
 * ---------------------------------------------------------------------------
 * cold.sp: whole-circuit start from 0 V output
 * ---------------------------------------------------------------------------
 .include fixture.sp
 
 .param vdd=0.3 vtest=1.8
-.param vio=0 iload=0 vstart=0
+.param vio=0 iload=0 vstart=0 kick=0
 
 * 1 uA at 1 V; a current source would pull vout below ground at rest
 rload    vout   0      1meg
 
+* The run starts from rest (uic), so en rises through the strap. The tank
+* noise is the seeded current of bench oscstart, placed on the macro's own
+* drain nodes.
+.ic v(xdut.clk)=0 v(xdut.clkb)=0
+inoise   xdut.clk xdut.clkb dc 0 trrandom(2 10p 0 2.25u 0)
 .ic v(pg)=0 v(pg_t)=0
 
 .control
-save v(vout) v(pg) v(xdut.clk) v(xdut.clkb) v(xdut.xosc.gb)
-tran 0.02n 2u
-meas tran vout_end_v find v(vout) at=2u
-meas tran clk_pp_end_v pp v(xdut.clk) from=1.98u to=2u
-meas tran gb_end_v find v(xdut.xosc.gb) at=2u
+save v(vout) v(pg) v(en) i(vgen) v(xdut.clk) v(xdut.clkb) v(xdut.xosc.gb)
+tran 0.02n 3u 0 0.02n uic
+
+meas tran t_pg when v(pg)=0.5 rise=1
+let t_pg_ns = t_pg * 1e9
+print t_pg_ns
+meas tran gb_handover_v find v(xdut.xosc.gb) when v(pg)=0.5 rise=1
+let t_after = t_pg + 200n
+meas tran vout_after_v find v(vout) at=$&t_after
+* the first nanoseconds charge the input node from rest
+meas tran ipeak_a min i(vgen) from=5n to=3u
+let iin_peak_ma = -ipeak_a * 1e3
+print iin_peak_ma
+meas tran en_end find v(en) at=2.99u
+let en_rise = 0.9 * en_end
+meas tran t_en when v(en)=$&en_rise rise=1
+let t_en_ns = t_en * 1e9
+print t_en_ns
+meas tran clk_pp_v pp v(xdut.clk) from=2.98u to=3u
+meas tran vout_end_v find v(vout) at=2.99u
 wrdata waves.txt v(vout) v(pg) v(xdut.clk) v(xdut.clkb)
 .endc
 .end

@@ -36,6 +36,8 @@ NPC    = (95, 20)
 NSDM   = (93, 44)
 PSDM   = (94, 20)
 LVTN   = (125, 44)
+HVNTM  = (125, 20)
+HVI    = (75, 20)
 LABEL  = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 PIN    = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 
@@ -137,10 +139,14 @@ def mos(cell, x, y, width, length, fingers, kind="n", lvt=True):
     right = x + fingers * pitch + SD
     top = y + finger
     rect(cell, DIFF, x, y, right, top)
-    implant = NSDM if kind == "n" else PSDM
+    implant = PSDM if kind == "p" else NSDM
     rect(cell, implant, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
-    if lvt:
+    if lvt or kind == "native":
         rect(cell, LVTN, x + SD - 0.18, y - 0.18, right - SD + 0.18, top + 0.18)
+    if kind == "native":
+        # thick oxide and its tip implant, as the kit's own generator draws them
+        rect(cell, HVI, x - 0.185, y - 0.185, right + 0.185, top + 0.185)
+        rect(cell, HVNTM, x - 0.185, y - 0.185, right + 0.185, top + 0.185)
 
     # gates and their bar
     bar = (top + 0.25, top + 0.6)

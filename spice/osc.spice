@@ -72,17 +72,20 @@ xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf
 * ---------------------------------------------------------------------------
 * Footer gate driver, supplied from vout
 * ---------------------------------------------------------------------------
-* en against a keeper
+* en against a constant pull-up
 xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
 + ad=5.8 as=7.25 pd=42.3 ps=52.9
-xkeep    hold  fg     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The keeper is off while fg is high, so en low alone would leave hold to
-* leakage and the oscillator running. This pull-up sees vout - en, about
-* 12 nA at vout 1.0 V with en low, and a quarter of that with en high.
-xrelease hold  en     vout  vout sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pull-up mirrors a native device at vgs = 0, a current that barely
+* grows with vout, so the sense device holds fg at vout over the whole
+* output range and fg has no second state. A native pull-up with its gate on
+* hold stalled near 0.8 V with en low (body effect), so the mirror takes it.
+xsink    mirror vss   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmirror  mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * inverter
 xdrivep  fg    hold   vout  vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
