@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
-DRAWN   := pump
+DRAWN   := osc pump
 
 .PHONY: setup layout startup cold crossings test unit signoff gmid clean
 

@@ -199,13 +199,15 @@ def tap_ring(cell, x0, y0, x1, y1, kind="p", width=0.41):
     implant = PSDM if kind == "p" else NSDM
     sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
              (x0 - width, y0, x0, y1), (x1, y0, x1 + width, y1)]
-    for sx0, sy0, sx1, sy1 in sides:
+    for index, (sx0, sy0, sx1, sy1) in enumerate(sides):
         rect(cell, TAP, sx0, sy0, sx1, sy1)
         rect(cell, implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
         rect(cell, LI, sx0, sy0, sx1, sy1)
         rect(cell, MET1, sx0, sy0, sx1, sy1)
-        cuts(cell, LICON, sx0 + 0.12, sy0 + 0.12, sx1 - 0.12, sy1 - 0.12, 0.17, 0.17)
-        cuts(cell, MCON, sx0 + 0.06, sy0 + 0.06, sx1 - 0.06, sy1 - 0.06, 0.17, 0.19)
+        # side cuts keep clear of the corner cuts
+        inset = 0.2 if index >= 2 else 0.0
+        cuts(cell, LICON, sx0 + 0.12, sy0 + 0.12 + inset, sx1 - 0.12, sy1 - 0.12 - inset, 0.17, 0.17)
+        cuts(cell, MCON, sx0 + 0.06, sy0 + 0.06 + inset, sx1 - 0.06, sy1 - 0.06 - inset, 0.17, 0.19)
     return (x0 - width, y0 - width, x1 + width, y1 + width)
 
 
@@ -267,6 +269,8 @@ def res_chain(cell, x, y, length, segments, pitch=1.5):
         side = 1 if index % 2 == 0 else 0
         a, b = ends[index][side], ends[index + 1][side]
         rect(cell, MET1, a[0], a[1], b[2], a[1] + 0.5 if side == 0 else a[1] + 0.5)
+    # one rpm over the chain, since segments this close may not have their own
+    rect(cell, RPM, x - 0.635, y - 0.2, x + (segments - 1) * pitch + 0.635, y + piece + 4.16 + 0.2)
     first = ends[0][0]
     last = ends[-1][1] if (segments - 1) % 2 == 0 else ends[-1][0]
     return first, last
@@ -281,52 +285,178 @@ def wire(cell, layer, x0, y0, x1, y1, width):
 
 
 # ---------------------------------------------------------------------------
-# Oscillator pair and footers
+# Oscillator
 # ---------------------------------------------------------------------------
 # One row in the p-well: the en footer and fg footer halves outside, the pair
 # as A B B A in the middle, so both halves of the pair see the same footer
-# and well gradient. Every unit's even strips meet on one tail bar below the
-# row. Drains and gates rise in metal2 to metal3 buses above the row.
+# and well gradient, then the driver's en sense device and the bias diode.
+# Every pair and footer unit's even strips meet on one tail bar below the
+# row. The vout-side driver devices sit right of the deep n-well. Every
+# terminal rises in metal2 to a metal3 bus above the row, and the passives
+# stand above the buses right of the devices, so that their down-links never
+# meet a riser.
 
 UNIT_GAP = 1.3
-BUS_PITCH = 1.0
+OSC_BUSES = ["vss", "en", "fg", "gate1", "gate2", "clk", "clkb", "hold", "gb", "mirror", "vout"]
+PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 50, 10), ("clk", "gate1", 150, 20),
+              ("clkb", "gate2", 150, 20), ("clkb", "gate2", 150, 20), ("clk", "gate1", 150, 20),
+              ("vss", "fg", 50, 10), ("vss", "en", 100, 10)]
 
 
-def pair_row(cell, x, y, units, buses):
-    """units: (net_even_top, gate_net, width, fingers) from left to right,
-    where net_even_top names the net of the drain bar (odd strips).
-    buses: names from bottom to top. Returns the bus boxes by name and the
-    row's extent."""
+def _check_risers(name, risers):
+    ordered = sorted(risers)
+    for (x0, n0), (x1, n1) in zip(ordered, ordered[1:]):
+        if x1 - x0 < 0.46 and n0 != n1:
+            raise SystemExit(f"{name}: risers of {n0} and {n1} at {x0:.3f} and {x1:.3f} um overlap")
+
+
+def _mim_hooks(cell, x, y, size, top_bus, bottom_bus, downs):
+    """MIM whose plates drop to their buses: the bottom plate by a via on
+    its lower edge, the top plate by a metal4 tab below the plate."""
+    top, bottom = mim(cell, x, y, size, size)
+    bx = x + 0.6
+    rect(cell, MET3, bx - 0.3, y - 1.0, bx + 0.3, y)
+    rect(cell, MET2, bx - 0.16, bottom_bus[1], bx + 0.16, y - 0.4)
+    via_m2_m3(cell, bx - 0.16, bottom_bus[1], bx + 0.16, bottom_bus[3])
+    via_m2_m3(cell, bx - 0.16, y - 0.9, bx + 0.16, y - 0.4)
+    tx = x + size - 1.2
+    island = y - 2.2
+    rect(cell, MET4, tx - 0.5, island - 0.3, tx + 0.5, y + 1.0)
+    via_m3_m4(cell, tx - 0.5, island - 0.3, tx + 0.5, island + 0.5)
+    via_m2_m3(cell, tx - 0.16, island - 0.3, tx + 0.16, island + 0.5)
+    rect(cell, MET2, tx - 0.16, top_bus[1], tx + 0.16, island + 0.5)
+    via_m2_m3(cell, tx - 0.16, top_bus[1], tx + 0.16, top_bus[3])
+    downs += [(bx, "bottom"), (tx, "top")]
+
+
+def _res_hooks(cell, ends, buses, nets, downs):
+    """Resistor ends drop from their metal1 contacts to their buses."""
+    for box, net in zip(ends, nets):
+        x = (box[0] + box[2]) / 2
+        rise(cell, (box[0], box[1], box[2], box[1] + 0.4), buses[net], x)
+        downs.append((x, net))
+
+
+def osc(library):
+    cell = library.new_cell("osc")
+    risers = []
+
+    def hook(terminal, net, x=None):
+        box, at = terminal
+        x = at if x is None else x
+        risers.append((x, net))
+        rise(cell, box, buses[net], x)
+
+    # p-well row
     placed = []
-    cursor = x
-    for top_net, gate_net, width, fingers in units:
-        device = mos(cell, cursor, y, width, 0.15, fingers)
-        source, drain = mos_bars(cell, device)
-        placed.append((device, source, drain, top_net, gate_net))
+    cursor = 0.0
+    for top_net, gate_net, width, fingers in PAIR_UNITS:
+        device = _device(cell, cursor, 0, width, 0.15, fingers)
+        placed.append((device, top_net, gate_net))
         cursor = device["right"] + UNIT_GAP
-    right = cursor - UNIT_GAP
-    tallest = max(device["drain_bar"][1] for device, *_ in placed)
+    row_right = cursor - UNIT_GAP
+    rect(cell, MET1, 0.05, -0.75, row_right - 0.05, -0.45)
+    sense = _device(cell, cursor + 0.6, 0, 40, 0.15, 8)
+    bias = _device(cell, sense["right"] + UNIT_GAP + 0.6, 0, 0.42, 20, 1)
+    tallest = max(device["top"] for device, *_ in placed) + 1.35
+    inner = (-1.4, -1.3, bias["right"] + 0.6, tallest + 0.6)
+    ring = tap_ring(cell, *inner)
+    deep = (ring[0] - 1.7, ring[1] - 1.7, ring[2] + 1.7, ring[3] + 1.7)
+    deep_nwell(cell, *deep)
 
-    # tail bar under the row
-    rect(cell, MET1, x + 0.05, y - 0.75, right - 0.05, y - 0.45)
+    # driver devices outside the deep n-well
+    group_x = deep[2] + 5.2
+    devices = [(1.0, 1.0, 1, ("mirror", "mirror", "vout")),
+               (1.0, 1.0, 1, ("hold", "mirror", "vout")),
+               (4.0, 0.35, 2, ("fg", "hold", "vout"))]
+    group, well_tap, group_end = _nwell_group(cell, group_x, 0, devices, "vout")
+    sink = _device(cell, group_end + 2.5, 0, 10, 2, 1, kind="native")
+    driven = _device(cell, sink["right"] + 2.0, 0, 1, 0.15, 1, lvt=False)
+    # substrate tap beside the native and standard devices
+    tap_x = driven["right"] + 1.0
+    rect(cell, TAP, tap_x, 0, tap_x + 0.41, 10.0)
+    rect(cell, PSDM, tap_x - 0.125, -0.125, tap_x + 0.535, 10.125)
+    cuts(cell, LICON, tap_x + 0.12, 0.12, tap_x + 0.29, 9.88, 0.17, 0.17)
+    rect(cell, LI, tap_x + 0.12, 0.04, tap_x + 0.29, 9.96)
+    cuts(cell, MCON, tap_x + 0.12, 0.1, tap_x + 0.29, 9.9, 0.17, 0.19)
+    substrate = rect(cell, MET1, tap_x + 0.09, 0.04, tap_x + 0.32, 9.96)
+    devices_right = tap_x + 1.5
 
     # buses
-    base = tallest + 1.0
-    bus = {}
-    for index, name in enumerate(buses):
-        y0 = base + index * BUS_PITCH
-        bus[name] = rect(cell, MET3, x - 0.8, y0, right + 0.3, y0 + 0.5)
+    base = deep[3] + 1.5
+    buses = {}
+    right_edge = devices_right + 200.0
+    for index, name in enumerate(OSC_BUSES):
+        y0 = base + index * 1.0
+        buses[name] = rect(cell, MET3, -2.0, y0, right_edge, y0 + 0.5)
 
-    # risers
-    for device, source, drain, top_net, gate_net in placed:
-        for net, box, rise_x in ((top_net, drain, (drain[0] + drain[2]) / 2),
-                                 (gate_net, device["gate"], (device["gate"][0] + device["gate"][2]) / 2)):
-            target = bus[net]
-            bottom = box[1]
-            via_m1_m2(cell, rise_x - 0.16, bottom, rise_x + 0.16, bottom + 0.32)
-            rect(cell, MET2, rise_x - 0.16, bottom, rise_x + 0.16, target[3])
-            via_m2_m3(cell, rise_x - 0.2, target[1], rise_x + 0.2, target[3])
-    return bus, (x, y - 0.75, right, base + len(buses) * BUS_PITCH)
+    # risers of the p-well row
+    for device, top_net, gate_net in placed:
+        hook(device["d"], top_net)
+        hook(device["g"], gate_net)
+    hook(sense["d"], "hold")
+    hook(sense["g"], "en")
+    hook(sense["s"], "vss")
+    hook(bias["d"], "gb")
+    hook(bias["g"], "gb")
+    hook(bias["s"], "vss")
+    hook(((ring[0], inner[3], ring[2], ring[3]), 0), "en", x=-1.6)
+    for device, (d, g, s_net) in group:
+        hook(device["d"], d)
+        hook(device["g"], g)
+        hook(device["s"], s_net)
+    hook(well_tap, "vout")
+    hook(sink["d"], "mirror")
+    hook(sink["g"], "vss")
+    hook(sink["s"], "vss")
+    hook(driven["d"], "fg")
+    hook(driven["g"], "hold")
+    hook(driven["s"], "vss")
+    hook((substrate, 0), "vss", x=tap_x + 0.205)
+    _check_risers("osc", risers)
+
+    # passives above the buses, right of the devices
+    downs = []
+    y = buses[OSC_BUSES[-1]][3] + 4.0
+    x = devices_right + 2.0
+    _mim_hooks(cell, x, y, 22.4, buses["gate2"], buses["clk"], downs)
+    x += 22.4 + 3.0
+    _mim_hooks(cell, x, y, 22.4, buses["gate1"], buses["clkb"], downs)
+    x += 22.4 + 3.0
+    _mim_hooks(cell, x, y, 5.0, buses["gb"], buses["vss"], downs)
+    x += 5.0 + 3.0
+    for gate in ("gate1", "gate2"):
+        ends = res_chain(cell, x, y, 36, 2)
+        _res_hooks(cell, ends, buses, ("gb", gate), downs)
+        x += 4.5
+    for feed in ("fg", "en"):
+        first, last = res_chain(cell, x, y, 4000, 40)
+        _res_hooks(cell, (first, last), buses, (feed, "gb"), downs)
+        x += 40 * 1.5 + 2.0
+
+    # trim the buses to the last down-link
+    reach = max(position for position, _ in downs) + 1.0
+    for name, box in buses.items():
+        buses[name] = (box[0], box[1], reach, box[3])
+    cell.remove(*[polygon for polygon in cell.polygons
+                  if (polygon.layer, polygon.datatype) == MET3
+                  and abs(polygon.bounding_box()[1][0] - right_edge) < 1e-6])
+    for box in buses.values():
+        rect(cell, MET3, *box)
+
+    # substrate ring and ports
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    sub = tap_ring(cell, bx0 - 2.0, by0 - 2.0, bx1 + 2.0, by1 + 2.0)
+    label(cell, MET1, "vss", (sub[0] + sub[2]) / 2, sub[1] + 0.2)
+    ground = buses["vss"]
+    rect(cell, MET3, sub[0], ground[1], ground[0] + 0.5, ground[3])
+    via_m2_m3(cell, sub[0], ground[1], sub[0] + 0.41, ground[3])
+    via_m1_m2(cell, sub[0], ground[1], sub[0] + 0.41, ground[3])
+    label(cell, MET1, "vin", (deep[0] + deep[2]) / 2, deep[1] - 0.105)
+    for name in ("en", "vout", "clk", "clkb"):
+        box = buses[name]
+        label(cell, MET3, name, box[0] + 1.0, (box[1] + box[3]) / 2)
+    return cell
 
 
 # ---------------------------------------------------------------------------
@@ -556,7 +686,7 @@ def pump(library, stages=7):
 # ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
-BUILDERS = {"pump": pump}
+BUILDERS = {"osc": osc, "pump": pump}
 
 
 def main(argv):

@@ -94,21 +94,10 @@ xdriven  fg    hold   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
-* Wells
+* Wells and wiring
 * ---------------------------------------------------------------------------
-* p-well 30 x 30 um inside a deep n-well 40 x 40 um
-* The kit's pw2dn diode carries no DC current in ngspice and leaves its
-* nodes singular, so the p-well junction is its zero-bias capacitance
-* (0.38 fF/um2 over 900 um2, 0.37 fF/um over 120 um). It can't forward-bias,
-* because the gate bias feed lifts en at most a few mV above vin.
-cwell    en    vin    0.39p
-* the diode takes its area in m2 and its perimeter in m
-xdeep    vss   vin    sky130_fd_pr__model__parasitic__diode_ps2dn area=1600e-12 perim=160e-6
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-cwire1   clk   vss    100f
-cwire2   clkb  vss    100f
+* The cell is drawn, so the p-well to deep n-well junction, the deep n-well
+* to substrate junction and the wire loads come from its extraction
+* (capacitance only). The kit's well diodes carry no DC current in ngspice.
 
 .ends
