@@ -14,7 +14,7 @@ rload    vout   0      1meg
 * noise is the seeded current of bench oscstart, placed on the macro's own
 * drain nodes.
 .ic v(xdut.clk)=0 v(xdut.clkb)=0
-inoise   xdut.clk xdut.clkb dc 0 trrandom(2 10p 0 2.25u 0)
+inoise   xdut.clk xdut.clkb dc 0 trrandom(2 10p 0 0.67u 0)
 .ic v(pg)=0 v(pg_t)=0
 
 .control

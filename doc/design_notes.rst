@@ -325,3 +325,110 @@ starts from 0 V at 65 mV/us below 0.845 V, so a false high still reads as a
 low threshold. function_typical went from 112 to 130 ns, the detector delay
 from 148 to 235 ns, and the hysteresis at the corners to 52 to 77 mV, so the
 hysteresis rows miss at more samples.
+
+4.13 Native cold-start path: on-current against leakage
+-------------------------------------------------------
+
+Cause: a native pair (nfet_05v0_nvt) with its footer must give enough gm at
+245 mV, ss, 0 C to start the tank, and leak at most 3.5 uA at 600 mV, ff,
+70 C with every gate at 0 V. The native device has no threshold to speak of
+at ff, 70 C, so with its gate at 0 V it conducts rather than leaks, and
+nothing in a battery-free macro can take its gate below its source when
+disabled. The figures below are per um of width, from ngspice operating
+points of the kit's models (L 0.9 and 2 um also in the gm/ID tables).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - L 0.9 um
+     - L 2 um
+   * - vgs 0.245 V, vds 0.1 V, ss 0 C
+     - 1.00 uA
+     - 0.33 uA
+   * - vgs 0, vds 0.6 V, ff 70 C
+     - 101 nA
+     - 16 nA
+   * - vgs -0.1 V, vds 0.5 V, ff 70 C
+     - 9.5 nA
+     - 1.5 nA
+
+Three designs of the cell coldstart (ports vin en vout pg clk clkb vss,
+native pair with gates AC-coupled and biased from en, native footers fed
+from en through a switch that pg opens) were simulated with the
+oscillator, the spirals and the pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Start at 250 mV (``oscstart``, swing_ratio)
+     - Disabled at ff_hot, 600 mV
+   * - Pair 200 um a side at L 0.9 on two footer levels of 1000 um at L 0.9
+     - 0.72 at tt
+     - 19.0 uA
+   * - Pair 300 um a side at L 0.9 on one footer of 600 um at L 2
+     - 0.47 at tt, 0.004 at ss_cold, 0.26 at ff_hot
+     - 15.6 uA
+   * - Pair 200 um a side at L 0.9, sources grounded, no footer
+     - 1.11 at tt, 1.03 at ss_cold, 0.44 at ff_hot
+     - about 40 uA from the device figures above
+
+Over every pair and footer size swept by operating points, the pair gave
+about 0.46 mS of gm a side at ss, 0 C per uA of disabled leakage at ff,
+70 C, and a two-high footer gave no better ratio than one footer of twice
+the length. The tank with the lvt pair, the pump and a native pair
+resonates near 1.3 GHz with about 1.5 pF a side, so the start needs 2 to
+4 mS a side, against the 1.6 mS that 3.5 uA buys. At ff_hot the ungated
+pair runs in triode and damps its own tank (third attempt). In every
+attempt the pump did not follow the small clocks from rest: vout rose
+12 mV in 300 ns at tt from 0.28 V peak-to-peak clocks (third attempt).
+
+The runs are ``oscstart`` at 250 mV and ``disabled`` at ff_hot on the
+netlists of each attempt. The third attempt's footer was replaced by a
+0 V source for the trial only.
+
+Fix: none within the budget. The native cell is not wired into the macro,
+because with any size that starts it breaks row iin_disabled (and with the
+switched feed also adds about 0.07 to 0.2 mA at 300 mV, tt, to row
+iin_300mV_typical) while the pump still does not start from rest. Rows
+osc_startup_250mV and the cold start stay open. Meeting both rows needs a
+change of architecture: a disabled-current budget for the native path of
+about 40 uA, or a disable element other than a native device at vgs = 0.
+
+4.14 Binning of the native device
+---------------------------------
+
+Cause: the kit bins nfet_05v0_nvt at fingers of 10, 1, 0.7 and 0.42 um, and
+ngspice finds no model for more than ten fingers in one instance
+('could not find a valid modelname' for w=120 nf=12 and w=200 nf=20).
+
+Fix: a wide native device is repeated instances of w=100 nf=10.
+
+4.15 pfet_01v8 at W 0.42, L 20 at the slow corner
+-------------------------------------------------
+
+Cause: an operating point at ss, 0 C under the sign-off model header stops
+with 'Pclm is not positive' for pfet_01v8 w=0.42 l=20, which the footer
+driver's keeper and release devices used. Design review finding 21 had not
+reproduced it with the combined library.
+
+Fix: the footer driver no longer uses that device (section 4.16).
+
+4.16 Footer driver with a constant pull-up
+------------------------------------------
+
+Cause: design review finding 17. The release pull-up grew with vout - en
+and the keeper latched fg low, so the driver could rest off at ss.
+
+Fix: keeper and release device are gone. hold is pulled up by a pfet mirror
+of a native device at vgs = 0 (W 10, L 2), a current that barely grows with
+vout, and pulled down by the en-gated sense device. A first version pulled
+hold up with the native device itself, gate on hold, and with en low hold
+stalled near 0.81 V (the native device's source rose above its substrate),
+so the clocks still ran 2 us after en fell (run ``modes`` at tt). With the
+mirror, bench ``fgsweep`` (vout from 0.5 to 1.95 V and back, en at vin
+through the strap) reads fg_fault_mv below 3e-8 mV at tt, ss_cold and
+ff_hot at 250 and 600 mV (project row fg_monotonic). The stop after en
+falls (``modes``, tt) takes 1.08 us, against 0.25 us with the keeper,
+because the mirror passes about 23 nA.
