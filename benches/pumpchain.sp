@@ -1,19 +1,19 @@
-pumpchain: six-stage pump against held outputs
+pumpchain: pump against three held outputs
 * ---------------------------------------------------------------------------
 * pumpchain.sp: whole pump at three held output voltages
 * ---------------------------------------------------------------------------
-* Each output is held by a source through 100 ohm, and every stage node
-* starts on the straight line from vdd to the held voltage. The boost nodes
-* start where the operating point puts them, as in a real start. Clock load
-* is the in-phase part of the clock pin current, sum(i dv/dt) / sum(dv/dt^2).
+* Each output is held by a source through 100 ohm. Every stage node starts on
+* the straight line from vdd to the held voltage, and every boost node half
+* its swing beyond its clamp level. Clock load is the in-phase part of the
+* clock pin current, sum(i dv/dt) / sum(dv/dt^2), on the 1.12 V pump.
 .param vdd    = 0.3
-* The whole circuit gives clocks of about 0.56 V peak to peak at 300 mV
-* (tt), here 0.55 V behind 50 ohm.
-.param clkpp  = 0.55
-.param freq   = 1.6e9
+* The oscillator's swing budget is 1.6 vdd peak to peak (0.40 V at 250 mV),
+* at the low end of its 1.3 to 1.6 GHz band.
+.param clkpp  = {1.6*vdd}
+.param freq   = 1.3e9
 .param vlow   = 1.0
-.param vmid   = 1.4
-.param vhigh  = 1.45
+.param vmid   = 1.12
+.param vhigh  = 1.40
 
 .include ../spice/pump.spice
 
@@ -53,31 +53,112 @@ rhold3    out3      hold3     100
 * ---------------------------------------------------------------------------
 * Start near the operating point
 * ---------------------------------------------------------------------------
-.ic v(xpump1.node1)={vdd+1*(vlow-vdd)/6}  v(xpump1.node2)={vdd+2*(vlow-vdd)/6}
-+   v(xpump1.node3)={vdd+3*(vlow-vdd)/6}  v(xpump1.node4)={vdd+4*(vlow-vdd)/6}
-+   v(xpump1.node5)={vdd+5*(vlow-vdd)/6}  v(out1)={vlow}
-.ic v(xpump2.node1)={vdd+1*(vmid-vdd)/6}  v(xpump2.node2)={vdd+2*(vmid-vdd)/6}
-+   v(xpump2.node3)={vdd+3*(vmid-vdd)/6}  v(xpump2.node4)={vdd+4*(vmid-vdd)/6}
-+   v(xpump2.node5)={vdd+5*(vmid-vdd)/6}  v(out2)={vmid}
-.ic v(xpump3.node1)={vdd+1*(vhigh-vdd)/6} v(xpump3.node2)={vdd+2*(vhigh-vdd)/6}
-+   v(xpump3.node3)={vdd+3*(vhigh-vdd)/6} v(xpump3.node4)={vdd+4*(vhigh-vdd)/6}
-+   v(xpump3.node5)={vdd+5*(vhigh-vdd)/6} v(out3)={vhigh}
+.ic v(xpump1.xs1.flying_a)={vdd+0.5*(vlow-vdd)/6} v(xpump1.xs1.flying_b)={vdd+0.5*(vlow-vdd)/6}
++   v(xpump1.xs1.ngate_a)={vdd+2*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs1.ngate_b)={vdd+2*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump1.xs1.pgate_b)={vdd-0.45*clkpp}
++   v(xpump1.xs1.well_a)={vdd+1*(vlow-vdd)/6} v(xpump1.xs1.well_b)={vdd+1*(vlow-vdd)/6}
+.ic v(xpump1.xs2.flying_a)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs2.flying_b)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs2.ngate_a)={vdd+3*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs2.ngate_b)={vdd+3*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs2.pgate_a)={vdd+1*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs2.pgate_b)={vdd+1*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs2.well_a)={vdd+2*(vlow-vdd)/6} v(xpump1.xs2.well_b)={vdd+2*(vlow-vdd)/6}
+.ic v(xpump1.xs3.flying_a)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs3.flying_b)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs3.ngate_a)={vdd+4*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs3.ngate_b)={vdd+4*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs3.pgate_a)={vdd+2*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs3.pgate_b)={vdd+2*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs3.well_a)={vdd+3*(vlow-vdd)/6} v(xpump1.xs3.well_b)={vdd+3*(vlow-vdd)/6}
+.ic v(xpump1.xs4.flying_a)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs4.flying_b)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs4.ngate_a)={vdd+5*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs4.ngate_b)={vdd+5*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs4.pgate_a)={vdd+3*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs4.pgate_b)={vdd+3*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs4.well_a)={vdd+4*(vlow-vdd)/6} v(xpump1.xs4.well_b)={vdd+4*(vlow-vdd)/6}
+.ic v(xpump1.xs5.flying_a)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs5.flying_b)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs5.ngate_a)={vdd+6*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs5.ngate_b)={vdd+6*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs5.pgate_a)={vdd+4*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs5.pgate_b)={vdd+4*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs5.well_a)={vdd+5*(vlow-vdd)/6} v(xpump1.xs5.well_b)={vdd+5*(vlow-vdd)/6}
+.ic v(xpump1.xs6.flying_a)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs6.flying_b)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs6.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs6.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs6.pgate_a)={vdd+5*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs6.pgate_b)={vdd+5*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs6.well_a)={vdd+6*(vlow-vdd)/6} v(xpump1.xs6.well_b)={vdd+6*(vlow-vdd)/6}
+.ic v(xpump1.xs7.flying_a)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs7.flying_b)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs7.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs7.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs7.pgate_a)={vdd+6*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs7.pgate_b)={vdd+6*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs7.well_a)={vdd+7*(vlow-vdd)/6} v(xpump1.xs7.well_b)={vdd+7*(vlow-vdd)/6}
+.ic v(xpump1.node1)={vdd+1*(vlow-vdd)/6} v(xpump1.node2)={vdd+2*(vlow-vdd)/6} v(xpump1.node3)={vdd+3*(vlow-vdd)/6} v(xpump1.node4)={vdd+4*(vlow-vdd)/6} v(xpump1.node5)={vdd+5*(vlow-vdd)/6}
+.ic v(xpump1.topgate)={vdd+7*(vlow-vdd)/6}
+.ic v(xpump2.xs1.flying_a)={vdd+0.5*(vmid-vdd)/6} v(xpump2.xs1.flying_b)={vdd+0.5*(vmid-vdd)/6}
++   v(xpump2.xs1.ngate_a)={vdd+2*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs1.ngate_b)={vdd+2*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump2.xs1.pgate_b)={vdd-0.45*clkpp}
++   v(xpump2.xs1.well_a)={vdd+1*(vmid-vdd)/6} v(xpump2.xs1.well_b)={vdd+1*(vmid-vdd)/6}
+.ic v(xpump2.xs2.flying_a)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs2.flying_b)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs2.ngate_a)={vdd+3*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs2.ngate_b)={vdd+3*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs2.pgate_a)={vdd+1*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs2.pgate_b)={vdd+1*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs2.well_a)={vdd+2*(vmid-vdd)/6} v(xpump2.xs2.well_b)={vdd+2*(vmid-vdd)/6}
+.ic v(xpump2.xs3.flying_a)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs3.flying_b)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs3.ngate_a)={vdd+4*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs3.ngate_b)={vdd+4*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs3.pgate_a)={vdd+2*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs3.pgate_b)={vdd+2*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs3.well_a)={vdd+3*(vmid-vdd)/6} v(xpump2.xs3.well_b)={vdd+3*(vmid-vdd)/6}
+.ic v(xpump2.xs4.flying_a)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs4.flying_b)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs4.ngate_a)={vdd+5*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs4.ngate_b)={vdd+5*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs4.pgate_a)={vdd+3*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs4.pgate_b)={vdd+3*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs4.well_a)={vdd+4*(vmid-vdd)/6} v(xpump2.xs4.well_b)={vdd+4*(vmid-vdd)/6}
+.ic v(xpump2.xs5.flying_a)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs5.flying_b)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs5.ngate_a)={vdd+6*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs5.ngate_b)={vdd+6*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs5.pgate_a)={vdd+4*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs5.pgate_b)={vdd+4*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs5.well_a)={vdd+5*(vmid-vdd)/6} v(xpump2.xs5.well_b)={vdd+5*(vmid-vdd)/6}
+.ic v(xpump2.xs6.flying_a)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs6.flying_b)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs6.ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs6.ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs6.pgate_a)={vdd+5*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs6.pgate_b)={vdd+5*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs6.well_a)={vdd+6*(vmid-vdd)/6} v(xpump2.xs6.well_b)={vdd+6*(vmid-vdd)/6}
+.ic v(xpump2.xs7.flying_a)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs7.flying_b)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs7.ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs7.ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs7.pgate_a)={vdd+6*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs7.pgate_b)={vdd+6*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs7.well_a)={vdd+7*(vmid-vdd)/6} v(xpump2.xs7.well_b)={vdd+7*(vmid-vdd)/6}
+.ic v(xpump2.node1)={vdd+1*(vmid-vdd)/6} v(xpump2.node2)={vdd+2*(vmid-vdd)/6} v(xpump2.node3)={vdd+3*(vmid-vdd)/6} v(xpump2.node4)={vdd+4*(vmid-vdd)/6} v(xpump2.node5)={vdd+5*(vmid-vdd)/6}
+.ic v(xpump2.topgate)={vdd+7*(vmid-vdd)/6}
+.ic v(xpump3.xs1.flying_a)={vdd+0.5*(vhigh-vdd)/6} v(xpump3.xs1.flying_b)={vdd+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs1.ngate_a)={vdd+2*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs1.ngate_b)={vdd+2*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump3.xs1.pgate_b)={vdd-0.45*clkpp}
++   v(xpump3.xs1.well_a)={vdd+1*(vhigh-vdd)/6} v(xpump3.xs1.well_b)={vdd+1*(vhigh-vdd)/6}
+.ic v(xpump3.xs2.flying_a)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs2.flying_b)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs2.ngate_a)={vdd+3*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs2.ngate_b)={vdd+3*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs2.pgate_a)={vdd+1*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs2.pgate_b)={vdd+1*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs2.well_a)={vdd+2*(vhigh-vdd)/6} v(xpump3.xs2.well_b)={vdd+2*(vhigh-vdd)/6}
+.ic v(xpump3.xs3.flying_a)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs3.flying_b)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs3.ngate_a)={vdd+4*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs3.ngate_b)={vdd+4*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs3.pgate_a)={vdd+2*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs3.pgate_b)={vdd+2*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs3.well_a)={vdd+3*(vhigh-vdd)/6} v(xpump3.xs3.well_b)={vdd+3*(vhigh-vdd)/6}
+.ic v(xpump3.xs4.flying_a)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs4.flying_b)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs4.ngate_a)={vdd+5*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs4.ngate_b)={vdd+5*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs4.pgate_a)={vdd+3*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs4.pgate_b)={vdd+3*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs4.well_a)={vdd+4*(vhigh-vdd)/6} v(xpump3.xs4.well_b)={vdd+4*(vhigh-vdd)/6}
+.ic v(xpump3.xs5.flying_a)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs5.flying_b)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs5.ngate_a)={vdd+6*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs5.ngate_b)={vdd+6*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs5.pgate_a)={vdd+4*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs5.pgate_b)={vdd+4*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs5.well_a)={vdd+5*(vhigh-vdd)/6} v(xpump3.xs5.well_b)={vdd+5*(vhigh-vdd)/6}
+.ic v(xpump3.xs6.flying_a)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs6.flying_b)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs6.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs6.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs6.pgate_a)={vdd+5*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs6.pgate_b)={vdd+5*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs6.well_a)={vdd+6*(vhigh-vdd)/6} v(xpump3.xs6.well_b)={vdd+6*(vhigh-vdd)/6}
+.ic v(xpump3.xs7.flying_a)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs7.flying_b)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs7.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs7.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs7.pgate_a)={vdd+6*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs7.pgate_b)={vdd+6*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs7.well_a)={vdd+7*(vhigh-vdd)/6} v(xpump3.xs7.well_b)={vdd+7*(vhigh-vdd)/6}
+.ic v(xpump3.node1)={vdd+1*(vhigh-vdd)/6} v(xpump3.node2)={vdd+2*(vhigh-vdd)/6} v(xpump3.node3)={vdd+3*(vhigh-vdd)/6} v(xpump3.node4)={vdd+4*(vhigh-vdd)/6} v(xpump3.node5)={vdd+5*(vhigh-vdd)/6}
+.ic v(xpump3.topgate)={vdd+7*(vhigh-vdd)/6}
 
 .control
-save i(vhold1) i(vhold2) i(vhold3) i(vsupply3) v(clk3) v(clkb3) i(vclk3) i(vclkb3) v(clksrc3) v(clkbsrc3) v(xpump3.boost6_a) v(xpump3.node3) v(xpump3.flying3_a)
+save i(vhold1) i(vhold2) i(vhold3) i(vsupply2) v(clk2) v(clkb2) v(clksrc2) v(clkbsrc2) v(xpump2.topgate) v(xpump2.xs6.ngate_a) v(xpump2.xs3.flying_a)
 tran 5p 300n 0 10p
 meas tran i1       avg i(vhold1)    from=250n to=300n
 meas tran i2       avg i(vhold2)    from=250n to=300n
 meas tran i3       avg i(vhold3)    from=250n to=300n
-meas tran i3_early avg i(vhold3)    from=200n to=250n
-meas tran isup     avg i(vsupply3)  from=250n to=300n
+meas tran i2_early avg i(vhold2)    from=200n to=250n
+meas tran isup     avg i(vsupply2)  from=250n to=300n
 
 * clock load and drive power at the pump pins
-let iclk   = (v(clksrc3) - v(clk3))/50
-let iclkb  = (v(clkbsrc3) - v(clkb3))/50
-let dclk   = deriv(v(clk3))
-let dclkb  = deriv(v(clkb3))
-let pclk   = v(clk3)*iclk + v(clkb3)*iclkb
+let iclk   = (v(clksrc2) - v(clk2))/50
+let iclkb  = (v(clkbsrc2) - v(clkb2))/50
+let dclk   = deriv(v(clk2))
+let dclkb  = deriv(v(clkb2))
+let pclk   = v(clk2)*iclk + v(clkb2)*iclkb
 let qclk   = iclk*dclk
 let sclk   = dclk*dclk
 let qclkb  = iclkb*dclkb
@@ -87,32 +168,32 @@ meas tran sa    integ sclk   from=250n to=300n
 meas tran qb    integ qclkb  from=250n to=300n
 meas tran sb    integ sclkb  from=250n to=300n
 meas tran pdrv  avg   pclk   from=250n to=300n
-meas tran boost_low  min v(xpump3.boost6_a)   from=290n to=300n
-meas tran boost_high max v(xpump3.boost6_a)   from=290n to=300n
-meas tran fly_low    min v(xpump3.flying3_a)  from=290n to=300n
-meas tran fly_high   max v(xpump3.flying3_a)  from=290n to=300n
-meas tran node3      avg v(xpump3.node3)      from=290n to=300n
+meas tran top        avg v(xpump2.topgate)       from=290n to=300n
+meas tran gate_low   min v(xpump2.xs6.ngate_a)   from=290n to=300n
+meas tran gate_high  max v(xpump2.xs6.ngate_a)   from=290n to=300n
+meas tran fly_low    min v(xpump2.xs3.flying_a)  from=290n to=300n
+meas tran fly_high   max v(xpump2.xs3.flying_a)  from=290n to=300n
 
 let i_1v00_ua   = i1*1e6
-let i_1v40_ua   = i2*1e6
-let i_1v45_ua   = i3*1e6
-let i_1v45_early_ua = i3_early*1e6
-let i_in_ua     = -isup*1e6
+let i_1v12_ua   = i2*1e6
+let i_1v40_ua   = i3*1e6
+let i_1v12_early_ua = i2_early*1e6
+let i_in_1v12_ua = -isup*1e6
 let c_clk_pf    = qa/sa*1e12
 let c_clkb_pf   = qb/sb*1e12
 let p_clock_uw  = pdrv*1e6
 echo "i_1v00_ua = $&i_1v00_ua"
+echo "i_1v12_ua = $&i_1v12_ua"
 echo "i_1v40_ua = $&i_1v40_ua"
-echo "i_1v45_ua = $&i_1v45_ua"
-echo "i_1v45_early_ua = $&i_1v45_early_ua"
-echo "i_in_1v45_ua = $&i_in_ua"
+echo "i_1v12_early_ua = $&i_1v12_early_ua"
+echo "i_in_1v12_ua = $&i_in_1v12_ua"
 echo "c_clk_pf = $&c_clk_pf"
 echo "c_clkb_pf = $&c_clkb_pf"
 echo "p_clock_uw = $&p_clock_uw"
-echo "boost_low_v = $&boost_low"
-echo "boost_high_v = $&boost_high"
+echo "topgate_v = $&top"
+echo "gate6_low_v = $&gate_low"
+echo "gate6_high_v = $&gate_high"
 echo "flying3_low_v = $&fly_low"
 echo "flying3_high_v = $&fly_high"
-echo "node3_v = $&node3"
 .endc
 .end

@@ -79,9 +79,9 @@ holds its output 0.2 V above its input. The budget at 250 mV, ss, 0 C is
 6 uA. The first stage design (gates boosted from the neighbouring stages,
 79 fF flying capacitors, 0.40 V clocks) gave 0.33 uA. The stage as built (a
 gate boost in every stage, section 4.7) gives 0.31 uA at ss, 0 C and
-1.99 uA at tt (runs ``pumpstage`` at ss_cold and tt, vdd 0.25). The budget
-can't be met with low-Vt switches at ss, 0 C, where nfet_01v8_lvt gives about
-13 nA/um at 0.4 V, and the switch style was chosen for the typical corner.
+1.99 uA at tt (runs ``pumpstage`` at ss_cold and tt, vdd 0.25). With
+nfet_01v8_lvt at about 13 nA/um at 0.4 V, the budget needs gates driven well
+beyond the flying swing, and the stage was redesigned for it (section 4.13).
 
 3. Sizes
 ========
@@ -102,14 +102,19 @@ stands beside its device in the netlist.
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
        a 1.0 V gate at ss, 0 C (gm/ID tables).
    * - pump
-     - Six stages. Flying MIM 12 x 12 um (288 fF) a side. nfet 4 um / 0.15
-       with boosted gates (two 50 fF boost nodes a stage), pfet 16 um / 0.35
-       gated from the opposite flying node. Wells at the stage output.
-     - Flying swing 0.51 V from a 0.55 V clock and 0.65 to 0.7 V of nfet
-       drive (bench ``pumpstage``, tt, 0.55 V clocks).
+     - Six stages and a seventh with no load that sets topgate. Flying MIM
+       12 x 12 um (288 fF) a side. nfet lvt 6 um / 0.15 on boost nodes of
+       72 fF clamped to the next stage output, pfet lvt 10 um / 0.35 on boost
+       nodes of 162 fF clamped to the stage input. Each pfet n-well switched
+       to the higher of its flying node and out by two 1 um pfets.
+     - About 0.75 V of switch drive from 0.40 V clocks at ss, 0 C, where
+       nfet lvt gives 3.5 uA/um and pfet lvt 1.6 uA/um at 50 mV (hand run
+       of the devices). 10.4 uA a stage at 0.2 V (bench ``pumpstage``,
+       ss_cold, 250 mV, 0.40 V clocks).
    * - clamp
      - Two diode-connected npn_05v5 W 1 L 1 in series.
-     - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt).
+     - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt). Over
+       budget at 70 C (section 4.17).
    * - pgood
      - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
        MIM, comparator with a 3:2 built-in offset and a regenerative load,
@@ -325,3 +330,105 @@ starts from 0 V at 65 mV/us below 0.845 V, so a false high still reads as a
 low threshold. function_typical went from 112 to 130 ns, the detector delay
 from 148 to 235 ns, and the hysteresis at the corners to 52 to 77 mV, so the
 hysteresis rows miss at more samples.
+
+4.13 Pump stage at 250 mV, ss, 0 C
+----------------------------------
+
+Cause: section 2.2. The output pfets saw only the flying swing (0.45 V at
+ss, 0 C), where pfet_01v8_lvt passes about 0.1 uA/um at 50 mV, and the nfet
+boost nodes clamped to the stage output gave 0.55 V of nfet drive. At 0.55 V
+nfet_01v8_lvt passes 0.05 uA/um and at 0.75 V 3.5 uA/um (hand run of the
+devices, ss, 0 C, vds 50 mV).
+
+Fix: both switches take boosted gates. The nfet boost nodes are clamped to
+the next stage output, so the nfet gate reaches two stage gains plus the
+boost swing above its source, and the pfet boost nodes are clamped from
+above to the stage input, so the pfet gate falls the boost swing below the
+input. A seventh stage with no load supplies the top stage's clamp level.
+The stage gives 10.4 uA at 0.2 V (``pumpstage``, ss_cold, 250 mV, 0.40 V
+clocks), 30.0 uA at tt and 24.2 uA at ff_hot (250 mV, 0.47 V clocks). The
+chain gives 7.87 uA into 1.12 V with 0.36 pF of clock load per side
+(``pumpchain``, ss_cold, 250 mV, 0.40 V clocks at 1.3 GHz).
+
+The clamp pairs run at only the boost swing, so they take microseconds to
+set the boost levels. With the boost nodes started at their clamp levels the
+first ``pumpstage`` run gave 0.22 uA, and 1.70 uA with the nodes at the clamp
+level but centred on it. The benches now start each boost node half its
+swing beyond its clamp level (``pumplevels``). A start from vout = 0 V has not
+been run with this stage.
+
+4.14 Input current at 300 mV, tt
+--------------------------------
+
+Cause: the boosted pump holds vout at 1.65 V with 2 uA at tt (1.72 V at 0 C),
+so the clamp draws tens of microamperes, which the pump feeds at about eight
+times the current from vin, and the clock load rose from 0.22 to 0.36 pF a
+side. The whole circuit draws 1.905 mA (``loaded``, tt, 300 mV), 1.827 mA at
+0 C and 1.928 mA at 70 C, against 1.5 mA.
+
+Fix: open. The pump is stronger than the output rows need at tt, but its
+strength is set by ss, 0 C at 250 mV. Smaller boost capacitors, or a clamp
+that draws less at 1.6 V, would lower the current.
+
+4.15 Pump current at 300 mV, ss, 70 C
+-------------------------------------
+
+Cause: ``pumpchain`` at ss_cold with temp 70, 300 mV and 0.48 V clocks at
+1.3 GHz gives 23.5 uA into 1.40 V against 25 uA (24.4 uA into 1.0 V, clock
+load 0.44 pF a side). The clock swing and frequency in that bench are the
+oscillator's budget minimum, not a measured figure.
+
+Fix: open.
+
+4.16 Junction forward bias at 600 mV
+------------------------------------
+
+Cause: bench ``pumpbias`` (two pumps held at 1.90 and 1.20 V from 1.17 V
+clocks) gives 625 mV at tt, 600 mV. The worst junctions are in the seventh
+stage, whose p-well sits at topgate, 0.57 V above its input vout and 0.62 V
+above its flying nodes, because the seventh stage has no load. The six
+loaded stages stay at or below 0.33 V, and the switched n-wells at or below
+0.22 V.
+
+Attempt: a diode-connected nfet_01v8_lvt of 4 um / 0.15 from topgate to vout
+in place of the 1 um / 0.5 nfet_01v8 gave 623 mV (``pumpbias``, tt, 600 mV),
+since the seventh stage sources far more than the limiter sinks. It was
+taken out.
+
+Fix: open. The seventh stage's p-well can be tied to its input, or the stage
+made much smaller, so that the limiter holds topgate.
+
+4.17 Clamp junction choice
+--------------------------
+
+Cause: section 4.9. The budget asks for a ratio of 60 between the current at
+1.90 V and 0 C and that at 1.40 V and 70 C. Two npn_05v5 W 1 L 1 give 44 at
+ff_hot (379 uA against 8.63 uA) and 67 at ss_cold (385 uA against 5.70 uA)
+(``clamp`` at each corner with temp 0 and 70), because the 1.90 V point
+reaches the npn's high-injection knee.
+
+Attempts (hand runs at ss and ff, 0 and 70 C, 50 ohm source):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - 1.40 V, 70 C
+     - 1.90 V, 0 C
+     - Ratio
+   * - Two npn_05v5 W 1 L 2
+     - 12.1 uA
+     - 543 uA
+     - 45
+   * - Two npn_11v0 W 1 L 1
+     - 25.3 uA
+     - 516 uA
+     - 20
+   * - npn_05v5 W 1 L 1 over pnp_05v5 W 3.4
+     - 14.4 uA
+     - 588 uA
+     - 41
+
+Fix: open. No pair of kit junctions reaches the ratio, so the clamp needs a
+threshold element beside its junctions.
+
