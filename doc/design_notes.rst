@@ -357,6 +357,11 @@ level but centred on it. The benches now start each boost node half its
 swing beyond its clamp level (``pumplevels``). A start from vout = 0 V has not
 been run with this stage.
 
+In the whole circuit at tt the pump gives power-good in 147 ns at 250 mV and
+90 ns at 300 mV (``startup``, tt), 1.651 V with 2 uA at 300 mV (1.724 V at
+0 C, 1.521 V at 70 C, ``loaded``, tt) and 1.833 V at 600 mV, 0 C
+(``noload``, tt). The other corners have not been run with this pump.
+
 4.14 Input current at 300 mV, tt
 --------------------------------
 
