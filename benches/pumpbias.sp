@@ -102,863 +102,91 @@ rhold2    out2      hold2     100
 .ic v(xpump2.topgate)={vdd+7*(vlow-vdd)/6}
 
 .control
-save v(in1) v(in2) v(out1) v(out2) v(xpump1.node1) v(xpump1.node2) v(xpump1.node3) v(xpump1.node4) v(xpump1.node5) v(xpump1.topgate) v(xpump1.xs1.flying_a) v(xpump1.xs1.flying_b) v(xpump1.xs1.ngate_a) v(xpump1.xs1.ngate_b) v(xpump1.xs1.pgate_a) v(xpump1.xs1.pgate_b) v(xpump1.xs1.well_a) v(xpump1.xs1.well_b) v(xpump1.xs2.flying_a) v(xpump1.xs2.flying_b) v(xpump1.xs2.ngate_a) v(xpump1.xs2.ngate_b) v(xpump1.xs2.pgate_a) v(xpump1.xs2.pgate_b) v(xpump1.xs2.well_a) v(xpump1.xs2.well_b) v(xpump1.xs3.flying_a) v(xpump1.xs3.flying_b) v(xpump1.xs3.ngate_a) v(xpump1.xs3.ngate_b) v(xpump1.xs3.pgate_a) v(xpump1.xs3.pgate_b) v(xpump1.xs3.well_a) v(xpump1.xs3.well_b) v(xpump1.xs4.flying_a) v(xpump1.xs4.flying_b) v(xpump1.xs4.ngate_a) v(xpump1.xs4.ngate_b) v(xpump1.xs4.pgate_a) v(xpump1.xs4.pgate_b) v(xpump1.xs4.well_a) v(xpump1.xs4.well_b) v(xpump1.xs5.flying_a) v(xpump1.xs5.flying_b) v(xpump1.xs5.ngate_a) v(xpump1.xs5.ngate_b) v(xpump1.xs5.pgate_a) v(xpump1.xs5.pgate_b) v(xpump1.xs5.well_a) v(xpump1.xs5.well_b) v(xpump1.xs6.flying_a) v(xpump1.xs6.flying_b) v(xpump1.xs6.ngate_a) v(xpump1.xs6.ngate_b) v(xpump1.xs6.pgate_a) v(xpump1.xs6.pgate_b) v(xpump1.xs6.well_a) v(xpump1.xs6.well_b) v(xpump1.xs7.flying_a) v(xpump1.xs7.flying_b) v(xpump1.xs7.ngate_a) v(xpump1.xs7.ngate_b) v(xpump1.xs7.pgate_a) v(xpump1.xs7.pgate_b) v(xpump1.xs7.well_a) v(xpump1.xs7.well_b) v(xpump2.node1) v(xpump2.node2) v(xpump2.node3) v(xpump2.node4) v(xpump2.node5) v(xpump2.topgate) v(xpump2.xs1.flying_a) v(xpump2.xs1.flying_b) v(xpump2.xs1.ngate_a) v(xpump2.xs1.ngate_b) v(xpump2.xs1.pgate_a) v(xpump2.xs1.pgate_b) v(xpump2.xs1.well_a) v(xpump2.xs1.well_b) v(xpump2.xs2.flying_a) v(xpump2.xs2.flying_b) v(xpump2.xs2.ngate_a) v(xpump2.xs2.ngate_b) v(xpump2.xs2.pgate_a) v(xpump2.xs2.pgate_b) v(xpump2.xs2.well_a) v(xpump2.xs2.well_b) v(xpump2.xs3.flying_a) v(xpump2.xs3.flying_b) v(xpump2.xs3.ngate_a) v(xpump2.xs3.ngate_b) v(xpump2.xs3.pgate_a) v(xpump2.xs3.pgate_b) v(xpump2.xs3.well_a) v(xpump2.xs3.well_b) v(xpump2.xs4.flying_a) v(xpump2.xs4.flying_b) v(xpump2.xs4.ngate_a) v(xpump2.xs4.ngate_b) v(xpump2.xs4.pgate_a) v(xpump2.xs4.pgate_b) v(xpump2.xs4.well_a) v(xpump2.xs4.well_b) v(xpump2.xs5.flying_a) v(xpump2.xs5.flying_b) v(xpump2.xs5.ngate_a) v(xpump2.xs5.ngate_b) v(xpump2.xs5.pgate_a) v(xpump2.xs5.pgate_b) v(xpump2.xs5.well_a) v(xpump2.xs5.well_b) v(xpump2.xs6.flying_a) v(xpump2.xs6.flying_b) v(xpump2.xs6.ngate_a) v(xpump2.xs6.ngate_b) v(xpump2.xs6.pgate_a) v(xpump2.xs6.pgate_b) v(xpump2.xs6.well_a) v(xpump2.xs6.well_b) v(xpump2.xs7.flying_a) v(xpump2.xs7.flying_b) v(xpump2.xs7.ngate_a) v(xpump2.xs7.ngate_b) v(xpump2.xs7.pgate_a) v(xpump2.xs7.pgate_b) v(xpump2.xs7.well_a) v(xpump2.xs7.well_b)
+* Stage s runs from node s-1 to node s with upper node s+1. The seventh
+* stage's p-well sits at its input, the others' at their output.
+set nodes1 = ( in1 xpump1.node1 xpump1.node2 xpump1.node3 xpump1.node4 xpump1.node5 out1 xpump1.topgate xpump1.topgate )
+set nodes2 = ( in2 xpump2.node1 xpump2.node2 xpump2.node3 xpump2.node4 xpump2.node5 out2 xpump2.topgate xpump2.topgate )
+set stages = ( 1 2 3 4 5 6 7 )
+set sides  = ( a b )
+
+* saved nodes
+foreach p 1 2
+  foreach s $stages
+    foreach x $sides
+      save xpump{$p}.xs{$s}.flying_{$x} xpump{$p}.xs{$s}.ngate_{$x} xpump{$p}.xs{$s}.pgate_{$x} xpump{$p}.xs{$s}.well_{$x}
+    end
+  end
+end
+save $nodes1 $nodes2
 tran 5p 300n 0 10p
-let worst = -10
 
 * every junction, p side less n side
-let junction = v(xpump1.node1)-v(in1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs1.flying_a)-v(xpump1.xs1.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs1.flying_b)-v(xpump1.xs1.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node1)-v(xpump1.xs1.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs1.pgate_a)-v(in1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs1.pgate_b)-v(in1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs2.flying_a)-v(xpump1.xs2.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs2.flying_b)-v(xpump1.xs2.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node2)-v(xpump1.xs2.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs2.pgate_a)-v(xpump1.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs2.pgate_b)-v(xpump1.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs3.flying_a)-v(xpump1.xs3.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs3.flying_b)-v(xpump1.xs3.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node3)-v(xpump1.xs3.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs3.pgate_a)-v(xpump1.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs3.pgate_b)-v(xpump1.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs4.flying_a)-v(xpump1.xs4.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs4.flying_b)-v(xpump1.xs4.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node4)-v(xpump1.xs4.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs4.pgate_a)-v(xpump1.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs4.pgate_b)-v(xpump1.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(out1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs5.flying_a)-v(xpump1.xs5.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs5.flying_b)-v(xpump1.xs5.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.node5)-v(xpump1.xs5.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs5.pgate_a)-v(xpump1.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs5.pgate_b)-v(xpump1.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs6.flying_a)-v(xpump1.xs6.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs6.flying_b)-v(xpump1.xs6.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.xs6.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs6.pgate_a)-v(xpump1.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs6.pgate_b)-v(xpump1.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(out1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs7.flying_a)-v(xpump1.xs7.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs7.flying_b)-v(xpump1.xs7.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.topgate)-v(xpump1.xs7.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs7.pgate_a)-v(out1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump1.xs7.pgate_b)-v(out1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out1)-v(xpump1.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(in2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs1.flying_a)-v(xpump2.xs1.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs1.flying_b)-v(xpump2.xs1.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node1)-v(xpump2.xs1.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs1.pgate_a)-v(in2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs1.pgate_b)-v(in2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs2.flying_a)-v(xpump2.xs2.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs2.flying_b)-v(xpump2.xs2.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node2)-v(xpump2.xs2.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs2.pgate_a)-v(xpump2.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs2.pgate_b)-v(xpump2.node1)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs3.flying_a)-v(xpump2.xs3.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs3.flying_b)-v(xpump2.xs3.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node3)-v(xpump2.xs3.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs3.pgate_a)-v(xpump2.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs3.pgate_b)-v(xpump2.node2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs4.flying_a)-v(xpump2.xs4.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs4.flying_b)-v(xpump2.xs4.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node4)-v(xpump2.xs4.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs4.pgate_a)-v(xpump2.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs4.pgate_b)-v(xpump2.node3)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(out2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs5.flying_a)-v(xpump2.xs5.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs5.flying_b)-v(xpump2.xs5.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.node5)-v(xpump2.xs5.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs5.pgate_a)-v(xpump2.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs5.pgate_b)-v(xpump2.node4)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs6.flying_a)-v(xpump2.xs6.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs6.flying_b)-v(xpump2.xs6.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.xs6.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs6.pgate_a)-v(xpump2.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs6.pgate_b)-v(xpump2.node5)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(out2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.flying_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.flying_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.ngate_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.ngate_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs7.flying_a)-v(xpump2.xs7.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.well_a)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs7.flying_b)-v(xpump2.xs7.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.topgate)-v(xpump2.xs7.well_b)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs7.pgate_a)-v(out2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(xpump2.xs7.pgate_b)-v(out2)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
-end
-let junction = v(out2)-v(xpump2.topgate)
-meas tran bias max junction from=250n to=300n
-if bias > worst
-  let worst = bias
+let worst = -10
+set worst_pair = none
+foreach p 1 2
+  if $p = 1
+    set nodes = ( $nodes1 )
+  else
+    set nodes = ( $nodes2 )
+  end
+  foreach s $stages
+    let k = $s + 1
+    let m = $s + 2
+    set in    = $nodes[$s]
+    set out   = $nodes[$&k]
+    set upper = $nodes[$&m]
+    set stage = xpump{$p}.xs{$s}
+    if $s = 7
+      set well = $in
+    else
+      set well = $out
+    end
+
+    * p-well against its n+ regions and the deep n-well at out
+    set nsides = ( $in $out $upper {$stage}.flying_a {$stage}.flying_b {$stage}.ngate_a {$stage}.ngate_b )
+    foreach n $nsides
+      let junction = v($well) - v($n)
+      meas tran bias max junction from=250n to=300n
+      if bias > worst
+        let worst = bias
+        set worst_pair = "{$well} against {$n}"
+      end
+    end
+
+    * p+ regions against the switched n-wells and the clamp well at in
+    foreach x $sides
+      let junction = v({$stage}.flying_{$x}) - v({$stage}.well_{$x})
+      meas tran bias max junction from=250n to=300n
+      if bias > worst
+        let worst = bias
+        set worst_pair = "{$stage}.flying_{$x} against {$stage}.well_{$x}"
+      end
+      let junction = v($out) - v({$stage}.well_{$x})
+      meas tran bias max junction from=250n to=300n
+      if bias > worst
+        let worst = bias
+        set worst_pair = "{$out} against {$stage}.well_{$x}"
+      end
+      let junction = v({$stage}.pgate_{$x}) - v($in)
+      meas tran bias max junction from=250n to=300n
+      if bias > worst
+        let worst = bias
+        set worst_pair = "{$stage}.pgate_{$x} against {$in}"
+      end
+    end
+  end
+
+  * limiter body at vout against topgate
+  let junction = v($nodes[7]) - v($nodes[8])
+  meas tran bias max junction from=250n to=300n
+  if bias > worst
+    let worst = bias
+    set worst_pair = "$nodes[7] against $nodes[8]"
+  end
 end
 
 let forward_bias_mv = worst*1e3
 echo "forward_bias_mv = $&forward_bias_mv"
+echo "worst junction: $worst_pair"
 .endc
 .end

@@ -27,7 +27,7 @@ rclkb     clkbsrc   clkb      50
 * ---------------------------------------------------------------------------
 * Stage, output held at in + vstep, upper one step higher
 * ---------------------------------------------------------------------------
-xstage    in        out       upper     clk       clkb      0         pumpstage
+xstage    in        out       upper     out       clk       clkb      0         pumpstage
 vhold     hold      in        {vstep}
 rhold     out       hold      100
 vupper    upperhold in        {2*vstep}

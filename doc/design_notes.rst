@@ -103,18 +103,21 @@ stands beside its device in the netlist.
        a 1.0 V gate at ss, 0 C (gm/ID tables).
    * - pump
      - Six stages and a seventh with no load that sets topgate. Flying MIM
-       12 x 12 um (288 fF) a side. nfet lvt 6 um / 0.15 on boost nodes of
-       72 fF clamped to the next stage output, pfet lvt 10 um / 0.35 on boost
-       nodes of 162 fF clamped to the stage input. Each pfet n-well switched
-       to the higher of its flying node and out by two 1 um pfets.
+       12 x 12 um (288 fF) a side, 4 x 4 um in the seventh stage. nfet lvt
+       6 um / 0.15 on boost nodes of 72 fF clamped to the next stage output,
+       pfet lvt 10 um / 0.35 on boost nodes of 162 fF clamped to the stage
+       input. Each pfet n-well switched to the higher of its flying node and
+       out by two 1 um pfets. p-well at the stage output, at the input in the
+       seventh stage.
      - About 0.75 V of switch drive from 0.40 V clocks at ss, 0 C, where
        nfet lvt gives 3.5 uA/um and pfet lvt 1.6 uA/um at 50 mV (hand run
        of the devices). 10.4 uA a stage at 0.2 V (bench ``pumpstage``,
-       ss_cold, 250 mV, 0.40 V clocks).
+       ss_cold, 250 mV, 0.40 V clocks). Junction forward bias of the seventh
+       stage (section 4.16).
    * - clamp
      - Two diode-connected npn_05v5 W 1 L 1 in series.
      - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt). Over
-       budget at 70 C (section 4.17).
+       budget at 70 C (sections 4.17 and 4.19).
    * - pgood
      - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
        MIM, comparator with a 3:2 built-in offset and a regenerative load,
@@ -354,8 +357,8 @@ The clamp pairs run at only the boost swing, so they take microseconds to
 set the boost levels. With the boost nodes started at their clamp levels the
 first ``pumpstage`` run gave 0.22 uA, and 1.70 uA with the nodes at the clamp
 level but centred on it. The benches now start each boost node half its
-swing beyond its clamp level (``pumplevels``). A start from vout = 0 V has not
-been run with this stage.
+swing beyond its clamp level (``pumplevels``). A start from rest is in
+section 4.18.
 
 In the whole circuit at tt the pump gives power-good in 147 ns at 250 mV and
 90 ns at 300 mV (``startup``, tt), 1.651 V with 2 uA at 300 mV (1.724 V at
@@ -371,9 +374,8 @@ times the current from vin, and the clock load rose from 0.22 to 0.36 pF a
 side. The whole circuit draws 1.905 mA (``loaded``, tt, 300 mV), 1.827 mA at
 0 C and 1.928 mA at 70 C, against 1.5 mA.
 
-Fix: open. The pump is stronger than the output rows need at tt, but its
-strength is set by ss, 0 C at 250 mV. Smaller boost capacitors, or a clamp
-that draws less at 1.6 V, would lower the current.
+Fix: open (section 4.20). The pump is stronger than the output rows need at
+tt, but its strength is set by ss, 0 C at 250 mV.
 
 4.15 Pump current at 300 mV, ss, 70 C
 -------------------------------------
@@ -400,8 +402,12 @@ in place of the 1 um / 0.5 nfet_01v8 gave 623 mV (``pumpbias``, tt, 600 mV),
 since the seventh stage sources far more than the limiter sinks. It was
 taken out.
 
-Fix: open. The seventh stage's p-well can be tied to its input, or the stage
-made much smaller, so that the limiter holds topgate.
+Fix: the seventh stage's p-well is tied to its input, vout, through a new
+p-well port of the stage, and its flying capacitors are 4 um (32 fF), since
+it drives gate charge only. ``pumpbias`` gives 388 mV at tt and 399 mV at
+ff_hot (600 mV). At ss_cold it gives 560 mV, in the sixth stage of the pump
+held at 1.20 V (section 4.21). The bench is now a loop over stages and
+junctions and prints the worst junction's nodes.
 
 4.17 Clamp junction choice
 --------------------------
@@ -437,3 +443,157 @@ Attempts (hand runs at ss and ff, 0 and 70 C, 50 ohm source):
 Fix: open. No pair of kit junctions reaches the ratio, so the clamp needs a
 threshold element beside its junctions.
 
+
+4.18 Pump start from rest
+-------------------------
+
+Cause: from rest every boost node is at 0 V. The nfet boost nodes are
+clamped to the next stage output, which is itself at 0 V, so the input
+switches see at most the clock swing on their gates, and each stage draws
+charge from its input through the cross-coupled switches faster than the
+stage below can replace it. Bench ``pumpzero`` (the pump alone, vin at vdd
+behind 10 ohm, clocks behind 50 ohm near 1.5 GHz, 5 pF on vout, every node at
+0 V) gives the output after 1 us listed below. With clocks of 0.56 V and more
+the first stage output is driven to -0.8 to -1.05 V, where the first stage's
+deep n-well forward-biases to the substrate, and the output stops near 1.0 to
+1.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vdd
+     - 0.30 V clocks
+     - 0.56 V
+     - 0.64 V
+     - 0.72 V
+     - 0.80 V
+   * - tt, 300 mV
+     - 0.054 V
+     - 0.71 V
+     - 1.01 V
+     - 1.08 V
+     - 1.38 V
+   * - tt, 250 mV
+     -
+     -
+     - 0.97 V
+     - 1.08 V
+     -
+   * - ss_cold, 300 mV
+     - 0.013 V
+     - 0.36 V
+     - 0.66 V
+     - 1.28 V
+     - 1.39 V
+   * - ss_cold, 250 mV
+     -
+     -
+     - 0.66 V
+     - 1.30 V
+     -
+   * - ff_hot, 300 mV
+     - 0.23 V
+     -
+     -
+     -
+     -
+
+The columns from 0.56 V were run with the seventh stage still at 12 um
+flying capacitors, the 0.30 V column with the pump as built.
+
+Taking 0.9 V after 1 us as a start, the smallest swing lies between 0.56 and
+0.64 V peak to peak at tt and between 0.64 and 0.72 V at ss_cold, at both
+250 and 300 mV. A cold-start oscillator gives far less at rest (section 4.1).
+The row pump_rest_start asks for 0.9 V after 1 us from 0.30 V clocks at
+300 mV.
+
+Attempt: a diode-connected nfet_01v8_lvt 1 / 0.5 um from in to out in every
+stage, as a start path that conducts only while out is below in, gave
+0.057 V at tt with 0.30 V clocks (0.062 V without it) and 0.24 V with
+0.40 V clocks. Its nanoamperes can't hold the stage outputs against the
+boosted switches of the stage above. It was taken out.
+
+Fix: open. The nfet boost level must not fall below the stage input while the
+chain is at rest, without a second clamp that would fight the one to the
+next stage output in normal running.
+
+4.19 Clamp threshold element
+----------------------------
+
+Cause: section 4.17. Every threshold that the kit offers falls with
+temperature, by about 2 mV/K for a junction and 1 mV/K for a MOS threshold,
+so a shunt whose gate or base is set from vout by such elements turns on
+0.2 to 0.3 V lower at 70 C than at 0 C. Only half of the 0.5 V between the
+two budget points is left, and the shunt must gain a factor of 60 over it.
+
+Attempts (hand runs, DC sweep through 50 ohm, ss and ff at 0 and 70 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clamp
+     - 1.40 V, 70 C (ss, ff)
+     - 1.90 V, 0 C (ss, ff)
+   * - npn_05v5 diode, 1 Mohm res_high_po to ground, a 250 kohm shift to
+       the gate of an nfet_01v8 16 / 0.5 um shunt
+     - 12.2, 24.3 uA
+     - 291, 391 uA
+   * - npn_05v5 diode, 1 Mohm bleed, npn_05v5 shunt on the bleed node
+     - 31.0, 34.3 uA
+     - 1259, 901 uA
+   * - The same with the diode as a Vbe multiplier (150 kohm over 1 Mohm)
+     - 9.2, 9.3 uA
+     - 276, 126 uA
+   * - npn_05v5 Darlington on a 150 kohm / 1.5 Mohm divider
+     - 7.3, 6.5 uA
+     - 169, 89 uA
+
+The nfet shunt follows vout at about 120 mV/decade at 0 C, too slowly for
+the ratio. The npn shunt follows at about 60 mV/decade and gives the ratio,
+but its threshold sits 0.1 V too low, and any resistance that shifts it
+starves the shunt's base current at 1.90 V (65 uA at ss, 0 C with 100 kohm).
+The Darlington and the Vbe multiplier halve the slope again.
+
+Fix: open. The two npn_05v5 stay. A threshold with a small temperature
+coefficient needs a reference and a loop, which would bring a stability row.
+
+4.20 Input current against pump size
+------------------------------------
+
+Cause: section 4.14. The clamp holds vout near 1.65 V at tt and 300 mV and
+takes the pump's surplus, 50.0 uA of the 54.7 uA that the pump passes from
+vin (hand run of ``loaded`` with sense sources, tt). The energy for that
+surplus comes from the clocks, so the input current follows the pump's
+strength at tt, while the pump's size is set by ss at 250 mV and 70 C.
+
+Attempts (``loaded``, tt, 300 mV, 27 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump
+     - vout
+     - Input current
+   * - First cut, flying MIM 12 um in every stage
+     - 1.651 V
+     - 1.905 mA
+   * - Flying MIM 9 um
+     - 1.643 V
+     - 1.767 mA
+   * - Flying MIM 9 um, boost MIMs 5 and 7 um, seventh stage 4 um
+     - 1.643 V
+     - 1.748 mA
+   * - Flying MIM 12 um, seventh stage 4 um (as built)
+     - 1.653 V
+     - 1.893 mA
+
+The smallest pump above still gives 8.25 uA at 0.2 V in ``pumpstage``
+(ss_cold, 250 mV, 0.40 V clocks), but only 19.5 uA into 1.40 V in
+``pumpchain`` at ss, 70 C, 300 mV against 23.5 uA before, and it does not
+reach 1.5 mA. It was not kept.
+
+Fix: open. A clamp that takes less at 1.65 V and 27 C lowers vout only
+slightly, since the pump's output falls slowly with vout. The input current
+needs a pump whose output at tt is held near the load, which is a regulation
+loop, or a clamp threshold with a small temperature coefficient
+(section 4.19).

@@ -12,28 +12,29 @@
 * nodes from above to in. Each output pfet sits in its own n-well outside the
 * deep n-well, switched to the higher of its flying node and out, so that no
 * drain forward-biases its well. The kit has no n-well to substrate diode, so
-* those wells carry their junction capacitance only.
-.subckt pumpstage in out upper clk clkb vss
+* those wells carry their junction capacitance only. The p-well is a port
+* because the seventh stage ties it to its input (design notes, section 4.16).
+.subckt pumpstage in out upper pwell clk clkb vss wfly=12 wboostn=6 wboostp=9
 
-* flying capacitors, 288 fF a side
-xcap_a    clk       flying_a  sky130_fd_pr__cap_mim_m3_1  w=12   l=12
-xcap_b    clkb      flying_b  sky130_fd_pr__cap_mim_m3_1  w=12   l=12
+* flying capacitors, 288 fF a side at 12 um
+xcap_a    clk       flying_a  sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
+xcap_b    clkb      flying_b  sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
 
 * nfet boost capacitors, 72 fF a side
 * About seven times the 10 fF of nfet gate and clamp on each node.
-xcn_a     clkb      ngate_a   sky130_fd_pr__cap_mim_m3_1  w=6    l=6
-xcn_b     clk       ngate_b   sky130_fd_pr__cap_mim_m3_1  w=6    l=6
+xcn_a     clkb      ngate_a   sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
+xcn_b     clk       ngate_b   sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
 
 * pfet boost capacitors, 162 fF a side
 * About five times the 30 fF of pfet gate and clamp on each node.
-xcp_a     clkb      pgate_a   sky130_fd_pr__cap_mim_m3_1  w=9    l=9
-xcp_b     clk       pgate_b   sky130_fd_pr__cap_mim_m3_1  w=9    l=9
+xcp_a     clkb      pgate_a   sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
+xcp_b     clk       pgate_b   sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
 
 * input switches
 * vgs 0.75 V at ss, 0 C: 3.5 uA/um at 50 mV, so 6 um passes 20 uA peaks
-xnfet_a   flying_a  ngate_a   in        out       sky130_fd_pr__nfet_01v8_lvt
+xnfet_a   flying_a  ngate_a   in        pwell     sky130_fd_pr__nfet_01v8_lvt
 + w=6     l=0.15    nf=2      ad=0.87   as=1.74   pd=6.58   ps=13.16
-xnfet_b   flying_b  ngate_b   in        out       sky130_fd_pr__nfet_01v8_lvt
+xnfet_b   flying_b  ngate_b   in        pwell     sky130_fd_pr__nfet_01v8_lvt
 + w=6     l=0.15    nf=2      ad=0.87   as=1.74   pd=6.58   ps=13.16
 
 * output switches
@@ -55,9 +56,9 @@ xwell_b2  well_b    flying_b  out       well_b    sky130_fd_pr__pfet_01v8_lvt
 
 * nfet boost clamps to upper
 * gate charge only
-xnclamp_a ngate_a   ngate_b   upper     out       sky130_fd_pr__nfet_01v8_lvt
+xnclamp_a ngate_a   ngate_b   upper     pwell     sky130_fd_pr__nfet_01v8_lvt
 + w=1     l=0.15    nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
-xnclamp_b ngate_b   ngate_a   upper     out       sky130_fd_pr__nfet_01v8_lvt
+xnclamp_b ngate_b   ngate_a   upper     pwell     sky130_fd_pr__nfet_01v8_lvt
 + w=1     l=0.15    nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * pfet boost clamps to in
@@ -66,7 +67,7 @@ xpclamp_a pgate_a   pgate_b   in        in        sky130_fd_pr__pfet_01v8_lvt
 xpclamp_b pgate_b   pgate_a   in        in        sky130_fd_pr__pfet_01v8_lvt
 + w=1     l=0.35    nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* p-well and deep n-well at out
+* deep n-well at out, p-well at pwell
 xdnw      vss       out       sky130_fd_pr__model__parasitic__diode_ps2dn  area=64e-12  perim=32e-6
 cnwell    out       vss       2f
 
@@ -77,8 +78,8 @@ cwell_in  in        vss       3f
 
 * wire loads and bottom plates
 * bottom plate 2.5 % of each MIM on its clock side
-cwire_ca  clk       vss       13f
-cwire_cb  clkb      vss       13f
+cwire_ca  clk       vss       {0.05e-15*(wfly*wfly+wboostn*wboostn+wboostp*wboostp)}
+cwire_cb  clkb      vss       {0.05e-15*(wfly*wfly+wboostn*wboostn+wboostp*wboostp)}
 cwire_fa  flying_a  vss       3f
 cwire_fb  flying_b  vss       3f
 cwire_na  ngate_a   vss       1f
@@ -92,17 +93,19 @@ cwire_out out       vss       2f
 * Pump
 * ---------------------------------------------------------------------------
 * A seventh stage with no load lifts topgate one stage gain above vout, as
-* the boost level of the top stage. A diode-connected nfet from topgate to
-* vout is meant to keep the top gates within their 1.8 V rating at 600 mV,
-* but it lets topgate reach vout + 0.57 V there (design notes, section 4.16).
+* the boost level of the top stage. It drives gate charge only, so its flying
+* capacitors are 4 um (32 fF). Its p-well sits at its input, vout, because
+* at topgate it would forward-bias its flying nodes by 0.6 V at 600 mV. A
+* diode-connected nfet from topgate to vout keeps the top gates within their
+* 1.8 V rating.
 .subckt pump vin clk clkb vout vss
-xs1       vin       node1     node2     clk  clkb  vss  pumpstage
-xs2       node1     node2     node3     clk  clkb  vss  pumpstage
-xs3       node2     node3     node4     clk  clkb  vss  pumpstage
-xs4       node3     node4     node5     clk  clkb  vss  pumpstage
-xs5       node4     node5     vout      clk  clkb  vss  pumpstage
-xs6       node5     vout      topgate   clk  clkb  vss  pumpstage
-xs7       vout      topgate   topgate   clk  clkb  vss  pumpstage
+xs1       vin       node1     node2     node1    clk  clkb  vss  pumpstage
+xs2       node1     node2     node3     node2    clk  clkb  vss  pumpstage
+xs3       node2     node3     node4     node3    clk  clkb  vss  pumpstage
+xs4       node3     node4     node5     node4    clk  clkb  vss  pumpstage
+xs5       node4     node5     vout      node5    clk  clkb  vss  pumpstage
+xs6       node5     vout      topgate   vout     clk  clkb  vss  pumpstage
+xs7       vout      topgate   topgate   vout     clk  clkb  vss  pumpstage  wfly=4
 
 * topgate limiter
 xlimit    topgate   topgate   vout      vout      sky130_fd_pr__nfet_01v8
