@@ -597,3 +597,16 @@ slightly, since the pump's output falls slowly with vout. The input current
 needs a pump whose output at tt is held near the load, which is a regulation
 loop, or a clamp threshold with a small temperature coefficient
 (section 4.19).
+
+4.21 Junction forward bias at ss, 0 C
+-------------------------------------
+
+Cause: ``pumpbias`` at ss_cold (600 mV, 1.17 V clocks) gives 560 mV between
+the sixth stage's p-well, at vout, and its flying node, in the pump held at
+1.20 V. That pump draws nearly its full current through the 100 ohm hold, so
+the flying node falls well below the stage input while the boosted input
+switch is still turning on, and the p-well sits a stage step above the
+input. At tt the same junction stays under 388 mV.
+
+Fix: open. Tying that p-well to the stage input as in the seventh stage would
+remove only the stage step of about 0.1 V.
