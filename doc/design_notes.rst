@@ -383,7 +383,12 @@ tt, but its strength is set by ss, 0 C at 250 mV.
 Cause: ``pumpchain`` at ss_cold with temp 70, 300 mV and 0.48 V clocks at
 1.3 GHz gives 23.5 uA into 1.40 V against 25 uA (24.4 uA into 1.0 V, clock
 load 0.44 pF a side). The clock swing and frequency in that bench are the
-oscillator's budget minimum, not a measured figure.
+oscillator's budget minimum, not a measured figure. With the seventh stage
+at 4 um it gives 23.7 uA (0.42 pF a side).
+
+Attempt: input nfets of 8 um in place of 6 um gave 24.2 uA into 1.40 V with
+0.45 pF a side (hand run of ``pumpchain``, ss, 70 C, 300 mV). They were not
+kept, because the clock load adds to the input current at tt (section 4.20).
 
 Fix: open.
 
@@ -606,7 +611,9 @@ the sixth stage's p-well, at vout, and its flying node, in the pump held at
 1.20 V. That pump draws nearly its full current through the 100 ohm hold, so
 the flying node falls well below the stage input while the boosted input
 switch is still turning on, and the p-well sits a stage step above the
-input. At tt the same junction stays under 388 mV.
+input. At tt the same junction stays under 388 mV. The first cut, with the
+seventh stage's p-well at topgate, gave 657 mV at ss_cold (hand run of the
+former bench).
 
 Fix: open. Tying that p-well to the stage input as in the seventh stage would
 remove only the stage step of about 0.1 V.
