@@ -517,24 +517,34 @@ def _nwell_group(cell, x, y, devices, tap_net):
     return placed, (tap, tap_x + 0.205), tap_x + 0.8
 
 
-def pump_stage(library):
-    cell = library.new_cell("pumpstage")
-    flying, ncap, pcap = STAGE["flying"], STAGE["ncap"], STAGE["pcap"]
-    riser_x = []
+def _tracks(spans, base):
+    """Metal3 bus boxes for nets with x spans, sharing a track where spans
+    don't overlap, in the order given."""
+    tracks, boxes = [], {}
+    for net, (x0, x1) in spans.items():
+        for index, taken in enumerate(tracks):
+            if all(x1 + 0.6 < a or x0 - 0.6 > b for a, b in taken):
+                taken.append((x0, x1))
+                break
+        else:
+            index = len(tracks)
+            tracks.append([(x0, x1)])
+        y0 = base + index * 1.0
+        boxes[net] = (x0, y0, x1, y0 + 0.5)
+    return boxes, len(tracks)
 
-    def hook(net_terminal, bus, x=None):
-        box, at = net_terminal
-        x = at if x is None else x
-        riser_x.append((x, bus))
-        rise(cell, box, buses[bus], x)
 
-    # buses
-    buses = {}
-    for index, name in enumerate(STAGE_BUSES):
-        y0 = 8.0 + index * 1.0
-        buses[name] = rect(cell, MET3, -STAGE_HALF, y0, STAGE_HALF, y0 + 0.5)
+def pump_stage(library, name="pumpstage", flying=None, pwell="out"):
+    cell = library.new_cell(name)
+    flying = STAGE["flying"] if flying is None else flying
+    ncap, pcap = STAGE["ncap"], STAGE["pcap"]
+    hooks = []
 
-    # switch p-well in its deep n-well, both at out
+    def hook(terminal, net, x=None):
+        box, at = terminal
+        hooks.append((box, at if x is None else x, net))
+
+    # switch p-well in its deep n-well at out
     nfet_w, nfet_f = STAGE["nfet"]
     inner = (-7.0, -1.2, 7.0, 5.2)
     ring = tap_ring(cell, *inner)
@@ -551,8 +561,7 @@ def pump_stage(library):
         hook(clamp["d"], f"ngate_{side}")
         hook(clamp["g"], f"ngate_{other}")
         hook(clamp["s"], "upper")
-    ring_top = (ring[0], inner[3], ring[2], ring[3])
-    hook((ring_top, 0), "out", x=-6.9)
+    hook(((ring[0], inner[3], ring[2], ring[3]), 0), pwell, x=-6.9)
     hook(((deep[0] + 0.1, deep[3] - 0.1, deep[2] - 0.1, deep[3] + 0.31), 0), "out", x=6.9)
 
     # output pfets with their well selectors, and the boost clamps
@@ -564,59 +573,79 @@ def pump_stage(library):
                    (select, 0.35, 1, (f"well_{side}", f"flying_{side}", "out"))]
         group_x = deep[2] + 5.0 if sign > 0 else deep[0] - 5.0 - _group_width(devices)
         placed, tap, end = _nwell_group(cell, group_x, 0, devices, f"well_{side}")
-        for device, (d, g, s) in placed:
+        for device, (d, g, s_net) in placed:
             hook(device["d"], d)
             hook(device["g"], g)
-            hook(device["s"], s)
+            hook(device["s"], s_net)
         hook(tap, f"well_{side}")
         clamps = [(STAGE["pclamp"], 0.35, 1, (f"pgate_{side}", f"pgate_{other}", "in"))]
         clamp_x = end + 1.6 if sign > 0 else group_x - 1.6 - _group_width(clamps)
         placed, tap, _ = _nwell_group(cell, clamp_x, 0, clamps, "in")
-        for device, (d, g, s) in placed:
+        for device, (d, g, s_net) in placed:
             hook(device["d"], d)
             hook(device["g"], g)
-            hook(device["s"], s)
+            hook(device["s"], s_net)
         hook(tap, "in")
+    _check_risers(name, [(x, net) for _, x, net in hooks])
 
-    # riser spacing
-    ordered = sorted(riser_x)
-    for (x0, n0), (x1, n1) in zip(ordered, ordered[1:]):
-        if x1 - x0 < 0.46 and n0 != n1:
-            raise SystemExit(f"pump_stage: risers of {n0} and {n1} at {x0:.3f} and {x1:.3f} um overlap")
-
-    # capacitors, a side left of the clock pair, b side right
-    base = buses[STAGE_BUSES[-1]][3] + 2.0
+    # down-link columns of the capacitors, outside the devices
     arms = {"flying": 30.9, "ncap": 31.9, "pcap": 32.9}
+    nets = {"flying": "flying", "ncap": "ngate", "pcap": "pgate"}
+
+    # buses only as long as their connections
+    reach = {}
+    for _, x, net in hooks:
+        reach.setdefault(net, []).append(x)
+    for cap, net in nets.items():
+        for side, sign in (("a", -1), ("b", 1)):
+            reach[f"{net}_{side}"].append(sign * arms[cap])
+    reach["in"].append(CHAIN_TOP)
+    reach["out"] += [CHAIN_OUT, CHAIN_UPPER]
+    reach["upper"].append(CHAIN_UPPER)
+    order = ["in", "out", "upper"] + sorted(net for net in reach if net not in ("in", "out", "upper"))
+    spans = {net: (min(reach[net]) - 0.5, max(reach[net]) + 0.5) for net in order}
+    spans["in"] = (spans["in"][0], STAGE_HALF)
+    spans["out"] = (spans["out"][0], STAGE_HALF)
+    spans["upper"] = (spans["upper"][0], STAGE_HALF)
+    buses, count = _tracks(spans, 8.0)
+    for box in buses.values():
+        rect(cell, MET3, *box)
+    for box, x, net in hooks:
+        rise(cell, box, buses[net], x)
+
+    # capacitors, a side left of the clock pair, b side right. Top plates
+    # carry the pump's inner nodes, bottom plates the clocks, so each
+    # plate's parasitic to substrate hangs on the driven clock.
+    y = 8.0 + count * 1.0 + 2.0
     stack = [("flying", flying, {"a": "clk", "b": "clkb"}),
              ("ncap", ncap, {"a": "clkb", "b": "clk"}),
              ("pcap", pcap, {"a": "clkb", "b": "clk"})]
-    nets = {"flying": "flying", "ncap": "ngate", "pcap": "pgate"}
-    y = base
     spine_x = {"clk": -(SPINE[0] + SPINE[1]) / 2, "clkb": (SPINE[0] + SPINE[1]) / 2}
-    for name, size, tops in stack:
+    for cap, size, clocks in stack:
         for side, sign in (("a", -1), ("b", 1)):
             x0 = 4.5 if sign > 0 else -4.5 - size
             top, bottom = mim(cell, x0, y, size, size)
-            # bottom-plate arm out to its down-link
-            arm_x = sign * arms[name]
+            # top plate arm in metal4 out to its down-link
+            arm_x = sign * arms[cap]
             ay = y + size / 2
-            rect(cell, MET3, min(arm_x, bottom[0] if sign > 0 else bottom[2]) - (0.3 if sign < 0 else 0),
-                 ay - 0.5, max(arm_x, bottom[2] if sign > 0 else bottom[0]) + (0.3 if sign > 0 else 0), ay + 0.5)
-            bus = buses[f"{nets[name]}_{side}"]
-            rect(cell, MET2, arm_x - 0.2, bus[1], arm_x + 0.2, ay + 0.2)
-            via_m2_m3(cell, arm_x - 0.2, bus[1], arm_x + 0.2, bus[3])
+            outer = top[2] if sign > 0 else top[0]
+            rect(cell, MET4, min(arm_x, outer) - 0.35, ay - 0.35, max(arm_x, outer) + 0.35, ay + 0.35)
+            via_m3_m4(cell, arm_x - 0.35, ay - 0.35, arm_x + 0.35, ay + 0.35)
             via_m2_m3(cell, arm_x - 0.2, ay - 0.25, arm_x + 0.2, ay + 0.25)
-            # top plate strap to its clock line
-            target = spine_x[tops[side]]
-            inner_edge = x0 + 0.2 if sign > 0 else x0 + size - 0.2
+            bus = buses[f"{nets[cap]}_{side}"]
+            rect(cell, MET2, arm_x - 0.2, bus[1], arm_x + 0.2, ay + 0.25)
+            via_m2_m3(cell, arm_x - 0.2, bus[1], arm_x + 0.2, bus[3])
+            # bottom plate strap in metal3 to its clock line
+            target = spine_x[clocks[side]]
+            inner_edge = bottom[0] if sign > 0 else bottom[2]
             sy = y + size / 2 + sign * size / 4
-            rect(cell, MET4, min(target - 0.6, inner_edge), sy - 0.6, max(target + 0.6, inner_edge), sy + 0.6)
+            rect(cell, MET3, min(target, inner_edge), sy - 0.6, max(target, inner_edge), sy + 0.6)
+            via_m3_m4(cell, target - 0.7, sy - 0.7, target + 0.7, sy + 0.7)
             via_m4_m5(cell, target - 0.7, sy - 0.7, target + 0.7, sy + 0.7)
         y += size + 2.0
     height = y
-    for name, x in spine_x.items():
+    for x in spine_x.values():
         rect(cell, MET5, x - 0.8, -4.0, x + 0.8, height)
-
     return cell, buses, (-STAGE_HALF, deep[1] - 0.5, STAGE_HALF, height)
 
 
@@ -636,13 +665,17 @@ def _link(cell, x, lower, upper):
 
 def pump(library, stages=7):
     stage, buses, (x0, y0, x1, y1) = pump_stage(library)
+    # the seventh stage only lifts topgate: small flying capacitors, p-well at its input
+    last, last_buses, _ = pump_stage(library, "pumpstage_top", flying=4.0, pwell="in")
     cell = library.new_cell("pump")
     pitch = y1 - y0 + 5.0
     placed = []
     for index in range(stages):
         dy = index * pitch
-        cell.add(gdstk.Reference(stage, (0, dy)))
-        placed.append({name: (b[0], b[1] + dy, b[2], b[3] + dy) for name, b in buses.items()})
+        top_stage = index == stages - 1
+        cell.add(gdstk.Reference(last if top_stage else stage, (0, dy)))
+        source = last_buses if top_stage else buses
+        placed.append({name: (b[0], b[1] + dy, b[2], b[3] + dy) for name, b in source.items()})
     for lower, upper in zip(placed, placed[1:]):
         _link(cell, CHAIN_OUT, lower["out"], upper["in"])
         _link(cell, CHAIN_UPPER, lower["upper"], upper["out"])

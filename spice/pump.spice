@@ -11,24 +11,25 @@
 * are clamped from below to upper (the next stage output), the pfet boost
 * nodes from above to in. Each output pfet sits in its own n-well outside the
 * deep n-well, switched to the higher of its flying node and out, so that no
-* drain forward-biases its well. The kit has no n-well to substrate diode, so
-* those wells carry their junction capacitance only. The p-well is a port
-* because the seventh stage ties it to its input (design notes, section 4.16).
+* drain forward-biases its well. Every MIM has its top plate on the inner
+* node and its bottom plate on the clock, which drives the plate's
+* parasitic. The cell is drawn, so wells, wires and plates load their nodes
+* through its extraction (capacitance only). The p-well is a port because the seventh stage ties it to its input (design notes, section 4.16).
 .subckt pumpstage in out upper pwell clk clkb vss wfly=12 wboostn=6 wboostp=9
 
 * flying capacitors, 288 fF a side at 12 um
-xcap_a    clk       flying_a  sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
-xcap_b    clkb      flying_b  sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
+xcap_a    flying_a  clk       sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
+xcap_b    flying_b  clkb      sky130_fd_pr__cap_mim_m3_1  w={wfly}    l={wfly}
 
 * nfet boost capacitors, 72 fF a side
 * About seven times the 10 fF of nfet gate and clamp on each node.
-xcn_a     clkb      ngate_a   sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
-xcn_b     clk       ngate_b   sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
+xcn_a     ngate_a   clkb      sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
+xcn_b     ngate_b   clk       sky130_fd_pr__cap_mim_m3_1  w={wboostn} l={wboostn}
 
 * pfet boost capacitors, 162 fF a side
 * About five times the 30 fF of pfet gate and clamp on each node.
-xcp_a     clkb      pgate_a   sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
-xcp_b     clk       pgate_b   sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
+xcp_a     pgate_a   clkb      sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
+xcp_b     pgate_b   clk       sky130_fd_pr__cap_mim_m3_1  w={wboostp} l={wboostp}
 
 * input switches
 * vgs 0.75 V at ss, 0 C: 3.5 uA/um at 50 mV, so 6 um passes 20 uA peaks
@@ -67,26 +68,6 @@ xpclamp_a pgate_a   pgate_b   in        in        sky130_fd_pr__pfet_01v8_lvt
 xpclamp_b pgate_b   pgate_a   in        in        sky130_fd_pr__pfet_01v8_lvt
 + w=1     l=0.35    nf=1      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-* deep n-well at out, p-well at pwell
-xdnw      vss       out       sky130_fd_pr__model__parasitic__diode_ps2dn  area=64e-12  perim=32e-6
-cnwell    out       vss       2f
-
-* n-wells to substrate, junction capacitance only
-cwell_a   well_a    vss       6f
-cwell_b   well_b    vss       6f
-cwell_in  in        vss       3f
-
-* wire loads and bottom plates
-* bottom plate 2.5 % of each MIM on its clock side
-cwire_ca  clk       vss       {0.05e-15*(wfly*wfly+wboostn*wboostn+wboostp*wboostp)}
-cwire_cb  clkb      vss       {0.05e-15*(wfly*wfly+wboostn*wboostn+wboostp*wboostp)}
-cwire_fa  flying_a  vss       3f
-cwire_fb  flying_b  vss       3f
-cwire_na  ngate_a   vss       1f
-cwire_nb  ngate_b   vss       1f
-cwire_pa  pgate_a   vss       1f
-cwire_pb  pgate_b   vss       1f
-cwire_out out       vss       2f
 .ends pumpstage
 
 * ---------------------------------------------------------------------------
