@@ -11,8 +11,8 @@ seskickstart design notes
 
 Every size in the circuits is read from the gm/ID tables in ``gmid/tables``,
 which ``gmid/gmid.py`` generates in ngspice (``make gmid``). The tables cover
-nfet_01v8_lvt at L of 0.15 and 0.5 um and pfet_01v8_lvt at L of 0.35 and
-0.5 um, at tt 27 C, ss 0 C and ff 70 C, with |vds| of 0.3 V and 15 mV and
+nfet_01v8_lvt at L of 0.15, 0.5, 1 and 2 um and pfet_01v8_lvt at L of 0.35,
+0.5, 1 and 2 um, at tt 27 C, ss 0 C and ff 70 C, with |vds| of 0.3 V and 15 mV and
 forward body bias up to 0.6 V (NMOS) and 0.4 V (PMOS).
 
 The figures that shaped the design are listed below, per um of width.
@@ -114,7 +114,9 @@ stands beside its device in the netlist.
      - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
        MIM, comparator with a 3:2 built-in offset and a regenerative load,
        push-pull gain stage, hysteresis switch on r0.
-     - The budget: threshold 1.00 V, hysteresis 70 to 150 mV, 1 uA.
+     - The budget: threshold 1.00 V, hysteresis 90 to 150 mV at every
+       corner and temperature with a spread under 13 mV (sd), 1 uA. The
+       cut as built misses the hysteresis, current and delay (section 4.13).
    * - lshift
      - Cross-coupled vddio stage with lvt pull-downs of 1 um and a keeper
        that gives the low state while vout is 0 V.
@@ -325,3 +327,78 @@ starts from 0 V at 65 mV/us below 0.845 V, so a false high still reads as a
 low threshold. function_typical went from 112 to 130 ns, the detector delay
 from 148 to 235 ns, and the hysteresis at the corners to 52 to 77 mV, so the
 hysteresis rows miss at more samples.
+
+4.13 Detector offset against delay
+----------------------------------
+
+Cause: every input offset of the detector's comparator reaches the trip point
+multiplied by about 2.9, which is (rb + 5 r0) / r2, and it also scales the
+switched hysteresis, because the r2 current at the trip is
+(VT ln 32 + offset) / r2. The first cut's small load cells (0.5 / 1 um) gave
+a threshold spread of 21 mV (sd) and a hysteresis spread of 22 mV (sd) over
+30 seeds (``pgood``, tt, 0 C, 30 samples), against 13 mV. Its latch added a
+hysteresis of its own that mismatch can reverse, so seeds read from -4 to
+89 mV.
+
+A second comparator was tried in hand runs of ``pgood``, ``pgdelay`` and
+``pgstart``: r0 entirely switched (three units of 75 um, with 16 units of
+140 um in rb and four in ra), the cross-coupled load cut to three cells
+against four diode cells (no latch, a gain of about four), a 1.6 Mohm
+res_high_po tail in place of the nfet biased from na, a 50 fF MIM from nt to
+nx, and a longer output pull-up (0.42 / 1 um). The table below gives its
+figures and those of its variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Threshold
+     - Hysteresis
+     - iq at 0.9 V
+     - Delay, ramp and step
+   * - Diode cells 0.5 / 1 um, no cross-coupled cells
+     - 0.956 to 1.025 V nominal at the nine points; sd 71 mV (tt, 0 C)
+     - 108 to 133 mV nominal; sd 21 mV (tt, 0 C)
+     - 0.57 to 0.73 uA at the nine points
+     - not run with this tail
+   * - Cells 1 / 2 um, three cross-coupled against four
+     - sd 17 mV (tt, 27 C)
+     - sd 4.8 mV, lowest seed 101 mV (tt, 27 C)
+     - 0.57 to 0.59 uA (tt, 27 C)
+     - 265 and 229 ns (tt)
+   * - Cells 2 / 2 um, three against four
+     - sd 13.8 mV (tt, 27 C)
+     - sd 4.1 mV, lowest seed 106 mV (tt, 27 C)
+     - 0.57 to 0.59 uA (tt, 27 C)
+     - 424 and 408 ns (tt)
+   * - Cells 1 / 2 um with 4 / 4 um pfet capacitors on both load nodes
+     - not run
+     - not run
+     - not run
+     - 528 and 536 ns (tt)
+
+Spreads are over 30 seeds. Every variant with the larger cells also raised
+pg on the 1 V/us ramp of ``pgstart`` at 0.85 V (tt) and 0.875 V (ss_cold),
+because the diode node of
+the weaker side lags the supply and turns its mirror on. Gate capacitors from
+both load nodes to vout cured that, and the last variant then gave no pg at
+all within the 300 ns of ``startup`` at tt, vdd 0.3, so function_typical
+would be lost. A feed-forward MIM from vout to nx of 13 x 13 um brought the
+1 / 2 um variant to 119 and 142 ns but moved the ``pgstart`` false high to
+0.86 V (tt) and the hysteresis at ff, 0 C to 86 mV.
+
+Other results of these runs hold for the next cut. The switched r0 sets a
+hysteresis that tracks VT, 108 to 133 mV over the nine points. The resistor
+tail holds iq at 0.9 V between 0.53 and 0.76 uA at every corner, against
+1.63 uA for an nfet tail biased from na at ff, 0 C. The false high at ff,
+70 C came from the output pull-up, whose 1 / 0.5 um lvt pfet leaks 2.8 nA
+with 1 mV of gate drive and beats the pull-down at vout = 0.2 V. At 0.42 /
+1 um the threshold at ff, 70 C read 0.954 V. The kit gives
+res_high_po a mismatch of 0.3% for a 140 um unit and the pnp 0.2% in
+saturation current, both under 1 mV at the trip.
+
+Fix: open. The comparator as built stays in the macro. Offset and delay
+both follow the load cells at this current (about 0.15 uA a side), so a
+cut that meets both needs either a gain ahead of the load cells or a
+faster path that is switched in only near the trip point.
+

@@ -22,7 +22,7 @@ CORNERS = [("tt", 27), ("ss", 0), ("ff", 70)]
 # width of the swept device; figures are given per um
 WIDTH_UM = 10.0
 # pfet_01v8_lvt has no model below 0.35 um
-LENGTHS_UM = {"nfet": [0.15, 0.5], "pfet": [0.35, 0.5]}
+LENGTHS_UM = {"nfet": [0.15, 0.5, 1.0, 2.0], "pfet": [0.35, 0.5, 1.0, 2.0]}
 
 # drain bias: saturated subthreshold, and a closed switch
 VDS = [0.3, 0.015]
