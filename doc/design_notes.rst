@@ -111,16 +111,22 @@ stands beside its device in the netlist.
      - Two diode-connected npn_05v5 W 1 L 1 in series.
      - 0.53 uA at 1.40 V and 594 uA at 1.90 V (bench ``clamp``, tt).
    * - pgood
-     - pnp_05v5 1:8 core on 90 kohm res_high_po units, 50 fF feed-forward
-       MIM, comparator with a 3:2 built-in offset and a regenerative load,
-       push-pull gain stage, hysteresis switch on r0.
-     - The budget: threshold 1.00 V, hysteresis 90 to 150 mV at every
-       corner and temperature with a spread under 13 mV (sd), 1 uA. The
-       cut as built misses the hysteresis, current and delay (section 4.13).
+     - pnp_05v5 1:8 core on res_high_po units (r0 3 x 86 um, switched),
+       two 5.5 x 5.5 um feed-forward MIM. Preamplifier: nfet lvt pair of
+       3 x 4 / 2 um against 2 x 4 / 2 um on 1.9 Mohm res_xhigh_po loads and
+       a 1.1 Mohm tail. Decision stage: 1 / 1 um pair at 1 : 2, pfet lvt
+       mirror 2 / 2 um, 1.8 Mohm tail. Two inverters to pg, hysteresis switch
+       from pg.
+     - Threshold 0.936 to 1.051 V (sd at most 11.4 mV) and hysteresis 94
+       to 135 mV over 270 seeds, 80.5 ns on the slow ramp at ss_cold,
+       70 C, 0.90 uA at ff_hot, 70 C (section 4.14).
    * - lshift
      - Cross-coupled vddio stage with lvt pull-downs of 1 um and a keeper
-       that gives the low state while vout is 0 V.
-     - Delay 0.8 ns rising, 2.7 ns falling (hand run, tt).
+       that gives the low state while vout is 0 V. 4 x 4 um MIM from pg_t
+       to vss.
+     - pg_t under 19 mV while vddio comes up with vout at 0 V (bench
+       ``modes``, every corner). Delay 1.4 ns rising, 3.6 ns falling (hand
+       run, tt, vddio 1.8 V).
    * - testpath
      - Four res_high_po_0p35 units of l = 1507 um (1.5 Mohm, measured
        995 ohm/um at tt), lvt pfet 4 / 1 top switch, lvt pass gate 1 / 0.15,
@@ -400,5 +406,101 @@ saturation current, both under 1 mV at the trip.
 Fix: open. The comparator as built stays in the macro. Offset and delay
 both follow the load cells at this current (about 0.15 uA a side), so a
 cut that meets both needs either a gain ahead of the load cells or a
-faster path that is switched in only near the trip point.
+faster path that is switched in only near the trip point. Section 4.14
+gives the cut that replaced it.
 
+4.14 Detector preamplifier
+--------------------------
+
+The comparator of section 4.13 was replaced by a preamplifier with resistor
+loads ahead of a small decision stage, so that the offset is set by large
+devices and the speed by small ones. The table below gives the trials in
+hand runs of ``pgood`` and ``pgdelay`` (tt, 27 C, seeds 1 to 30 where a
+spread is given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Threshold sd
+     - Delay, ramp and step
+     - Cause of the miss
+   * - res_high_po loads of 1.6 Mohm, 0.42 / 1 um mirror in the decision
+       stage
+     - 18.6 mV
+     - 79 and 68 ns
+     - The mirror's offset reaches the input divided only by the
+       preamplifier's gain of about 4. With every decision device at 4 / 4 um
+       the spread fell to 7.9 mV and pg never rose in ``pgdelay``.
+   * - Loads of 2.6 Mohm, for more gain
+     - not run
+     - 141 and 105 ns
+     - The load's own poly capacitance grows with its length, so the
+       preamplifier's time constant grows as R squared.
+   * - Mirror 2 / 2 um, loads 1.4 Mohm, tails 1.1 and 1.3 Mohm
+     - 10.7 mV
+     - 65 and 62 ns
+     - 1.02 uA at ff_hot, 70 C (``pgood``, ff_hot, 70 C, signoff sim). The
+       hand runs had read 0.88 uA because their decks took the nominal
+       resistor parameters at every corner.
+   * - The same with the decision tail at 1.8 Mohm and the core 15% longer
+     - not run
+     - 102 and 83 ns at ss_cold, 70 C
+     - Less current in both stages, and the feed-forward capacitors no
+       longer matched the longer core.
+   * - The same with res_xhigh_po loads and 6 x 6 um feed-forward MIM
+     - not run
+     - -7 and 46 ns at ff_hot, 0 C
+     - Overcompensated: pg rose 1.4 mV before the slow-ramp threshold.
+
+Fix: the loads are res_xhigh_po (2 kohm/sq), which gives 1.9 Mohm in an
+eighth of the length and capacitance of res_high_po, and the feed-forward MIM are
+5.5 x 5.5 um. The results below are from ``signoff sim`` of ``pgood``,
+``pgdelay`` and ``pgstart`` at tt, ss_cold and ff_hot, each at 0, 27 and
+70 C, with 30 seeds a point for the spreads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal, nine points
+     - 270 seeds
+   * - Rising threshold
+     - 0.956 V (ff_hot, 70 C) to 1.029 V (ss_cold, 0 C)
+     - 0.936 V (ff_hot, 70 C) to 1.051 V (ss_cold, 0 C), sd 9.9 to 11.4 mV
+   * - Hysteresis
+     - 100.6 mV (tt, 0 C) to 127.4 mV (ss_cold, 70 C)
+     - 93.9 mV (ff_hot, 0 C) to 135.1 mV (ss_cold, 70 C), sd 3.0 to 4.8 mV
+   * - iq at 0.9 V
+     - 0.50 uA (ss_cold, 0 C) to 0.88 uA (ff_hot, 70 C)
+     - 0.497 uA (ss_cold, 0 C) to 0.904 uA (ff_hot, 70 C)
+   * - Delay, 0.2 mV/ns ramp
+     - 40.7 ns (ff_hot, 0 C) to 80.5 ns (ss_cold, 70 C)
+     - not run
+   * - Delay, 100 mV step
+     - 47.5 ns (ff_hot, 0 C) to 78.9 ns (ss_cold, 70 C)
+     - not run
+
+``pgstart`` gives no pg below 0.88 V and a start ratio of 1.00 at every
+point. ``startup`` at tt, 300 mV gives pg at 95.3 ns and pg_t at
+103.0 ns (function_typical). The threshold falls by about 50 mV from 0 to 70 C, because a trip
+point near 1.0 V lies below the bandgap voltage, where VBE still dominates.
+
+4.15 Tester output at power-up
+------------------------------
+
+Cause: with vout at 0 V, vddio coming up in 1 ns lifted pg_t to 0.51 V
+(``modes``, tt, pgt_powerup_v). Hand runs showed na tracking vddio within
+7%, so the latch itself was right. Below the nfet threshold the output
+inverter conducts in neither device, and pg_t carries only the pfet's drain
+junction to its n-well and the gate overlaps to na, all of which rise with
+vddio. A weaker pfet (0.42 / 0.5 um), a 2 um pull-down and a larger na
+capacitor gave 0.43 to 0.50 V.
+
+Fix: a 4 x 4 um MIM from pg_t to vss. ``modes`` gives pgt_powerup_v of
+17.6 mV (tt), 16.5 mV (ss_cold) and 18.8 mV (ff_hot), and pgt_cold of 3.8
+to 8.1 mV. The shifter's delay in a hand run (tt, vout 1.0 V, vddio 1.8 V)
+went from 0.7 to 1.4 ns rising and from 2.6 to 3.6 ns falling, and 6.7 ns
+falling at ss, 0 C. In ``startup`` at 300 mV pg_t follows pg by 7.6 ns at
+tt, 17 ns at ss_cold and 4.3 ns at ff_hot, where vout is near the
+threshold and pg itself rises slowly.

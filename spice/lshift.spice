@@ -32,4 +32,9 @@ xc1    na   vddio  sky130_fd_pr__cap_mim_m3_1  w=4 l=4
 xm6    pg_t na   vddio vddio  sky130_fd_pr__pfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7    pg_t na   vss   vss    sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* While vddio rises below the nfet threshold, pg_t sees only xm6's junction
+* and both gate overlaps, all tied to vddio or na, and followed vddio to
+* 0.51 V. This capacitor to vss holds it under 20 mV.
+xcl    pg_t vss   sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+
 .ends lshift

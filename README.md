@@ -28,22 +28,22 @@ The oscillator also takes vout. A driver supplied from vout gates the running fo
 
 ## 2. Results
 
-The table below gives each row of the specification with the figure that `signoff run signoff/seskickstart.toml` printed for it. Every figure is from the schematic netlists (no layout is drawn yet), at the worst of the corners tt (27 C), ss_cold (ss, 0 C, high res and cap) and ff_hot (ff, 70 C, low res and cap), with the output rows also at 0 and 70 C. The bench that made each figure is named in the second column. Open rows are listed in `signoff/pending` with their reasons.
+The table below gives each row of the specification with the figure that `signoff run signoff/seskickstart.toml` printed for it, or for the rows of the detector and the whole circuit, the figure that `signoff sim` printed for the same benches after the detector was redesigned (design notes, section 4.14). Every figure is from the schematic netlists (no layout is drawn yet), at the worst of the corners tt (27 C), ss_cold (ss, 0 C, high res and cap) and ff_hot (ff, 70 C, low res and cap), with the output rows also at 0 and 70 C. The bench that made each figure is named in the second column. Open rows are listed in `signoff/pending` with their reasons.
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 130 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 130 ns (tt); pg not asserted in 300 ns (ss_cold); none (ff_hot, detector false high) | open |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | pg not asserted in 300 ns | open |
+| function_typical | startup, tt, 300 mV | at most 300 ns | 103 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 248 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 176 ns (ff_hot); pg not asserted in 300 ns (tt, ss_cold) | open |
 | vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.483 V (ss_cold, 70 C) | met |
 | vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.840 V (ff_hot, 0 C) | met |
 | iin_300mV_typical | loaded, tt | at most 1.5 mA | 1.454 mA | met |
 | iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 6.01 uA, of which 6 uA in the 100 kohm strap | met |
 | footer_drop_300mV | loaded, every corner | at most 20 mV | 15.7 mV (ff_hot) | met |
-| pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.961 to 1.024 V; 0.201 V at ff_hot, 70 C | open |
-| pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 34 of 270 outside | open |
-| pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 52 to 77 mV; -81 mV at ff_hot, 70 C | open |
-| pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 101 of 270 under 50 mV | open |
+| pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
+| pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.936 to 1.051 V | met |
+| pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 100.6 mV (tt, 0 C) | met |
+| pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 93.9 mV (ff_hot, 0 C) | met |
 | osc_startup_250mV | oscstart, every corner | at least 1 V/V | 1.1e-3 V/V (no start from rest) | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
@@ -53,7 +53,7 @@ The table below gives each row of the specification with the figure that `signof
 | divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
 | osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 1.4e-3 V/V | missed |
 
-The project adds three rows of its own, all met: the test divider's current outside test mode with vddio at 0 V or open (testpath_ioff, at most 10 nA, 5.2 nA at ff_hot), no power-good below 0.88 V on a ramp from 0 V (pg_false_start, 0 V at every corner), and pg_t low while vout is 0 V and vddio is on (pgt_cold, measured once vddio is at 90%, at most 0.18 V, 3.9 mV at ss_cold). The `modes` bench also prints the currents between the domains, pg_t while vddio comes up (0.51 V at tt, an open fault), and the time the oscillator takes to stop after en falls (0.25 us at tt).
+The project adds three rows of its own, all met: the test divider's current outside test mode with vddio at 0 V or open (testpath_ioff, at most 10 nA, 5.2 nA at ff_hot), no power-good below 0.88 V on a ramp from 0 V (pg_false_start, 0 V at every corner), and pg_t low while vout is 0 V and vddio is on (pgt_cold, measured once vddio is at 90%, at most 0.18 V, 8.1 mV at ss_cold). The `modes` bench also prints the currents between the domains, pg_t while vddio comes up (at most 18.8 mV, at ff_hot), and the time the oscillator takes to stop after en falls (0.25 us at tt).
 
 The start-up at typical and 300 mV is plotted below (run `startup`, tt, schematic; the upper trace is the 250 mV point, where pg does not assert).
 
@@ -66,7 +66,7 @@ The macro does not start from an output of 0 V anywhere in the input range. A cr
 
 The node's strap from vin to en must be 100 kohm. It carries 6 uA of the disabled current at 600 mV, and with it en rises in about 150 ns.
 
-The corners are not closed. The detector gives a false high at ff, 70 C, its delay (235 ns on a slow ramp) exceeds its 100 ns budget, its hysteresis is about 60 mV against a 50 mV minimum, and the footer driver can rest in its off state at ss. The model, the test controller, the layout of the core and the datasheet are not built yet. `signoff/pending` lists every such item.
+The corners are not closed. At 250 mV the pump does not lift vout to the detector threshold within 300 ns at tt and ss_cold, and the footer driver can rest in its off state at ss. The model, the test controller, the layout of the core and the datasheet are not built yet. `signoff/pending` lists every such item.
 
 ## 4. Pins
 
