@@ -40,64 +40,64 @@ rhold2    out2      hold2     100
 * ---------------------------------------------------------------------------
 * Start near the operating point
 * ---------------------------------------------------------------------------
-.ic v(xpump1.xs1.flying_a)={vdd+0.5*(vhigh-vdd)/6} v(xpump1.xs1.flying_b)={vdd+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs1.ngate_a)={vdd+2*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs1.ngate_b)={vdd+2*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump1.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump1.xs1.well_a)={vdd+1*(vhigh-vdd)/6} v(xpump1.xs1.well_b)={vdd+1*(vhigh-vdd)/6}
-.ic v(xpump1.xs2.flying_a)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs2.flying_b)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs2.ngate_a)={vdd+3*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs2.ngate_b)={vdd+3*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs2.pgate_a)={vdd+1*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs2.pgate_b)={vdd+1*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs2.well_a)={vdd+2*(vhigh-vdd)/6} v(xpump1.xs2.well_b)={vdd+2*(vhigh-vdd)/6}
-.ic v(xpump1.xs3.flying_a)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs3.flying_b)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs3.ngate_a)={vdd+4*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs3.ngate_b)={vdd+4*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs3.pgate_a)={vdd+2*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs3.pgate_b)={vdd+2*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs3.well_a)={vdd+3*(vhigh-vdd)/6} v(xpump1.xs3.well_b)={vdd+3*(vhigh-vdd)/6}
-.ic v(xpump1.xs4.flying_a)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs4.flying_b)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs4.ngate_a)={vdd+5*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs4.ngate_b)={vdd+5*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs4.pgate_a)={vdd+3*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs4.pgate_b)={vdd+3*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs4.well_a)={vdd+4*(vhigh-vdd)/6} v(xpump1.xs4.well_b)={vdd+4*(vhigh-vdd)/6}
-.ic v(xpump1.xs5.flying_a)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs5.flying_b)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs5.ngate_a)={vdd+6*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs5.ngate_b)={vdd+6*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs5.pgate_a)={vdd+4*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs5.pgate_b)={vdd+4*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs5.well_a)={vdd+5*(vhigh-vdd)/6} v(xpump1.xs5.well_b)={vdd+5*(vhigh-vdd)/6}
-.ic v(xpump1.xs6.flying_a)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs6.flying_b)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs6.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs6.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs6.pgate_a)={vdd+5*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs6.pgate_b)={vdd+5*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs6.well_a)={vdd+6*(vhigh-vdd)/6} v(xpump1.xs6.well_b)={vdd+6*(vhigh-vdd)/6}
-.ic v(xpump1.xs7.flying_a)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs7.flying_b)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump1.xs7.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs7.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs7.pgate_a)={vdd+6*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs7.pgate_b)={vdd+6*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs7.well_a)={vdd+7*(vhigh-vdd)/6} v(xpump1.xs7.well_b)={vdd+7*(vhigh-vdd)/6}
+.ic v(xpump1.xs1_flying_a)={vdd+0.5*(vhigh-vdd)/6} v(xpump1.xs1_flying_b)={vdd+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs1_ngate_a)={vdd+2*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs1_ngate_b)={vdd+2*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump1.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump1.xs1_well_a)={vdd+1*(vhigh-vdd)/6} v(xpump1.xs1_well_b)={vdd+1*(vhigh-vdd)/6}
+.ic v(xpump1.xs2_flying_a)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs2_flying_b)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs2_ngate_a)={vdd+3*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs2_ngate_b)={vdd+3*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs2_pgate_a)={vdd+1*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs2_pgate_b)={vdd+1*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs2_well_a)={vdd+2*(vhigh-vdd)/6} v(xpump1.xs2_well_b)={vdd+2*(vhigh-vdd)/6}
+.ic v(xpump1.xs3_flying_a)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs3_flying_b)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs3_ngate_a)={vdd+4*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs3_ngate_b)={vdd+4*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs3_pgate_a)={vdd+2*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs3_pgate_b)={vdd+2*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs3_well_a)={vdd+3*(vhigh-vdd)/6} v(xpump1.xs3_well_b)={vdd+3*(vhigh-vdd)/6}
+.ic v(xpump1.xs4_flying_a)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs4_flying_b)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs4_ngate_a)={vdd+5*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs4_ngate_b)={vdd+5*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs4_pgate_a)={vdd+3*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs4_pgate_b)={vdd+3*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs4_well_a)={vdd+4*(vhigh-vdd)/6} v(xpump1.xs4_well_b)={vdd+4*(vhigh-vdd)/6}
+.ic v(xpump1.xs5_flying_a)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs5_flying_b)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs5_ngate_a)={vdd+6*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs5_ngate_b)={vdd+6*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs5_pgate_a)={vdd+4*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs5_pgate_b)={vdd+4*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs5_well_a)={vdd+5*(vhigh-vdd)/6} v(xpump1.xs5_well_b)={vdd+5*(vhigh-vdd)/6}
+.ic v(xpump1.xs6_flying_a)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs6_flying_b)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs6_ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs6_ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs6_pgate_a)={vdd+5*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs6_pgate_b)={vdd+5*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs6_well_a)={vdd+6*(vhigh-vdd)/6} v(xpump1.xs6_well_b)={vdd+6*(vhigh-vdd)/6}
+.ic v(xpump1.xs7_flying_a)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump1.xs7_flying_b)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump1.xs7_ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump1.xs7_ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump1.xs7_pgate_a)={vdd+6*(vhigh-vdd)/6-0.45*clkpp} v(xpump1.xs7_pgate_b)={vdd+6*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump1.xs7_well_a)={vdd+7*(vhigh-vdd)/6} v(xpump1.xs7_well_b)={vdd+7*(vhigh-vdd)/6}
 .ic v(xpump1.node1)={vdd+1*(vhigh-vdd)/6} v(xpump1.node2)={vdd+2*(vhigh-vdd)/6} v(xpump1.node3)={vdd+3*(vhigh-vdd)/6} v(xpump1.node4)={vdd+4*(vhigh-vdd)/6} v(xpump1.node5)={vdd+5*(vhigh-vdd)/6}
 .ic v(xpump1.topgate)={vdd+7*(vhigh-vdd)/6}
-.ic v(xpump2.xs1.flying_a)={vdd+0.5*(vlow-vdd)/6} v(xpump2.xs1.flying_b)={vdd+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs1.ngate_a)={vdd+2*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs1.ngate_b)={vdd+2*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump2.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump2.xs1.well_a)={vdd+1*(vlow-vdd)/6} v(xpump2.xs1.well_b)={vdd+1*(vlow-vdd)/6}
-.ic v(xpump2.xs2.flying_a)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs2.flying_b)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs2.ngate_a)={vdd+3*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs2.ngate_b)={vdd+3*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs2.pgate_a)={vdd+1*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs2.pgate_b)={vdd+1*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs2.well_a)={vdd+2*(vlow-vdd)/6} v(xpump2.xs2.well_b)={vdd+2*(vlow-vdd)/6}
-.ic v(xpump2.xs3.flying_a)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs3.flying_b)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs3.ngate_a)={vdd+4*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs3.ngate_b)={vdd+4*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs3.pgate_a)={vdd+2*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs3.pgate_b)={vdd+2*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs3.well_a)={vdd+3*(vlow-vdd)/6} v(xpump2.xs3.well_b)={vdd+3*(vlow-vdd)/6}
-.ic v(xpump2.xs4.flying_a)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs4.flying_b)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs4.ngate_a)={vdd+5*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs4.ngate_b)={vdd+5*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs4.pgate_a)={vdd+3*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs4.pgate_b)={vdd+3*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs4.well_a)={vdd+4*(vlow-vdd)/6} v(xpump2.xs4.well_b)={vdd+4*(vlow-vdd)/6}
-.ic v(xpump2.xs5.flying_a)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs5.flying_b)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs5.ngate_a)={vdd+6*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs5.ngate_b)={vdd+6*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs5.pgate_a)={vdd+4*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs5.pgate_b)={vdd+4*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs5.well_a)={vdd+5*(vlow-vdd)/6} v(xpump2.xs5.well_b)={vdd+5*(vlow-vdd)/6}
-.ic v(xpump2.xs6.flying_a)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs6.flying_b)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs6.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs6.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs6.pgate_a)={vdd+5*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs6.pgate_b)={vdd+5*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs6.well_a)={vdd+6*(vlow-vdd)/6} v(xpump2.xs6.well_b)={vdd+6*(vlow-vdd)/6}
-.ic v(xpump2.xs7.flying_a)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs7.flying_b)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump2.xs7.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs7.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs7.pgate_a)={vdd+6*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs7.pgate_b)={vdd+6*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs7.well_a)={vdd+7*(vlow-vdd)/6} v(xpump2.xs7.well_b)={vdd+7*(vlow-vdd)/6}
+.ic v(xpump2.xs1_flying_a)={vdd+0.5*(vlow-vdd)/6} v(xpump2.xs1_flying_b)={vdd+0.5*(vlow-vdd)/6}
++   v(xpump2.xs1_ngate_a)={vdd+2*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs1_ngate_b)={vdd+2*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump2.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump2.xs1_well_a)={vdd+1*(vlow-vdd)/6} v(xpump2.xs1_well_b)={vdd+1*(vlow-vdd)/6}
+.ic v(xpump2.xs2_flying_a)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs2_flying_b)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs2_ngate_a)={vdd+3*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs2_ngate_b)={vdd+3*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs2_pgate_a)={vdd+1*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs2_pgate_b)={vdd+1*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs2_well_a)={vdd+2*(vlow-vdd)/6} v(xpump2.xs2_well_b)={vdd+2*(vlow-vdd)/6}
+.ic v(xpump2.xs3_flying_a)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs3_flying_b)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs3_ngate_a)={vdd+4*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs3_ngate_b)={vdd+4*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs3_pgate_a)={vdd+2*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs3_pgate_b)={vdd+2*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs3_well_a)={vdd+3*(vlow-vdd)/6} v(xpump2.xs3_well_b)={vdd+3*(vlow-vdd)/6}
+.ic v(xpump2.xs4_flying_a)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs4_flying_b)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs4_ngate_a)={vdd+5*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs4_ngate_b)={vdd+5*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs4_pgate_a)={vdd+3*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs4_pgate_b)={vdd+3*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs4_well_a)={vdd+4*(vlow-vdd)/6} v(xpump2.xs4_well_b)={vdd+4*(vlow-vdd)/6}
+.ic v(xpump2.xs5_flying_a)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs5_flying_b)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs5_ngate_a)={vdd+6*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs5_ngate_b)={vdd+6*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs5_pgate_a)={vdd+4*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs5_pgate_b)={vdd+4*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs5_well_a)={vdd+5*(vlow-vdd)/6} v(xpump2.xs5_well_b)={vdd+5*(vlow-vdd)/6}
+.ic v(xpump2.xs6_flying_a)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs6_flying_b)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs6_ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs6_ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs6_pgate_a)={vdd+5*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs6_pgate_b)={vdd+5*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs6_well_a)={vdd+6*(vlow-vdd)/6} v(xpump2.xs6_well_b)={vdd+6*(vlow-vdd)/6}
+.ic v(xpump2.xs7_flying_a)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump2.xs7_flying_b)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump2.xs7_ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump2.xs7_ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump2.xs7_pgate_a)={vdd+6*(vlow-vdd)/6-0.45*clkpp} v(xpump2.xs7_pgate_b)={vdd+6*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump2.xs7_well_a)={vdd+7*(vlow-vdd)/6} v(xpump2.xs7_well_b)={vdd+7*(vlow-vdd)/6}
 .ic v(xpump2.node1)={vdd+1*(vlow-vdd)/6} v(xpump2.node2)={vdd+2*(vlow-vdd)/6} v(xpump2.node3)={vdd+3*(vlow-vdd)/6} v(xpump2.node4)={vdd+4*(vlow-vdd)/6} v(xpump2.node5)={vdd+5*(vlow-vdd)/6}
 .ic v(xpump2.topgate)={vdd+7*(vlow-vdd)/6}
 
@@ -113,7 +113,7 @@ set sides  = ( a b )
 foreach p 1 2
   foreach s $stages
     foreach x $sides
-      save xpump{$p}.xs{$s}.flying_{$x} xpump{$p}.xs{$s}.ngate_{$x} xpump{$p}.xs{$s}.pgate_{$x} xpump{$p}.xs{$s}.well_{$x}
+      save xpump{$p}.xs{$s}_flying_{$x} xpump{$p}.xs{$s}_ngate_{$x} xpump{$p}.xs{$s}_pgate_{$x} xpump{$p}.xs{$s}_well_{$x}
     end
   end
 end
@@ -143,7 +143,7 @@ foreach p 1 2
     end
 
     * p-well against its n+ regions and the deep n-well at out
-    set nsides = ( $in $out $upper {$stage}.flying_a {$stage}.flying_b {$stage}.ngate_a {$stage}.ngate_b )
+    set nsides = ( $in $out $upper {$stage}_flying_a {$stage}_flying_b {$stage}_ngate_a {$stage}_ngate_b )
     foreach n $nsides
       let junction = v($well) - v($n)
       meas tran bias max junction from=250n to=300n
@@ -155,23 +155,23 @@ foreach p 1 2
 
     * p+ regions against the switched n-wells and the clamp well at in
     foreach x $sides
-      let junction = v({$stage}.flying_{$x}) - v({$stage}.well_{$x})
+      let junction = v({$stage}_flying_{$x}) - v({$stage}_well_{$x})
       meas tran bias max junction from=250n to=300n
       if bias > worst
         let worst = bias
-        set worst_pair = "{$stage}.flying_{$x} against {$stage}.well_{$x}"
+        set worst_pair = "{$stage}_flying_{$x} against {$stage}_well_{$x}"
       end
-      let junction = v($out) - v({$stage}.well_{$x})
+      let junction = v($out) - v({$stage}_well_{$x})
       meas tran bias max junction from=250n to=300n
       if bias > worst
         let worst = bias
-        set worst_pair = "{$out} against {$stage}.well_{$x}"
+        set worst_pair = "{$out} against {$stage}_well_{$x}"
       end
-      let junction = v({$stage}.pgate_{$x}) - v($in)
+      let junction = v({$stage}_pgate_{$x}) - v($in)
       meas tran bias max junction from=250n to=300n
       if bias > worst
         let worst = bias
-        set worst_pair = "{$stage}.pgate_{$x} against {$in}"
+        set worst_pair = "{$stage}_pgate_{$x} against {$in}"
       end
     end
   end

@@ -53,99 +53,99 @@ rhold3    out3      hold3     100
 * ---------------------------------------------------------------------------
 * Start near the operating point
 * ---------------------------------------------------------------------------
-.ic v(xpump1.xs1.flying_a)={vdd+0.5*(vlow-vdd)/6} v(xpump1.xs1.flying_b)={vdd+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs1.ngate_a)={vdd+2*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs1.ngate_b)={vdd+2*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump1.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump1.xs1.well_a)={vdd+1*(vlow-vdd)/6} v(xpump1.xs1.well_b)={vdd+1*(vlow-vdd)/6}
-.ic v(xpump1.xs2.flying_a)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs2.flying_b)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs2.ngate_a)={vdd+3*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs2.ngate_b)={vdd+3*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs2.pgate_a)={vdd+1*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs2.pgate_b)={vdd+1*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs2.well_a)={vdd+2*(vlow-vdd)/6} v(xpump1.xs2.well_b)={vdd+2*(vlow-vdd)/6}
-.ic v(xpump1.xs3.flying_a)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs3.flying_b)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs3.ngate_a)={vdd+4*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs3.ngate_b)={vdd+4*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs3.pgate_a)={vdd+2*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs3.pgate_b)={vdd+2*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs3.well_a)={vdd+3*(vlow-vdd)/6} v(xpump1.xs3.well_b)={vdd+3*(vlow-vdd)/6}
-.ic v(xpump1.xs4.flying_a)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs4.flying_b)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs4.ngate_a)={vdd+5*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs4.ngate_b)={vdd+5*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs4.pgate_a)={vdd+3*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs4.pgate_b)={vdd+3*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs4.well_a)={vdd+4*(vlow-vdd)/6} v(xpump1.xs4.well_b)={vdd+4*(vlow-vdd)/6}
-.ic v(xpump1.xs5.flying_a)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs5.flying_b)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs5.ngate_a)={vdd+6*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs5.ngate_b)={vdd+6*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs5.pgate_a)={vdd+4*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs5.pgate_b)={vdd+4*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs5.well_a)={vdd+5*(vlow-vdd)/6} v(xpump1.xs5.well_b)={vdd+5*(vlow-vdd)/6}
-.ic v(xpump1.xs6.flying_a)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs6.flying_b)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs6.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs6.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs6.pgate_a)={vdd+5*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs6.pgate_b)={vdd+5*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs6.well_a)={vdd+6*(vlow-vdd)/6} v(xpump1.xs6.well_b)={vdd+6*(vlow-vdd)/6}
-.ic v(xpump1.xs7.flying_a)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs7.flying_b)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
-+   v(xpump1.xs7.ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs7.ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
-+   v(xpump1.xs7.pgate_a)={vdd+6*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs7.pgate_b)={vdd+6*(vlow-vdd)/6-0.45*clkpp}
-+   v(xpump1.xs7.well_a)={vdd+7*(vlow-vdd)/6} v(xpump1.xs7.well_b)={vdd+7*(vlow-vdd)/6}
+.ic v(xpump1.xs1_flying_a)={vdd+0.5*(vlow-vdd)/6} v(xpump1.xs1_flying_b)={vdd+0.5*(vlow-vdd)/6}
++   v(xpump1.xs1_ngate_a)={vdd+2*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs1_ngate_b)={vdd+2*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump1.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump1.xs1_well_a)={vdd+1*(vlow-vdd)/6} v(xpump1.xs1_well_b)={vdd+1*(vlow-vdd)/6}
+.ic v(xpump1.xs2_flying_a)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs2_flying_b)={vdd+1*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs2_ngate_a)={vdd+3*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs2_ngate_b)={vdd+3*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs2_pgate_a)={vdd+1*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs2_pgate_b)={vdd+1*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs2_well_a)={vdd+2*(vlow-vdd)/6} v(xpump1.xs2_well_b)={vdd+2*(vlow-vdd)/6}
+.ic v(xpump1.xs3_flying_a)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs3_flying_b)={vdd+2*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs3_ngate_a)={vdd+4*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs3_ngate_b)={vdd+4*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs3_pgate_a)={vdd+2*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs3_pgate_b)={vdd+2*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs3_well_a)={vdd+3*(vlow-vdd)/6} v(xpump1.xs3_well_b)={vdd+3*(vlow-vdd)/6}
+.ic v(xpump1.xs4_flying_a)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs4_flying_b)={vdd+3*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs4_ngate_a)={vdd+5*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs4_ngate_b)={vdd+5*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs4_pgate_a)={vdd+3*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs4_pgate_b)={vdd+3*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs4_well_a)={vdd+4*(vlow-vdd)/6} v(xpump1.xs4_well_b)={vdd+4*(vlow-vdd)/6}
+.ic v(xpump1.xs5_flying_a)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs5_flying_b)={vdd+4*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs5_ngate_a)={vdd+6*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs5_ngate_b)={vdd+6*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs5_pgate_a)={vdd+4*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs5_pgate_b)={vdd+4*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs5_well_a)={vdd+5*(vlow-vdd)/6} v(xpump1.xs5_well_b)={vdd+5*(vlow-vdd)/6}
+.ic v(xpump1.xs6_flying_a)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs6_flying_b)={vdd+5*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs6_ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs6_ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs6_pgate_a)={vdd+5*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs6_pgate_b)={vdd+5*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs6_well_a)={vdd+6*(vlow-vdd)/6} v(xpump1.xs6_well_b)={vdd+6*(vlow-vdd)/6}
+.ic v(xpump1.xs7_flying_a)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6} v(xpump1.xs7_flying_b)={vdd+6*(vlow-vdd)/6+0.5*(vlow-vdd)/6}
++   v(xpump1.xs7_ngate_a)={vdd+7*(vlow-vdd)/6+0.45*clkpp} v(xpump1.xs7_ngate_b)={vdd+7*(vlow-vdd)/6+0.45*clkpp}
++   v(xpump1.xs7_pgate_a)={vdd+6*(vlow-vdd)/6-0.45*clkpp} v(xpump1.xs7_pgate_b)={vdd+6*(vlow-vdd)/6-0.45*clkpp}
++   v(xpump1.xs7_well_a)={vdd+7*(vlow-vdd)/6} v(xpump1.xs7_well_b)={vdd+7*(vlow-vdd)/6}
 .ic v(xpump1.node1)={vdd+1*(vlow-vdd)/6} v(xpump1.node2)={vdd+2*(vlow-vdd)/6} v(xpump1.node3)={vdd+3*(vlow-vdd)/6} v(xpump1.node4)={vdd+4*(vlow-vdd)/6} v(xpump1.node5)={vdd+5*(vlow-vdd)/6}
 .ic v(xpump1.topgate)={vdd+7*(vlow-vdd)/6}
-.ic v(xpump2.xs1.flying_a)={vdd+0.5*(vmid-vdd)/6} v(xpump2.xs1.flying_b)={vdd+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs1.ngate_a)={vdd+2*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs1.ngate_b)={vdd+2*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump2.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump2.xs1.well_a)={vdd+1*(vmid-vdd)/6} v(xpump2.xs1.well_b)={vdd+1*(vmid-vdd)/6}
-.ic v(xpump2.xs2.flying_a)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs2.flying_b)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs2.ngate_a)={vdd+3*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs2.ngate_b)={vdd+3*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs2.pgate_a)={vdd+1*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs2.pgate_b)={vdd+1*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs2.well_a)={vdd+2*(vmid-vdd)/6} v(xpump2.xs2.well_b)={vdd+2*(vmid-vdd)/6}
-.ic v(xpump2.xs3.flying_a)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs3.flying_b)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs3.ngate_a)={vdd+4*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs3.ngate_b)={vdd+4*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs3.pgate_a)={vdd+2*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs3.pgate_b)={vdd+2*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs3.well_a)={vdd+3*(vmid-vdd)/6} v(xpump2.xs3.well_b)={vdd+3*(vmid-vdd)/6}
-.ic v(xpump2.xs4.flying_a)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs4.flying_b)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs4.ngate_a)={vdd+5*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs4.ngate_b)={vdd+5*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs4.pgate_a)={vdd+3*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs4.pgate_b)={vdd+3*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs4.well_a)={vdd+4*(vmid-vdd)/6} v(xpump2.xs4.well_b)={vdd+4*(vmid-vdd)/6}
-.ic v(xpump2.xs5.flying_a)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs5.flying_b)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs5.ngate_a)={vdd+6*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs5.ngate_b)={vdd+6*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs5.pgate_a)={vdd+4*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs5.pgate_b)={vdd+4*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs5.well_a)={vdd+5*(vmid-vdd)/6} v(xpump2.xs5.well_b)={vdd+5*(vmid-vdd)/6}
-.ic v(xpump2.xs6.flying_a)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs6.flying_b)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs6.ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs6.ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs6.pgate_a)={vdd+5*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs6.pgate_b)={vdd+5*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs6.well_a)={vdd+6*(vmid-vdd)/6} v(xpump2.xs6.well_b)={vdd+6*(vmid-vdd)/6}
-.ic v(xpump2.xs7.flying_a)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs7.flying_b)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
-+   v(xpump2.xs7.ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs7.ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
-+   v(xpump2.xs7.pgate_a)={vdd+6*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs7.pgate_b)={vdd+6*(vmid-vdd)/6-0.45*clkpp}
-+   v(xpump2.xs7.well_a)={vdd+7*(vmid-vdd)/6} v(xpump2.xs7.well_b)={vdd+7*(vmid-vdd)/6}
+.ic v(xpump2.xs1_flying_a)={vdd+0.5*(vmid-vdd)/6} v(xpump2.xs1_flying_b)={vdd+0.5*(vmid-vdd)/6}
++   v(xpump2.xs1_ngate_a)={vdd+2*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs1_ngate_b)={vdd+2*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump2.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump2.xs1_well_a)={vdd+1*(vmid-vdd)/6} v(xpump2.xs1_well_b)={vdd+1*(vmid-vdd)/6}
+.ic v(xpump2.xs2_flying_a)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs2_flying_b)={vdd+1*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs2_ngate_a)={vdd+3*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs2_ngate_b)={vdd+3*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs2_pgate_a)={vdd+1*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs2_pgate_b)={vdd+1*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs2_well_a)={vdd+2*(vmid-vdd)/6} v(xpump2.xs2_well_b)={vdd+2*(vmid-vdd)/6}
+.ic v(xpump2.xs3_flying_a)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs3_flying_b)={vdd+2*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs3_ngate_a)={vdd+4*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs3_ngate_b)={vdd+4*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs3_pgate_a)={vdd+2*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs3_pgate_b)={vdd+2*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs3_well_a)={vdd+3*(vmid-vdd)/6} v(xpump2.xs3_well_b)={vdd+3*(vmid-vdd)/6}
+.ic v(xpump2.xs4_flying_a)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs4_flying_b)={vdd+3*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs4_ngate_a)={vdd+5*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs4_ngate_b)={vdd+5*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs4_pgate_a)={vdd+3*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs4_pgate_b)={vdd+3*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs4_well_a)={vdd+4*(vmid-vdd)/6} v(xpump2.xs4_well_b)={vdd+4*(vmid-vdd)/6}
+.ic v(xpump2.xs5_flying_a)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs5_flying_b)={vdd+4*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs5_ngate_a)={vdd+6*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs5_ngate_b)={vdd+6*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs5_pgate_a)={vdd+4*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs5_pgate_b)={vdd+4*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs5_well_a)={vdd+5*(vmid-vdd)/6} v(xpump2.xs5_well_b)={vdd+5*(vmid-vdd)/6}
+.ic v(xpump2.xs6_flying_a)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs6_flying_b)={vdd+5*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs6_ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs6_ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs6_pgate_a)={vdd+5*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs6_pgate_b)={vdd+5*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs6_well_a)={vdd+6*(vmid-vdd)/6} v(xpump2.xs6_well_b)={vdd+6*(vmid-vdd)/6}
+.ic v(xpump2.xs7_flying_a)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6} v(xpump2.xs7_flying_b)={vdd+6*(vmid-vdd)/6+0.5*(vmid-vdd)/6}
++   v(xpump2.xs7_ngate_a)={vdd+7*(vmid-vdd)/6+0.45*clkpp} v(xpump2.xs7_ngate_b)={vdd+7*(vmid-vdd)/6+0.45*clkpp}
++   v(xpump2.xs7_pgate_a)={vdd+6*(vmid-vdd)/6-0.45*clkpp} v(xpump2.xs7_pgate_b)={vdd+6*(vmid-vdd)/6-0.45*clkpp}
++   v(xpump2.xs7_well_a)={vdd+7*(vmid-vdd)/6} v(xpump2.xs7_well_b)={vdd+7*(vmid-vdd)/6}
 .ic v(xpump2.node1)={vdd+1*(vmid-vdd)/6} v(xpump2.node2)={vdd+2*(vmid-vdd)/6} v(xpump2.node3)={vdd+3*(vmid-vdd)/6} v(xpump2.node4)={vdd+4*(vmid-vdd)/6} v(xpump2.node5)={vdd+5*(vmid-vdd)/6}
 .ic v(xpump2.topgate)={vdd+7*(vmid-vdd)/6}
-.ic v(xpump3.xs1.flying_a)={vdd+0.5*(vhigh-vdd)/6} v(xpump3.xs1.flying_b)={vdd+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs1.ngate_a)={vdd+2*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs1.ngate_b)={vdd+2*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump3.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump3.xs1.well_a)={vdd+1*(vhigh-vdd)/6} v(xpump3.xs1.well_b)={vdd+1*(vhigh-vdd)/6}
-.ic v(xpump3.xs2.flying_a)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs2.flying_b)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs2.ngate_a)={vdd+3*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs2.ngate_b)={vdd+3*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs2.pgate_a)={vdd+1*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs2.pgate_b)={vdd+1*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs2.well_a)={vdd+2*(vhigh-vdd)/6} v(xpump3.xs2.well_b)={vdd+2*(vhigh-vdd)/6}
-.ic v(xpump3.xs3.flying_a)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs3.flying_b)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs3.ngate_a)={vdd+4*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs3.ngate_b)={vdd+4*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs3.pgate_a)={vdd+2*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs3.pgate_b)={vdd+2*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs3.well_a)={vdd+3*(vhigh-vdd)/6} v(xpump3.xs3.well_b)={vdd+3*(vhigh-vdd)/6}
-.ic v(xpump3.xs4.flying_a)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs4.flying_b)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs4.ngate_a)={vdd+5*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs4.ngate_b)={vdd+5*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs4.pgate_a)={vdd+3*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs4.pgate_b)={vdd+3*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs4.well_a)={vdd+4*(vhigh-vdd)/6} v(xpump3.xs4.well_b)={vdd+4*(vhigh-vdd)/6}
-.ic v(xpump3.xs5.flying_a)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs5.flying_b)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs5.ngate_a)={vdd+6*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs5.ngate_b)={vdd+6*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs5.pgate_a)={vdd+4*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs5.pgate_b)={vdd+4*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs5.well_a)={vdd+5*(vhigh-vdd)/6} v(xpump3.xs5.well_b)={vdd+5*(vhigh-vdd)/6}
-.ic v(xpump3.xs6.flying_a)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs6.flying_b)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs6.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs6.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs6.pgate_a)={vdd+5*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs6.pgate_b)={vdd+5*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs6.well_a)={vdd+6*(vhigh-vdd)/6} v(xpump3.xs6.well_b)={vdd+6*(vhigh-vdd)/6}
-.ic v(xpump3.xs7.flying_a)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs7.flying_b)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
-+   v(xpump3.xs7.ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs7.ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
-+   v(xpump3.xs7.pgate_a)={vdd+6*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs7.pgate_b)={vdd+6*(vhigh-vdd)/6-0.45*clkpp}
-+   v(xpump3.xs7.well_a)={vdd+7*(vhigh-vdd)/6} v(xpump3.xs7.well_b)={vdd+7*(vhigh-vdd)/6}
+.ic v(xpump3.xs1_flying_a)={vdd+0.5*(vhigh-vdd)/6} v(xpump3.xs1_flying_b)={vdd+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs1_ngate_a)={vdd+2*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs1_ngate_b)={vdd+2*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump3.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump3.xs1_well_a)={vdd+1*(vhigh-vdd)/6} v(xpump3.xs1_well_b)={vdd+1*(vhigh-vdd)/6}
+.ic v(xpump3.xs2_flying_a)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs2_flying_b)={vdd+1*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs2_ngate_a)={vdd+3*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs2_ngate_b)={vdd+3*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs2_pgate_a)={vdd+1*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs2_pgate_b)={vdd+1*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs2_well_a)={vdd+2*(vhigh-vdd)/6} v(xpump3.xs2_well_b)={vdd+2*(vhigh-vdd)/6}
+.ic v(xpump3.xs3_flying_a)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs3_flying_b)={vdd+2*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs3_ngate_a)={vdd+4*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs3_ngate_b)={vdd+4*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs3_pgate_a)={vdd+2*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs3_pgate_b)={vdd+2*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs3_well_a)={vdd+3*(vhigh-vdd)/6} v(xpump3.xs3_well_b)={vdd+3*(vhigh-vdd)/6}
+.ic v(xpump3.xs4_flying_a)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs4_flying_b)={vdd+3*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs4_ngate_a)={vdd+5*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs4_ngate_b)={vdd+5*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs4_pgate_a)={vdd+3*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs4_pgate_b)={vdd+3*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs4_well_a)={vdd+4*(vhigh-vdd)/6} v(xpump3.xs4_well_b)={vdd+4*(vhigh-vdd)/6}
+.ic v(xpump3.xs5_flying_a)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs5_flying_b)={vdd+4*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs5_ngate_a)={vdd+6*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs5_ngate_b)={vdd+6*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs5_pgate_a)={vdd+4*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs5_pgate_b)={vdd+4*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs5_well_a)={vdd+5*(vhigh-vdd)/6} v(xpump3.xs5_well_b)={vdd+5*(vhigh-vdd)/6}
+.ic v(xpump3.xs6_flying_a)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs6_flying_b)={vdd+5*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs6_ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs6_ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs6_pgate_a)={vdd+5*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs6_pgate_b)={vdd+5*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs6_well_a)={vdd+6*(vhigh-vdd)/6} v(xpump3.xs6_well_b)={vdd+6*(vhigh-vdd)/6}
+.ic v(xpump3.xs7_flying_a)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6} v(xpump3.xs7_flying_b)={vdd+6*(vhigh-vdd)/6+0.5*(vhigh-vdd)/6}
++   v(xpump3.xs7_ngate_a)={vdd+7*(vhigh-vdd)/6+0.45*clkpp} v(xpump3.xs7_ngate_b)={vdd+7*(vhigh-vdd)/6+0.45*clkpp}
++   v(xpump3.xs7_pgate_a)={vdd+6*(vhigh-vdd)/6-0.45*clkpp} v(xpump3.xs7_pgate_b)={vdd+6*(vhigh-vdd)/6-0.45*clkpp}
++   v(xpump3.xs7_well_a)={vdd+7*(vhigh-vdd)/6} v(xpump3.xs7_well_b)={vdd+7*(vhigh-vdd)/6}
 .ic v(xpump3.node1)={vdd+1*(vhigh-vdd)/6} v(xpump3.node2)={vdd+2*(vhigh-vdd)/6} v(xpump3.node3)={vdd+3*(vhigh-vdd)/6} v(xpump3.node4)={vdd+4*(vhigh-vdd)/6} v(xpump3.node5)={vdd+5*(vhigh-vdd)/6}
 .ic v(xpump3.topgate)={vdd+7*(vhigh-vdd)/6}
 
 .control
-save i(vhold1) i(vhold2) i(vhold3) i(vsupply2) v(clk2) v(clkb2) v(clksrc2) v(clkbsrc2) v(xpump2.topgate) v(xpump2.xs6.ngate_a) v(xpump2.xs3.flying_a)
+save i(vhold1) i(vhold2) i(vhold3) i(vsupply2) v(clk2) v(clkb2) v(clksrc2) v(clkbsrc2) v(xpump2.topgate) v(xpump2.xs6_ngate_a) v(xpump2.xs3_flying_a)
 tran 5p 300n 0 10p
 meas tran i1       avg i(vhold1)    from=250n to=300n
 meas tran i2       avg i(vhold2)    from=250n to=300n
@@ -169,10 +169,10 @@ meas tran qb    integ qclkb  from=250n to=300n
 meas tran sb    integ sclkb  from=250n to=300n
 meas tran pdrv  avg   pclk   from=250n to=300n
 meas tran top        avg v(xpump2.topgate)       from=290n to=300n
-meas tran gate_low   min v(xpump2.xs6.ngate_a)   from=290n to=300n
-meas tran gate_high  max v(xpump2.xs6.ngate_a)   from=290n to=300n
-meas tran fly_low    min v(xpump2.xs3.flying_a)  from=290n to=300n
-meas tran fly_high   max v(xpump2.xs3.flying_a)  from=290n to=300n
+meas tran gate_low   min v(xpump2.xs6_ngate_a)   from=290n to=300n
+meas tran gate_high  max v(xpump2.xs6_ngate_a)   from=290n to=300n
+meas tran fly_low    min v(xpump2.xs3_flying_a)  from=290n to=300n
+meas tran fly_high   max v(xpump2.xs3_flying_a)  from=290n to=300n
 
 let i_1v00_ua   = i1*1e6
 let i_1v12_ua   = i2*1e6

@@ -25,34 +25,34 @@ rhold    out      hold     100
 * ---------------------------------------------------------------------------
 * Start near the operating point
 * ---------------------------------------------------------------------------
-.ic v(xpump.xs1.flying_a)={vdd+0.5*(vhold-vdd)/6} v(xpump.xs1.flying_b)={vdd+0.5*(vhold-vdd)/6}
-+   v(xpump.xs1.ngate_a)={vdd+2*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs1.ngate_b)={vdd+2*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs1.pgate_a)={vdd-0.45*clkpp} v(xpump.xs1.pgate_b)={vdd-0.45*clkpp}
-+   v(xpump.xs1.well_a)={vdd+1*(vhold-vdd)/6} v(xpump.xs1.well_b)={vdd+1*(vhold-vdd)/6}
-.ic v(xpump.xs2.flying_a)={vdd+1*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs2.flying_b)={vdd+1*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs2.ngate_a)={vdd+3*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs2.ngate_b)={vdd+3*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs2.pgate_a)={vdd+1*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs2.pgate_b)={vdd+1*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs2.well_a)={vdd+2*(vhold-vdd)/6} v(xpump.xs2.well_b)={vdd+2*(vhold-vdd)/6}
-.ic v(xpump.xs3.flying_a)={vdd+2*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs3.flying_b)={vdd+2*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs3.ngate_a)={vdd+4*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs3.ngate_b)={vdd+4*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs3.pgate_a)={vdd+2*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs3.pgate_b)={vdd+2*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs3.well_a)={vdd+3*(vhold-vdd)/6} v(xpump.xs3.well_b)={vdd+3*(vhold-vdd)/6}
-.ic v(xpump.xs4.flying_a)={vdd+3*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs4.flying_b)={vdd+3*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs4.ngate_a)={vdd+5*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs4.ngate_b)={vdd+5*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs4.pgate_a)={vdd+3*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs4.pgate_b)={vdd+3*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs4.well_a)={vdd+4*(vhold-vdd)/6} v(xpump.xs4.well_b)={vdd+4*(vhold-vdd)/6}
-.ic v(xpump.xs5.flying_a)={vdd+4*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs5.flying_b)={vdd+4*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs5.ngate_a)={vdd+6*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs5.ngate_b)={vdd+6*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs5.pgate_a)={vdd+4*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs5.pgate_b)={vdd+4*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs5.well_a)={vdd+5*(vhold-vdd)/6} v(xpump.xs5.well_b)={vdd+5*(vhold-vdd)/6}
-.ic v(xpump.xs6.flying_a)={vdd+5*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs6.flying_b)={vdd+5*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs6.ngate_a)={vdd+7*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs6.ngate_b)={vdd+7*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs6.pgate_a)={vdd+5*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs6.pgate_b)={vdd+5*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs6.well_a)={vdd+6*(vhold-vdd)/6} v(xpump.xs6.well_b)={vdd+6*(vhold-vdd)/6}
-.ic v(xpump.xs7.flying_a)={vdd+6*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs7.flying_b)={vdd+6*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
-+   v(xpump.xs7.ngate_a)={vdd+7*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs7.ngate_b)={vdd+7*(vhold-vdd)/6+0.45*clkpp}
-+   v(xpump.xs7.pgate_a)={vdd+6*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs7.pgate_b)={vdd+6*(vhold-vdd)/6-0.45*clkpp}
-+   v(xpump.xs7.well_a)={vdd+7*(vhold-vdd)/6} v(xpump.xs7.well_b)={vdd+7*(vhold-vdd)/6}
+.ic v(xpump.xs1_flying_a)={vdd+0.5*(vhold-vdd)/6} v(xpump.xs1_flying_b)={vdd+0.5*(vhold-vdd)/6}
++   v(xpump.xs1_ngate_a)={vdd+2*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs1_ngate_b)={vdd+2*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs1_pgate_a)={vdd-0.45*clkpp} v(xpump.xs1_pgate_b)={vdd-0.45*clkpp}
++   v(xpump.xs1_well_a)={vdd+1*(vhold-vdd)/6} v(xpump.xs1_well_b)={vdd+1*(vhold-vdd)/6}
+.ic v(xpump.xs2_flying_a)={vdd+1*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs2_flying_b)={vdd+1*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs2_ngate_a)={vdd+3*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs2_ngate_b)={vdd+3*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs2_pgate_a)={vdd+1*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs2_pgate_b)={vdd+1*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs2_well_a)={vdd+2*(vhold-vdd)/6} v(xpump.xs2_well_b)={vdd+2*(vhold-vdd)/6}
+.ic v(xpump.xs3_flying_a)={vdd+2*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs3_flying_b)={vdd+2*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs3_ngate_a)={vdd+4*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs3_ngate_b)={vdd+4*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs3_pgate_a)={vdd+2*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs3_pgate_b)={vdd+2*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs3_well_a)={vdd+3*(vhold-vdd)/6} v(xpump.xs3_well_b)={vdd+3*(vhold-vdd)/6}
+.ic v(xpump.xs4_flying_a)={vdd+3*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs4_flying_b)={vdd+3*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs4_ngate_a)={vdd+5*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs4_ngate_b)={vdd+5*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs4_pgate_a)={vdd+3*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs4_pgate_b)={vdd+3*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs4_well_a)={vdd+4*(vhold-vdd)/6} v(xpump.xs4_well_b)={vdd+4*(vhold-vdd)/6}
+.ic v(xpump.xs5_flying_a)={vdd+4*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs5_flying_b)={vdd+4*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs5_ngate_a)={vdd+6*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs5_ngate_b)={vdd+6*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs5_pgate_a)={vdd+4*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs5_pgate_b)={vdd+4*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs5_well_a)={vdd+5*(vhold-vdd)/6} v(xpump.xs5_well_b)={vdd+5*(vhold-vdd)/6}
+.ic v(xpump.xs6_flying_a)={vdd+5*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs6_flying_b)={vdd+5*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs6_ngate_a)={vdd+7*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs6_ngate_b)={vdd+7*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs6_pgate_a)={vdd+5*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs6_pgate_b)={vdd+5*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs6_well_a)={vdd+6*(vhold-vdd)/6} v(xpump.xs6_well_b)={vdd+6*(vhold-vdd)/6}
+.ic v(xpump.xs7_flying_a)={vdd+6*(vhold-vdd)/6+0.5*(vhold-vdd)/6} v(xpump.xs7_flying_b)={vdd+6*(vhold-vdd)/6+0.5*(vhold-vdd)/6}
++   v(xpump.xs7_ngate_a)={vdd+7*(vhold-vdd)/6+0.45*clkpp} v(xpump.xs7_ngate_b)={vdd+7*(vhold-vdd)/6+0.45*clkpp}
++   v(xpump.xs7_pgate_a)={vdd+6*(vhold-vdd)/6-0.45*clkpp} v(xpump.xs7_pgate_b)={vdd+6*(vhold-vdd)/6-0.45*clkpp}
++   v(xpump.xs7_well_a)={vdd+7*(vhold-vdd)/6} v(xpump.xs7_well_b)={vdd+7*(vhold-vdd)/6}
 .ic v(xpump.node1)={vdd+1*(vhold-vdd)/6} v(xpump.node2)={vdd+2*(vhold-vdd)/6} v(xpump.node3)={vdd+3*(vhold-vdd)/6} v(xpump.node4)={vdd+4*(vhold-vdd)/6} v(xpump.node5)={vdd+5*(vhold-vdd)/6}
 .ic v(xpump.topgate)={vdd+7*(vhold-vdd)/6}
 

@@ -23,7 +23,7 @@ xpump     in        clk       clkb      out       0         pump
 cout      out       0         5p
 
 .control
-save v(out) v(xpump.node1) v(xpump.node3) v(xpump.xs1.ngate_a) v(xpump.xs1.flying_a)
+save v(out) v(xpump.node1) v(xpump.node3) v(xpump.xs1_ngate_a) v(xpump.xs1_flying_a)
 tran 20p 1u 0 50p uic
 meas tran vout_1us  avg v(out)          from=0.95u to=1u
 meas tran vout_half avg v(out)          from=0.45u to=0.5u

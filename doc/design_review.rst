@@ -213,11 +213,10 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
        (tt, 27 C, 250 mV), and the oscillator stops until vout falls back by
        about 0.3 V.
      - high
-     - Open. The pull-up must be a current that does not grow with vout,
-       for example a mirror of a replica of the input device. At tt and
-       300 mV the trip lies above the clamp level.
-     - Row vout_300mV_2uA at ss_cold (the 300 ns run can't reach the trip);
-       a DC sweep of vout with en high and low is the missing bench.
+     - Fixed. The pull-up is a pfet mirror of a native device at vgs = 0,
+       a current that hardly grows with vout (design notes, section 4.25).
+     - Project row fg_monotonic: bench ``fgsweep`` sweeps vout from 0.5 to
+       1.95 V and back with en at vin, at every corner at 250 and 600 mV.
    * - 18
      - Hand-over takes 0.25 us (vout 1.4 V) to 2.6 us (vout 1.0 V) at tt,
        with the oscillator drawing 0.6 mA from the input meanwhile.
@@ -255,3 +254,71 @@ the gate bias over corners (0.47 to 0.55 V), the load of the bias branch on
 vout (0.11 uA), the disabled leakage, the cancelling of the gate-swing
 currents in the bias node, en at 600 mV and the tester domain with vddio at
 0 V or open.
+
+4. Review of the cold-start path
+================================
+
+The plan's third version added a native cold-start pair that shares the
+tank and hands over to the lvt pair at power-good. That version was
+reviewed against the specification by a review that had no part in it.
+Its five findings are listed below with the state of the design as built.
+Findings 22 to 26 are the review's findings 14 to 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 22
+     - gb charges 2.4 pF through two 4 Mohm feeds, a time constant of 1.25
+       to 4.8 us, so the lvt pair would take over at power-good with its
+       gates near 0.21 V and stop.
+     - high
+     - Open. A fast charge path needs several uA from vout while vout is
+       still rising, and the native path that would carry vout there is not
+       in the macro (design notes, section 4.22).
+     - ``make cold`` prints gb at hand-over once a cold start reaches
+       power-good; item cold_start in ``signoff/pending``.
+   * - 23
+     - At 250 mV both pairs are partly on near 0.7 V of vout and power-good
+       never asserts.
+     - high
+     - Hand-over follows pg, so it inherits the detector's 94 to 135 mV of
+       hysteresis. Not exercised, because no cold start reaches the
+       threshold yet.
+     - ``make cold`` at 250 mV at every corner (vout 200 ns after
+       hand-over); row pg_delay_250mV.
+   * - 24
+     - A DC-coupled native pair can't be blocked when disabled, and the
+       footer needed for a start at ss, 0 C leaks far more than 3.5 uA.
+     - high
+     - AC-coupled native gates biased from en, with a native footer stack,
+       were sized three ways. Every size gave about 0.46 mS a side at ss,
+       0 C per uA of leakage at ff, 70 C, because a native device can't be
+       driven below vgs = 0 when disabled. The best in budget did not start
+       even at tt (design notes, section 4.22). Out of reach within the
+       disabled-current budget, so the native cell is not in the macro.
+     - Rows iin_disabled (met without the native path) and
+       osc_startup_250mV (open).
+   * - 25
+     - A feed from en that pg grounds through a resistor makes en sag with
+       the strap, and the footer driver cycles.
+     - medium
+     - In the native cells that were tried, pg opens a native series switch
+       and grounds the footer gates, so only the switch gate's feed (75 nA
+       at 300 mV) stays on en. The footer driver's pull-up is now a mirror
+       of a native device at vgs = 0, which does not grow with vout.
+     - Project row fg_monotonic (bench ``fgsweep``, every corner, 250 and
+       600 mV); row footer_drop_300mV; bench ``modes`` (t_stop_ns).
+   * - 26
+     - At 70 mV of hysteresis and 13 mV of sigma, 6% of seeds fall under
+       50 mV, so the 270-sample row fails.
+     - high
+     - Fixed. The switched r0 sets 100 to 127 mV nominal at the nine
+       points, and a resistor-loaded preamplifier ahead of the decision
+       stage holds the hysteresis sigma to 3.0 to 4.8 mV.
+     - Rows pg_hysteresis and pg_hysteresis_mismatch at 0, 27 and 70 C.
