@@ -63,15 +63,16 @@ def label(cell, layer, text, x, y, pin=True):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """Array of square cuts centred in a box."""
-    pitch = size + space
-    nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
-    ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-    sx = (x0 + x1 - (nx - 1) * pitch - size) / 2
-    sy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+    """Array of square cuts centred in a box, on the grid."""
+    step = round((size + space) / GRID)
+    width = round(size / GRID)
+    nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-9) + 1)
+    ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-9) + 1)
+    sx = round(((x0 + x1) / 2) / GRID) - ((nx - 1) * step + width) // 2
+    sy = round(((y0 + y1) / 2) / GRID) - ((ny - 1) * step + width) // 2
     for i in range(nx):
         for j in range(ny):
-            x, y = snap(sx + i * pitch), snap(sy + j * pitch)
+            x, y = (sx + i * step) * GRID, (sy + j * step) * GRID
             rect(cell, layer, x, y, x + size, y + size)
 
 
@@ -588,53 +589,59 @@ def pump_stage(library, name="pumpstage", flying=None, pwell="out"):
         hook(tap, "in")
     _check_risers(name, [(x, net) for _, x, net in hooks])
 
-    # down-link columns of the capacitors, outside the devices
-    arms = {"flying": 30.9, "ncap": 31.9, "pcap": 32.9}
+    # Buses only as long as their connections. The capacitor nets take the
+    # top tracks, so their down-links rise from above every device riser and
+    # can drop straight under their capacitors.
+    stack = [("flying", flying, {"a": "clk", "b": "clkb"}),
+             ("ncap", ncap, {"a": "clkb", "b": "clk"}),
+             ("pcap", pcap, {"a": "clkb", "b": "clk"})]
     nets = {"flying": "flying", "ncap": "ngate", "pcap": "pgate"}
-
-    # buses only as long as their connections
+    tabs = {cap: 4.5 + size - 1.0 for cap, size, _ in stack}
     reach = {}
     for _, x, net in hooks:
         reach.setdefault(net, []).append(x)
     for cap, net in nets.items():
         for side, sign in (("a", -1), ("b", 1)):
-            reach[f"{net}_{side}"].append(sign * arms[cap])
+            reach[f"{net}_{side}"] += [sign * tabs[cap], sign * (tabs[cap] - 4.0)]
     reach["in"].append(CHAIN_TOP)
     reach["out"] += [CHAIN_OUT, CHAIN_UPPER]
     reach["upper"].append(CHAIN_UPPER)
-    order = ["in", "out", "upper"] + sorted(net for net in reach if net not in ("in", "out", "upper"))
+    low = ["in", "out", "upper", "well_a", "well_b"]
+    order = low + sorted(net for net in reach if net not in low)
     spans = {net: (min(reach[net]) - 0.5, max(reach[net]) + 0.5) for net in order}
-    spans["in"] = (spans["in"][0], STAGE_HALF)
-    spans["out"] = (spans["out"][0], STAGE_HALF)
-    spans["upper"] = (spans["upper"][0], STAGE_HALF)
+    for net in ("in", "out", "upper"):
+        spans[net] = (spans[net][0], STAGE_HALF)
     buses, count = _tracks(spans, 8.0)
     for box in buses.values():
         rect(cell, MET3, *box)
+    verticals = []
     for box, x, net in hooks:
         rise(cell, box, buses[net], x)
+        verticals.append((x, (box[1] + box[3]) / 2, buses[net][3], net))
 
     # capacitors, a side left of the clock pair, b side right. Top plates
     # carry the pump's inner nodes, bottom plates the clocks, so each
     # plate's parasitic to substrate hangs on the driven clock.
-    y = 8.0 + count * 1.0 + 2.0
-    stack = [("flying", flying, {"a": "clk", "b": "clkb"}),
-             ("ncap", ncap, {"a": "clkb", "b": "clk"}),
-             ("pcap", pcap, {"a": "clkb", "b": "clk"})]
+    y = 8.0 + count * 1.0 + 4.0
     spine_x = {"clk": -(SPINE[0] + SPINE[1]) / 2, "clkb": (SPINE[0] + SPINE[1]) / 2}
     for cap, size, clocks in stack:
         for side, sign in (("a", -1), ("b", 1)):
             x0 = 4.5 if sign > 0 else -4.5 - size
             top, bottom = mim(cell, x0, y, size, size)
-            # top plate arm in metal4 out to its down-link
-            arm_x = sign * arms[cap]
-            ay = y + size / 2
-            outer = top[2] if sign > 0 else top[0]
-            rect(cell, MET4, min(arm_x, outer) - 0.35, ay - 0.35, max(arm_x, outer) + 0.35, ay + 0.35)
-            via_m3_m4(cell, arm_x - 0.35, ay - 0.35, arm_x + 0.35, ay + 0.35)
-            via_m2_m3(cell, arm_x - 0.2, ay - 0.25, arm_x + 0.2, ay + 0.25)
+            # top plate tab in metal4 below the plate, then down to its bus
+            island = y - 2.0
             bus = buses[f"{nets[cap]}_{side}"]
-            rect(cell, MET2, arm_x - 0.2, bus[1], arm_x + 0.2, ay + 0.25)
-            via_m2_m3(cell, arm_x - 0.2, bus[1], arm_x + 0.2, bus[3])
+            # step the tab inwards until its down-link clears every riser
+            offset = tabs[cap]
+            while any(abs(sign * offset - x) < 0.5 and top_y > bus[1] - 0.2 for x, _, top_y, _ in verticals):
+                offset -= 0.5
+            tx = sign * offset
+            rect(cell, MET4, tx - 0.35, island - 0.35, tx + 0.35, y + 0.6)
+            via_m3_m4(cell, tx - 0.35, island - 0.35, tx + 0.35, island + 0.35)
+            via_m2_m3(cell, tx - 0.16, island - 0.25, tx + 0.16, island + 0.25)
+            rect(cell, MET2, tx - 0.16, bus[1], tx + 0.16, island + 0.25)
+            via_m2_m3(cell, tx - 0.16, bus[1], tx + 0.16, bus[3])
+            verticals.append((tx, bus[1], island, f"{nets[cap]}_{side}"))
             # bottom plate strap in metal3 to its clock line
             target = spine_x[clocks[side]]
             inner_edge = bottom[0] if sign > 0 else bottom[2]
@@ -642,7 +649,11 @@ def pump_stage(library, name="pumpstage", flying=None, pwell="out"):
             rect(cell, MET3, min(target, inner_edge), sy - 0.6, max(target, inner_edge), sy + 0.6)
             via_m3_m4(cell, target - 0.7, sy - 0.7, target + 0.7, sy + 0.7)
             via_m4_m5(cell, target - 0.7, sy - 0.7, target + 0.7, sy + 0.7)
-        y += size + 2.0
+        y += size + 4.0
+    for index, (x0, a0, b0, n0) in enumerate(verticals):
+        for x1, a1, b1, n1 in verticals[index + 1:]:
+            if n0 != n1 and abs(x0 - x1) < 0.46 and min(b0, b1) > max(a0, a1) - 0.2:
+                raise SystemExit(f"{name}: metal2 of {n0} and {n1} at {x0:.3f} and {x1:.3f} um overlap")
     height = y
     for x in spine_x.values():
         rect(cell, MET5, x - 0.8, -4.0, x + 0.8, height)
