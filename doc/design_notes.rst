@@ -903,3 +903,26 @@ went from 0.7 to 1.4 ns rising and from 2.6 to 3.6 ns falling, and 6.7 ns
 falling at ss, 0 C. In ``startup`` at 300 mV pg_t follows pg by 7.6 ns at
 tt, 17 ns at ss_cold and 4.3 ns at ff_hot, where vout is near the
 threshold and pg itself rises slowly.
+
+4.29 Wire capacitance of the drawn pump
+---------------------------------------
+
+Cause: the first floor plan of the pump stage ran every stage net as a
+metal3 bus across the whole 74 um stage, reached its capacitors through
+16 um arms outside the devices, and put each MIM's bottom plate on the inner
+node. Its extraction carried 46 fF on each flying node (288 fF MIM) and
+38 fF on each pfet boost node (162 fF MIM), 7 fF of it between the a and b
+nodes, which swing in opposite phase. Bench ``pumpload`` (one pump held at
+1.12 V, 250 mV, 0.40 V clocks at 1.3 GHz) gave 2.58 uA at ss_cold on the
+extraction, against 7.97 uA on the schematic, under the 6 uA budget.
+
+Fix: every MIM has its top plate on the inner node and its bottom plate on
+the clock. Each bus is only as long as its connections, and buses whose
+spans don't overlap share a track, so the a and b nets of a side no longer
+run beside each other. The capacitor nets take the top tracks, so their
+down-links drop straight under their capacitors from above every device
+riser. The flying nodes now carry 28 fF and the pfet boost nodes 28 fF, and
+``pumpload`` gives 4.57 uA at ss_cold (extracted, ``signoff run`` of
+the pump's configuration). The remaining loss is mostly the pfet boost
+nodes, whose cross-coupled clamps sit at the two outer edges of the stage,
+so the budget row pump_current_250mV stays open.
