@@ -30,8 +30,11 @@ startup: setup layout
 
 # cold transistor start-up from 0 V, too long for CI
 cold: setup layout
-	-signoff sim signoff/seskickstart.toml cold --corner tt --at vdd=0.3,0.6
-	$(PYTHON) benches/plot.py cold build/signoff/seskickstart.sim.cold build/cold.png
+	@mkdir -p build
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/seskickstart.toml cold --corner $$corner --at vdd=0.25,0.3,0.6 -j 3 \
+	    > build/cold.$$corner.log 2>&1; echo "cold $$corner exit $$?"; grep '^cold' build/cold.$$corner.log; \
+	done
 
 # shortest bench of each block at the crossed corners, outside CI
 CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high

@@ -59,8 +59,13 @@ reset
 tran 0.05n 2u
 meas tran fg_off_v find v(xdut.xosc.fg) at=2u
 meas tran clk_pp_off_v pp v(xdut.clk) from=1.9u to=2u
+* A driver that has not stopped within the run prints no stop time. A
+* failed meas keeps the value set before it.
+let t_fg_low = -1
 meas tran t_fg_low when v(xdut.xosc.fg)=0.5 fall=1
-let t_stop_ns = (t_fg_low - 20n) * 1e9
-print t_stop_ns
+if t_fg_low > 0
+  let t_stop_ns = (t_fg_low - 20n) * 1e9
+  print t_stop_ns
+end
 .endc
 .end

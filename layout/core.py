@@ -298,7 +298,9 @@ def wire(cell, layer, x0, y0, x1, y1, width):
 # meet a riser.
 
 UNIT_GAP = 1.3
-OSC_BUSES = ["vss", "en", "fg", "gate1", "gate2", "clk", "clkb", "hold", "gb", "mirror", "vout"]
+# The tank's buses come first and vss shields them from hold, gb and mirror,
+# whose weak pull-ups a few fF of clock coupling would overwhelm.
+OSC_BUSES = ["clk", "clkb", "gate1", "gate2", "vss", "en", "fg", "hold", "gb", "mirror", "vout"]
 PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 50, 10), ("clk", "gate1", 150, 20),
               ("clkb", "gate2", 150, 20), ("clkb", "gate2", 150, 20), ("clk", "gate1", 150, 20),
               ("vss", "fg", 50, 10), ("vss", "en", 100, 10)]
@@ -311,10 +313,11 @@ def _check_risers(name, risers):
             raise SystemExit(f"{name}: risers of {n0} and {n1} at {x0:.3f} and {x1:.3f} um overlap")
 
 
-def _mim_hooks(cell, x, y, size, top_bus, bottom_bus, downs):
+def _mim_hooks(cell, x, y, size, buses, top_net, bottom_net, downs):
     """MIM whose plates drop to their buses: the bottom plate by a via on
     its lower edge, the top plate by a metal4 tab below the plate."""
     top, bottom = mim(cell, x, y, size, size)
+    top_bus, bottom_bus = buses[top_net], buses[bottom_net]
     bx = x + 0.6
     rect(cell, MET3, bx - 0.3, y - 1.0, bx + 0.3, y)
     rect(cell, MET2, bx - 0.16, bottom_bus[1], bx + 0.16, y - 0.4)
@@ -327,7 +330,7 @@ def _mim_hooks(cell, x, y, size, top_bus, bottom_bus, downs):
     via_m2_m3(cell, tx - 0.16, island - 0.3, tx + 0.16, island + 0.5)
     rect(cell, MET2, tx - 0.16, top_bus[1], tx + 0.16, island + 0.5)
     via_m2_m3(cell, tx - 0.16, top_bus[1], tx + 0.16, top_bus[3])
-    downs += [(bx, "bottom"), (tx, "top")]
+    downs += [(bx, bottom_net), (tx, top_net)]
 
 
 def _res_hooks(cell, ends, buses, nets, downs):
@@ -368,7 +371,7 @@ def osc(library):
     # driver devices outside the deep n-well
     group_x = deep[2] + 5.2
     devices = [(1.0, 1.0, 1, ("mirror", "mirror", "vout")),
-               (1.0, 1.0, 1, ("hold", "mirror", "vout")),
+               (3.0, 1.0, 1, ("hold", "mirror", "vout")),
                (4.0, 0.35, 2, ("fg", "hold", "vout"))]
     group, well_tap, group_end = _nwell_group(cell, group_x, 0, devices, "vout")
     sink = _device(cell, group_end + 2.5, 0, 10, 2, 1, kind="native")
@@ -420,11 +423,11 @@ def osc(library):
     downs = []
     y = buses[OSC_BUSES[-1]][3] + 4.0
     x = devices_right + 2.0
-    _mim_hooks(cell, x, y, 22.4, buses["gate2"], buses["clk"], downs)
+    _mim_hooks(cell, x, y, 22.4, buses, "gate2", "clk", downs)
     x += 22.4 + 3.0
-    _mim_hooks(cell, x, y, 22.4, buses["gate1"], buses["clkb"], downs)
+    _mim_hooks(cell, x, y, 22.4, buses, "gate1", "clkb", downs)
     x += 22.4 + 3.0
-    _mim_hooks(cell, x, y, 5.0, buses["gb"], buses["vss"], downs)
+    _mim_hooks(cell, x, y, 5.0, buses, "gb", "vss", downs)
     x += 5.0 + 3.0
     for gate in ("gate1", "gate2"):
         ends = res_chain(cell, x, y, 36, 2)
@@ -435,15 +438,18 @@ def osc(library):
         _res_hooks(cell, (first, last), buses, (feed, "gb"), downs)
         x += 40 * 1.5 + 2.0
 
-    # trim the buses to the last down-link
-    reach = max(position for position, _ in downs) + 1.0
-    for name, box in buses.items():
-        buses[name] = (box[0], box[1], reach, box[3])
+    # trim each bus to its own connections, so that the weakly driven nets
+    # don't run beside the others further than they must
+    reach = {}
+    for x, net in risers + downs:
+        reach.setdefault(net, []).append(x)
     cell.remove(*[polygon for polygon in cell.polygons
                   if (polygon.layer, polygon.datatype) == MET3
                   and abs(polygon.bounding_box()[1][0] - right_edge) < 1e-6])
-    for box in buses.values():
-        rect(cell, MET3, *box)
+    for name, box in buses.items():
+        low = -2.0 if name in ("en", "vout", "clk", "clkb", "vss") else min(reach[name]) - 0.6
+        buses[name] = (low, box[1], max(reach[name]) + 0.6, box[3])
+        rect(cell, MET3, *buses[name])
 
     # substrate ring and ports
     (bx0, by0), (bx1, by1) = cell.bounding_box()

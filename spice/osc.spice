@@ -84,8 +84,10 @@ xsink    mirror vss   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirror  mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mirrored at 3 to 1, about 11 nA at ss, 0 C against 24 nA of sense at en
+* 0.25 V, so that hold and its long wire rise within the stop time.
+xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * inverter
 xdrivep  fg    hold   vout  vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
