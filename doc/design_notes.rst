@@ -99,8 +99,11 @@ stands beside its device in the netlist.
      - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
        4 Mohm from fg and from en. Footers 200 um (en) and 100 um (fg).
+       Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
+       10 / 2 um device at vgs = 0.
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
-       a 1.0 V gate at ss, 0 C (gm/ID tables).
+       a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 1.9 to 2.1 x vin with
+       vout held at 1.0 V (bench ``oscrun``, extracted, every corner).
    * - pump
      - Six stages and a seventh with no load that sets topgate. Flying MIM
        12 x 12 um (288 fF) a side, 4 x 4 um in the seventh stage. nfet lvt
@@ -926,3 +929,29 @@ riser. The flying nodes now carry 28 fF and the pfet boost nodes 28 fF, and
 the pump's configuration). The remaining loss is mostly the pfet boost
 nodes, whose cross-coupled clamps sit at the two outer edges of the stage,
 so the budget row pump_current_250mV stays open.
+
+5. Layout
+=========
+
+``layout/core.py`` draws the oscillator and the pump with gdstk, and
+``signoff run`` of ``signoff/osc.toml`` and ``signoff/pump.toml`` passes
+Magic's and KLayout's DRC and netgen's LVS on both. The cells' wire loads
+and well models left their schematics when they were drawn, and every
+whole-circuit bench simulates their capacitance-only extraction.
+
+The oscillator's p-well holds one row: the en footer and fg footer halves
+outside, the pair as A B B A in the middle, then the driver's en sense
+device and the bias diode. Every unit's tail strips meet on one bar under
+the row, and clk and clkb load their buses within 0.01 fF of each other.
+The driver's vout-side devices stand right of the deep n-well, and the
+passives right of the devices, so that no down-link meets a riser. Each
+metal3 bus is trimmed to its own connections, and vss runs between the
+tank's buses and the weakly driven hold, gb and mirror. With every bus at
+full length hold coupled 27 fF to fg and to gb, and the oscillator had not
+stopped 2 us after en fell (run ``modes`` at tt, extracted). Trimmed, it
+stops in 1.58 us.
+
+The pump is a column of seven stages on one clock pair in metal5, each
+stage's MIMs mirrored about it (figure ``doc/pump_layout.png``). Section 4.29
+records its wiring.
+
