@@ -942,7 +942,9 @@ whole-circuit bench simulates their capacitance-only extraction.
 The oscillator's p-well holds one row: the en footer and fg footer halves
 outside, the pair as A B B A in the middle, then the driver's en sense
 device and the bias diode. Every unit's tail strips meet on one bar under
-the row, and clk and clkb load their buses within 0.01 fF of each other.
+the row. The extraction gives clk 132 fF and clkb 140 fF of wiring in all
+(``signoff extract`` of the oscillator), the difference coming from the
+order of the buses above the row.
 The driver's vout-side devices stand right of the deep n-well, and the
 passives right of the devices, so that no down-link meets a riser. Each
 metal3 bus is trimmed to its own connections, and vss runs between the
