@@ -26,7 +26,64 @@ The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLay
 
 The oscillator also takes vout. A driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3).
 
-@@RESULTS@@
+## 2. Results
+
+The table below gives each row of the specification with the figure that `signoff run signoff/seskickstart.toml` printed for it on a clean clone of this version. The oscillator and the pump are simulated from their extracted layout (capacitance only) in every whole-circuit bench; the detector, shifter, clamp and test path are schematic. Each figure is the worst of the corners tt (27 C), ss_cold (ss, 0 C, high res and cap) and ff_hot (ff, 70 C, low res and cap), with the output rows also at 0 and 70 C and the detector rows at 0, 27 and 70 C. The bench that made each figure is named in the second column. Open rows are listed in `signoff/pending` with their reasons.
+
+| Row | Bench | Limit | Figure | Status |
+|---|---|---|---|---|
+| function_typical | startup, tt, 300 mV | at most 300 ns | 102 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 183 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 224 ns (tt), 166 ns (ff_hot); pg not asserted in 300 ns (ss_cold) | open |
+| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.478 V (ff_hot, 70 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.847 V (ss_cold, 0 C) | met |
+| iin_300mV_typical | loaded, tt | at most 1.5 mA | 1.870 mA | open |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 6.02 uA, of which 6 uA in the 100 kohm strap | met |
+| footer_drop_300mV | loaded, every corner | at most 20 mV | 18.8 mV (ff_hot) | met |
+| pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
+| pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.935 to 1.053 V | met |
+| pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.8 to 127.4 mV | met |
+| pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.8 to 134.9 mV | met |
+| osc_startup_250mV | oscstart, every corner | at least 1 V/V | 6.9e-4 V/V (no start from rest) | open |
+| pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
+| divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
+| cold_start_model | model | at most 1 us | model not built | open |
+| model_agreement | model | at most 15% | model not built | open |
+| ctrl_* (six rows) | ctrl_sim, ctrl_flow | | kick_test not built | open |
+| divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
+| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 8.9e-4 V/V | missed |
+
+The project adds rows of its own, listed below from the same run.
+
+| Row | Bench | Limit | Figure | Status |
+|---|---|---|---|---|
+| testpath_ioff | testpath, vddio at 0 V or open | at most 10 nA | 5.2 nA (ff_hot) | met |
+| pg_false_start | pgstart, ramp from 0 V | 0 V | 0 V | met |
+| pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 8.1 mV (ss_cold) | met |
+| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 2.5e-7 mV | met |
+| pump_forward_bias | pumpbias, 600 mV | at most 400 mV | 831 mV (ss_cold); 357 mV (tt), 370 mV (ff_hot) | open |
+| pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.011 V (ss_cold) | open |
+| osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 1.95 V/V (ss_cold) | met |
+| pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
+
+The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Two planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff) and a pump stage whose p-well tap is left unconnected (LVS). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner) and the time the oscillator takes to stop after en falls (1.58 us at tt).
+
+The start-up at typical is plotted below (run `startup` of that signoff run, tt, 250 and 300 mV, oscillator and pump extracted).
+
+![startup at tt](doc/startup_tt.png)
+
+The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS that `make layout` writes).
+
+![oscillator layout](doc/osc_layout.png)
+![pump layout](doc/pump_layout.png)
+
+## 3. Limitations
+
+The macro does not start from an output of 0 V anywhere in the input range. The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair starts the tank, but a native device conducts at vgs = 0, and nothing in a battery-free macro can take its gate below its source when disabled. Every native cold-start cell that started the tank drew 15 to 40 uA disabled at 600 mV, ff, 70 C, against the 10 uA of row iin_disabled, and the best one inside that budget did not start even at tt (design notes, section 4.22). The native cell is therefore not in the macro, and the choice between the two rows is open. The pump does not pump from rest with the small clocks of a starting tank either (design notes, section 4.18).
+
+Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 100 kohm. It carries 6 uA of the disabled current at 600 mV.
+
+The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so power-good does not assert at 250 mV within 300 ns at tt and ss_cold. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model, the test controller and the datasheet are not built yet. `signoff/pending` lists every such item with its figure.
 
 ## 4. Pins
 
