@@ -957,3 +957,62 @@ The pump is a column of seven stages on one clock pair in metal5, each
 stage's MIMs mirrored about it (figure ``doc/pump_layout.png``). Section 4.29
 records its wiring.
 
+
+6. Crossed corners
+==================
+
+``make crossings`` runs the shortest bench of each block at four corners
+that the sign-off set does not pair (``benches/crossings.toml``), all at
+250 mV: ss at 70 C and ff at 0 C with the passives following the
+transistors, and ss at 0 C with low res and cap and ff at 70 C with high
+res and cap. The table below gives what it printed. The oscillator and the
+pump are extracted, the other blocks schematic. The shifter has no bench of
+its own shorter than the whole-circuit ``modes``, which was not run at these
+corners, and the native cold-start cell is not in the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench
+     - ss_hot
+     - ff_cold
+     - ss_rc_low
+     - ff_rc_high
+   * - osc, ``oscrun`` swing_ratio (budget 1.6)
+     - 1.78
+     - 2.04
+     - 1.78
+     - 1.98
+   * - pump, ``pumpload`` into 1.12 V (budget 6 uA)
+     - 8.48 uA
+     - 11.86 uA
+     - 3.88 uA
+     - 13.45 uA
+   * - clamp, ``clamp`` at 1.40 V, 70 C and 1.90 V, 0 C
+     - 5.70 and 935 uA
+     - 0.09 and 379 uA
+     - 0.09 and 379 uA
+     - 5.70 and 935 uA
+   * - pgood, ``pgood`` threshold and hysteresis at 0, 27, 70 C
+     - 0.979 to 1.029 V, 103 to 127 mV
+     - 0.956 to 1.020 V, 98 to 111 mV
+     - 0.983 to 1.033 V, 104 to 127 mV
+     - 0.954 to 1.017 V, 97 to 112 mV
+   * - pgood, ``pgstart`` start ratio and false high
+     - 1.00, none
+     - 1.00, none
+     - 1.00, none
+     - 1.00, none
+   * - testpath, ``testpath`` current and off current
+     - 0.288 uA, 0.09 nA
+     - 0.373 uA, 0.08 nA
+     - 0.399 uA, 0.006 nA
+     - 0.271 uA, 5.2 nA
+
+The clamp bench sets its own temperatures, so only the process and passive
+corners differ between its columns. Two blocks miss at the crossings. The
+pump gives 3.88 uA at ss with low res and cap, less than at ss_cold, and the
+clamp draws 5.70 uA at 1.40 V, 70 C with the slow transistors. The
+divider's 0.399 uA at ss with low res is inside its 0.5 uA row. Both misses
+are listed in ``signoff/pending`` with the same causes as at the sign-off
+corners (sections 4.19 and 4.29).
