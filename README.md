@@ -83,7 +83,7 @@ The macro does not start from an output of 0 V anywhere in the input range. The 
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 100 kohm. It carries 6 uA of the disabled current at 600 mV.
 
-The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so power-good does not assert at 250 mV within 300 ns at tt and ss_cold. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model, the test controller and the datasheet are not built yet. `signoff/pending` lists every such item with its figure.
+The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so at 250 mV and ss_cold power-good does not assert within 300 ns. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model, the test controller and the datasheet are not built yet. `signoff/pending` lists every such item with its figure.
 
 ## 4. Pins
 
