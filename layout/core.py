@@ -398,24 +398,15 @@ def osc(library):
     for device, top_net, gate_net in placed:
         hook(device["d"], top_net)
         hook(device["g"], gate_net)
-    hook(sense["d"], "hold")
-    hook(sense["g"], "en")
-    hook(sense["s"], "vss")
-    hook(bias["d"], "gb")
-    hook(bias["g"], "gb")
-    hook(bias["s"], "vss")
+    singles = [(sense, ("hold", "en", "vss")), (bias, ("gb", "gb", "vss"))]
+    for device, nets in singles + group:
+        for terminal, net in zip("dgs", nets):
+            hook(device[terminal], net)
     hook(((ring[0], inner[3], ring[2], ring[3]), 0), "en", x=-1.6)
-    for device, (d, g, s_net) in group:
-        hook(device["d"], d)
-        hook(device["g"], g)
-        hook(device["s"], s_net)
     hook(well_tap, "vout")
-    hook(sink["d"], "mirror")
-    hook(sink["g"], "vss")
-    hook(sink["s"], "vss")
-    hook(driven["d"], "fg")
-    hook(driven["g"], "hold")
-    hook(driven["s"], "vss")
+    for device, nets in ((sink, ("mirror", "vss", "vss")), (driven, ("fg", "hold", "vss"))):
+        for terminal, net in zip("dgs", nets):
+            hook(device[terminal], net)
     hook((substrate, 0), "vss", x=tap_x + 0.205)
     _check_risers("osc", risers)
 
