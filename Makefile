@@ -38,7 +38,7 @@ cold: setup layout
 
 # shortest bench of each block at the crossed corners, outside CI
 CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high
-CROSSING := oscrun pumpload clamp pgood pgstart testpath
+CROSSING := oscrun pumpload clamp pgood pgstart testpath modes
 crossings: setup layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING); do for corner in $(CROSSED); do \

@@ -967,8 +967,9 @@ that the sign-off set does not pair (``benches/crossings.toml``), all at
 transistors, and ss at 0 C with low res and cap and ff at 70 C with high
 res and cap. The table below gives what it printed. The oscillator and the
 pump are extracted, the other blocks schematic. The shifter has no bench of
-its own shorter than the whole-circuit ``modes``, which was not run at these
-corners, and the native cold-start cell is not in the macro.
+its own shorter than the whole-circuit ``modes``, which was run once at each
+of the four corners by hand (``signoff sim benches/crossings.toml modes``).
+The native cold-start cell is not in the macro.
 
 .. list-table::
    :header-rows: 1
@@ -1008,11 +1009,25 @@ corners, and the native cold-start cell is not in the macro.
      - 0.373 uA, 0.08 nA
      - 0.399 uA, 0.006 nA
      - 0.271 uA, 5.2 nA
+   * - lshift, ``modes`` pg_t high, highest pg_t at power-up and cold
+     - 1.60 V, 16 and 9 mV
+     - 1.95 V, 19 and 3 mV
+     - 1.60 V, 22 and 8 mV
+     - 1.95 V, 14 and 4 mV
+   * - osc driver, ``modes`` stop after en falls (fg below 0.5 V)
+     - 501 ns
+     - not within 2 us, clocks 0.47 V
+     - not within 2 us, clocks stopped
+     - 216 ns
 
 The clamp bench sets its own temperatures, so only the process and passive
-corners differ between its columns. Two blocks miss at the crossings. The
+corners differ between its columns. The shifter holds pg_t low at power-up
+and follows pg at every crossing. Three blocks miss at the crossings. The
 pump gives 3.88 uA at ss with low res and cap, less than at ss_cold, and the
-clamp draws 5.70 uA at 1.40 V, 70 C with the slow transistors. The
-divider's 0.399 uA at ss with low res is inside its 0.5 uA row. Both misses
-are listed in ``signoff/pending`` with the same causes as at the sign-off
-corners (sections 4.19 and 4.29).
+clamp draws 5.70 uA at 1.40 V, 70 C with the slow transistors. At ff,
+0 C the oscillator still runs 2 us after en falls, with fg at 1.17 V,
+because the footer driver's pull-up mirrors a native device at vgs = 0,
+whose current is smallest there (section 4.25). The
+divider's 0.399 uA at ss with low res is inside its 0.5 uA row. All three
+are listed in ``signoff/pending``, the first two with the same causes as at
+the sign-off corners (sections 4.19 and 4.29).
