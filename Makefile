@@ -61,6 +61,15 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
+# test controller benches, and its flow with run folders in build/ctrl_flow
+.PHONY: ctrl flow
+
+ctrl:
+	$(PYTHON) tb/ctrl_sim.py
+
+flow:
+	$(PYTHON) flow/kick_flow.py
+
 # gm/ID tables
 gmid:
 	$(PYTHON) gmid/gmid.py --jobs 8
