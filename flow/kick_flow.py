@@ -12,6 +12,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -126,7 +127,8 @@ def main(argv):
     try:
         work.mkdir(parents=True, exist_ok=True)
         for stage in STAGES:
-            subprocess.run(["rm", "-rf", str(work / stage)], check=True)
+            if (work / stage).exists():
+                shutil.rmtree(work / stage)
 
         began = time.monotonic()
         make = flow_make(work)
@@ -154,7 +156,7 @@ def main(argv):
             log = run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(STA)],
                       work / f"sta_{corner}.log", work, STA_SECONDS, env)
             figures.update(corner_figures(corner, log))
-    except (FlowError, OSError, subprocess.CalledProcessError) as error:
+    except (FlowError, OSError) as error:
         print(f"kick_flow: {error}", file=sys.stderr)
         return 1
 

@@ -16,7 +16,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ports
-set inputs [get_ports {trst_n test shift sdi start}]
+set inputs  [get_ports {trst_n test shift sdi start}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
