@@ -1031,3 +1031,86 @@ whose current is smallest there (section 4.25). The
 divider's 0.399 uA at ss with low res is inside its 0.5 uA row. All three
 are listed in ``signoff/pending``, the first two with the same causes as at
 the sign-off corners (sections 4.19 and 4.29).
+
+
+7. Test controller
+==================
+
+``make ctrl`` compiles and runs both Icarus testbenches of kick_test through
+``tb/ctrl_sim.py``, which is the command bench ctrl_sim. The self-checking
+testbench ``tb/kick_test_tb.sv`` records pg_t at every tclk edge, and its
+reference model gives the end edge, pass and count of each measurement from
+that record. Each measurement is read back through a full 30-bit frame,
+which also checks the window. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Content
+   * - inside, below, above
+     - Counts inside and outside the window, with one count of 44 checked
+       against its fixed value
+   * - refused, pg_half_before, pg_one_and_half_before
+     - pg_t high before the start edge, and rising 0.6 and 1.6 periods
+       before it
+   * - never, last_count, first_timeout
+     - pg_t never rising, and counts of 1022 and 1023 against a window up
+       to 1023
+   * - low_edge_at, low_edge_below, high_edge_at, high_edge_above,
+       single_count_window
+     - A count of 100 at each bound and one beyond it
+   * - low_above_high
+     - A window with low above high
+   * - reset_mid, test_low_mid, test_low_quiet
+     - Reset and test low during a count, and 200 edges of random inputs
+       with test low
+   * - glitch_between_edges, glitch_across_edge
+     - A 3 ns pg_t pulse between two edges (ignored) and a 5 ns pulse
+       across an edge (ends the count)
+   * - start_held, second_start, shift_while_counting, restart_from_done
+     - Start and shift misuse, and a second measurement without a new window
+   * - random_0 to random_39
+     - pg_t at random phases from 2 to 902 periods, with random windows
+
+The reset test ``tb/kick_test_reset_tb.sv`` counts every output that is x or
+z at each of its sample points: during reset before any tclk edge, with reset
+held and the tester's inputs unknown, after release, after a reset in the
+middle of a measurement whose pg_t is unknown, and during 30 shifts after
+reset. A second instance that is never reset, with test low and every other
+input unknown, is sampled at the same points.
+
+The testbench printed 0 failures in 646 checks and the reset test 0 unknown
+outputs in 294 samples. Eight slips were applied by hand to a scratch copy of
+the RTL, one at a time, and each was caught: the table below gives what the
+benches printed. The planted fault of the sign-off (the low bound made
+exclusive) printed 8 failures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Printed
+   * - Synchroniser bypassed
+     - 133 failures
+   * - High bound exclusive
+     - 4 failures
+   * - Refusal of a start with pg_t high removed
+     - 3 failures
+   * - Count wraps instead of saturating
+     - 11 failures
+   * - Start taken as a level
+     - 3 failures
+   * - Shift allowed while counting
+     - 3 failures
+   * - Time-out can pass
+     - 4 failures
+   * - Outputs not gated by test
+     - 1 unknown output
+
+``make flow`` runs the stock OpenROAD flow through ``flow/kick_flow.py``, the
+command bench ctrl_flow, with its run folders in ``build/ctrl_flow``. It
+took 2.7 to 5.5 minutes on two cores, depending on the load of the machine.
+The worst setup path at the slow corner runs from test through the output
+gate to pass, between the input and output delays. No gate-level simulation
+of the routed netlist was run.
