@@ -19,7 +19,8 @@ inoise   xdut.clk xdut.clkb dc 0 trrandom(2 10p 0 0.67u 0)
 
 .control
 save v(vout) v(pg) v(en) i(vgen) v(xdut.clk) v(xdut.clkb) v(xdut.xosc.gb)
-tran 0.02n 3u 0 0.02n uic
+* half again the 1 us of a cold start, because the extracted core runs slowly
+tran 0.02n 1.5u 0 0.02n uic
 
 meas tran t_pg when v(pg)=0.5 rise=1
 let t_pg_ns = t_pg * 1e9
@@ -28,16 +29,16 @@ meas tran gb_handover_v find v(xdut.xosc.gb) when v(pg)=0.5 rise=1
 let t_after = t_pg + 200n
 meas tran vout_after_v find v(vout) at=$&t_after
 * the first nanoseconds charge the input node from rest
-meas tran ipeak_a min i(vgen) from=5n to=3u
+meas tran ipeak_a min i(vgen) from=5n to=1.5u
 let iin_peak_ma = -ipeak_a * 1e3
 print iin_peak_ma
-meas tran en_end find v(en) at=2.99u
+meas tran en_end find v(en) at=1.49u
 let en_rise = 0.9 * en_end
 meas tran t_en when v(en)=$&en_rise rise=1
 let t_en_ns = t_en * 1e9
 print t_en_ns
-meas tran clk_pp_v pp v(xdut.clk) from=2.98u to=3u
-meas tran vout_end_v find v(vout) at=2.99u
+meas tran clk_pp_v pp v(xdut.clk) from=1.48u to=1.5u
+meas tran vout_end_v find v(vout) at=1.49u
 wrdata waves.txt v(vout) v(pg) v(xdut.clk) v(xdut.clkb)
 .endc
 .end

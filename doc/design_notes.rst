@@ -699,6 +699,18 @@ osc_startup_250mV and the cold start stay open. Meeting both rows needs a
 change of architecture: a disabled-current budget for the native path of
 about 40 uA, or a disable element other than a native device at vgs = 0.
 
+Two ways out were worked through on paper and not simulated. A larger strap
+frees part of the 6 uA that the 100 kohm strap draws at 600 mV, but en then
+rises too slowly: the p-well alone puts about 0.4 pF on en, so a 90% rise
+within 150 ns allows at most about 100 kohm. A native gate taken below 0 V
+while disabled cuts the leakage tenfold for every 0.1 V (table above), and a
+small ring oscillator with a negative charge pump, running from vin only
+while en is low, could hold the gates near -0.3 V for about 1 uA at 600 mV.
+Its hazard is the path that returns the gates to en on enable: a device
+that charges about 1 pF from a 250 mV en within 150 ns at ss, 0 C conducts
+with 0.3 V of gate drive from the negative node at ff, 70 C and unloads the
+pump. That plan changes the architecture and would need its own review.
+
 4.23 Binning of the native device
 ---------------------------------
 
