@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := osc pump
 
-.PHONY: setup layout startup cold crossings test unit signoff gmid clean
+.PHONY: setup layout startup cold crossings model test unit signoff gmid clean
 
 # python packages
 setup:
@@ -46,6 +46,21 @@ crossings: setup layout
 	    > build/crossings/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench $$corner exit $$?"; grep '^row ' build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# model table at every corner and input, and the load plot, outside CI.
+# Each model run uses two cores of its own, so signoff runs one at a time.
+MODEL_CORNERS := tt:27 ss_cold:0 ff_hot:70
+model: setup layout
+	@mkdir -p build/model
+	@for pair in $(MODEL_CORNERS); do corner=$${pair%%:*}; temp=$${pair##*:}; \
+	  signoff sim signoff/seskickstart.toml model --corner $$corner --at vdd=0.25,0.3,0.4,0.6 -j 1 \
+	    --out build/model/$$corner > build/model/model.$$corner.log 2>&1; echo "model $$corner exit $$?"; \
+	  signoff sim signoff/seskickstart.toml pgood --corner $$corner --samples 30 --at temp=$$temp -j 2 \
+	    --out build/model/pgood.$$corner > build/model/pgood.$$corner.log 2>&1; echo "pgood $$corner exit $$?"; \
+	done
+	@signoff sim signoff/seskickstart.toml loaded --corner tt --at temp=27 -j 1 \
+	  --out build/model/loaded.tt > build/model/loaded.tt.log 2>&1; echo "loaded tt exit $$?"
+	$(PYTHON) model/table.py build/model build/model doc/model_load.png
 
 # own code, then sign-off of every configuration
 test: setup unit layout signoff
