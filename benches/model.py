@@ -170,14 +170,15 @@ def preamble(title, context, *extra):
     return "\n".join([title, *(f".include {path}" for path in includes)])
 
 
-def tank(context, harvester=None):
+def tank(context, harvester=None, spirals=True):
     vdd = context["vdd"]
     source = harvester or f"{vdd:.6g}"
+    loads = ("xl1      vin      clk      spiral10n\nxl2      vin      clkb     spiral10n" if spirals else
+             "vl1      vin      clk      0\nvl2      vin      clkb     0")
     return f"""vgen     gen      0        {source}
 rgen     gen      vin      10
 rstrap   vin      en       100k
-xl1      vin      clk      spiral10n
-xl2      vin      clkb     spiral10n
+{loads}
 xosc     vin      en       vout     clk      clkb     0        osc"""
 
 
@@ -276,8 +277,10 @@ wrdata enable.txt v(en) v(vin)
 
 def loads_deck(context, width, length):
     """Output-side loads on a slow vout ramp, after their capacitance at 0.5 V."""
-    return f"""{preamble("model loads: loads and capacitance on vout", context, context["spiral"])}
-{tank(context)}
+    return f"""{preamble("model loads: loads and capacitance on vout", context)}
+* The spirals are replaced by their DC shorts. At 600 mV the tank started on
+* the ramp, and the run then resolved every cycle for 68 us.
+{tank(context, spirals=False)}
 xclamp   vout     0        clamp
 xpgood   vout     pg       0        pgood
 vio      io       0        0
@@ -384,13 +387,16 @@ def read_echoes(log, names):
 # Readings
 # ---------------------------------------------------------------------------
 
-def clocks(time, clk, clkb, window):
-    """Mean peak-to-peak swing of the two clocks (V) and their frequency (Hz) over the window."""
+def clocks(time, clk, clkb, window, must_run=True):
+    """Mean peak-to-peak swing of the two clocks (V) and their frequency (Hz) over the window.
+
+    Still clocks fail, or with must_run false give a frequency of 0.
+    """
     start, stop = time[-1] - window, time[-1]
     swing = (measure.peak_to_peak(time, clk, start, stop) + measure.peak_to_peak(time, clkb, start, stop)) / 2
     difference = [a - b for a, b in zip(clk, clkb)]
-    f = measure.frequency(time, difference, start, stop, swing / 4)
-    if f <= 0:
+    f = measure.frequency(time, difference, start, stop, swing / 4) if swing > 1e-3 else 0.0
+    if f <= 0 and must_run:
         raise BenchError("the clocks do not oscillate in the reading window")
     return swing, f
 
@@ -547,7 +553,9 @@ def bench(context):
     time, (c_clk, c_clkb, _, i_sense) = measure.read_waves(folder / "compare.txt", 4)
     I_transistor = measure.mean(time, i_sense, time[-1] - 50e-9, time[-1])
     I_early = measure.mean(time, i_sense, time[-1] - 100e-9, time[-1] - 50e-9)
-    Vc_compare, f_compare = clocks(time, c_clk, c_clkb, 20e-9)
+    # At 250 mV and ss_cold the oscillator stops with vout held at 1.0 V,
+    # which is a result of the comparison, not a failed run.
+    Vc_compare, f_compare = clocks(time, c_clk, c_clkb, 20e-9, must_run=False)
     I_model = I_pump(V_COMPARE)
 
     # oscillator start

@@ -211,10 +211,10 @@ def transistor_points(runs, loaded_pairs):
         I_internal = internal_load(parameters)
         for current, voltage, name in ((parameters["I_transistor"], parameters["V_compare"], "comparison run"),
                                        (parameters["I_run"], parameters["V_run"], "oscillator run")):
-            points.append((current - I_internal(voltage), voltage, f"transistors, {name}"))
+            points.append((current - I_internal(voltage), voltage, f"transistors at 300 mV, {name}"))
     for where, voltage in loaded_pairs:
         if "temp=27" in where or "temp" not in where:
-            points.append((2e-6, voltage, "transistors, bench loaded"))
+            points.append((2e-6, voltage, "transistors at 300 mV, bench loaded"))
     return points
 
 

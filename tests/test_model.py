@@ -202,6 +202,7 @@ def test_still_clocks_fail():
     time = [k * 5e-12 for k in range(12001)]
     with pytest.raises(bench.BenchError, match="do not oscillate"):
         bench.clocks(time, [0.3] * len(time), [0.3] * len(time), 20e-9)
+    assert bench.clocks(time, [0.3] * len(time), [0.3] * len(time), 20e-9, must_run=False) == (0.0, 0.0)
 
 
 @pytest.mark.parametrize("rate", [-6e8, 2e8])
