@@ -28,13 +28,14 @@ startup: setup layout
 	if [ $$status -ne 0 ]; then echo "startup: rows printed as missed at tt: $${missed:-none named, signoff exited $$status}"; fi
 	$(PYTHON) benches/plot.py startup $(STARTUP) build/startup.png
 
-# cold transistor start-up from 0 V, too long for CI
+# cold transistor start-up from 0 V, too long for CI; nine runs at once
 cold: setup layout
 	@mkdir -p build
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/seskickstart.toml cold --corner $$corner --at vdd=0.25,0.3,0.6 -j 3 \
-	    > build/cold.$$corner.log 2>&1; echo "cold $$corner exit $$?"; grep '^cold' build/cold.$$corner.log; \
-	done
+	    --out build/signoff/cold.$$corner > build/cold.$$corner.log 2>&1 & \
+	done; wait
+	@for corner in tt ss_cold ff_hot; do grep '^cold' build/cold.$$corner.log; done
 
 # shortest bench of each block at the crossed corners, outside CI
 CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high
