@@ -184,7 +184,232 @@ capacitor corners (ss_cold), and ff at 70 C with low resistor and capacitor
 corners (ff_hot), with vddio at 1.8, 1.6 and 1.95 V. The output rows run at
 0 and 70 C at every corner, and the detector rows at 0, 27 and 70 C.
 
-ELECTRICAL
+5. Electrical characteristics
+=============================
+
+The table below gives every row of the specification with its limit, its
+worst figure over the corners it is judged at, and where the figure comes
+from. Whole-circuit rows simulate the oscillator and the pump from their
+extracted layout (capacitance only) and the other blocks as schematics. The
+figures were printed by ``signoff run signoff/seskickstart.toml`` in the
+clean-clone run of ``.ci/run`` on this version (README, section 2), whose
+last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 28 14
+
+   * - Row
+     - Bench, conditions
+     - Limit
+     - Figure (source)
+     - Status
+   * - function_typical
+     - startup, tt, 300 mV, 1 uA
+     - at most 300 ns
+     - 102 ns (extracted)
+     - met
+   * - function
+     - startup, every corner, 300 mV
+     - at most 300 ns
+     - 183 ns at ss_cold (extracted)
+     - met
+   * - pg_delay_250mV
+     - startup, every corner, 250 mV
+     - at most 300 ns
+     - 224 ns at tt, 166 ns at ff_hot, no power-good within 300 ns at
+       ss_cold (extracted)
+     - open
+   * - vout_300mV_2uA
+     - loaded, every corner, 0 and 70 C
+     - at least 1.4 V
+     - 1.478 V at ff_hot, 70 C (extracted)
+     - met
+   * - vout_600mV_noload
+     - noload, every corner, 0 and 70 C
+     - at most 1.95 V
+     - 1.847 V at ss_cold, 0 C (extracted)
+     - met
+   * - pg_threshold
+     - pgood, every corner, 0, 27, 70 C
+     - 0.88 to 1.12 V
+     - 0.956 to 1.029 V (schematic)
+     - met
+   * - pg_threshold_mismatch
+     - pgood, 30 seeds at each corner and temperature
+     - 0.88 to 1.12 V
+     - 0.935 to 1.053 V (schematic)
+     - met
+   * - pg_hysteresis
+     - pgood, every corner, 0, 27, 70 C
+     - at least 50 mV
+     - 97.8 to 127.4 mV (schematic)
+     - met
+   * - pg_hysteresis_mismatch
+     - pgood, 30 seeds at each corner and temperature
+     - at least 50 mV
+     - 92.8 to 134.9 mV (schematic)
+     - met
+   * - iin_300mV_typical
+     - loaded, tt, 300 mV, 2 uA
+     - at most 1.5 mA
+     - 1.870 mA (extracted)
+     - open
+   * - iin_disabled
+     - disabled, ff_hot, 600 mV
+     - at most 10 uA
+     - 6.02 uA, of which 6 uA in the strap (extracted)
+     - met
+   * - footer_drop_300mV
+     - loaded, every corner
+     - at most 20 mV
+     - 18.8 mV at ff_hot (extracted)
+     - met
+   * - osc_startup_250mV
+     - oscstart, every corner, from rest
+     - at least 1 V/V
+     - 6.9e-4 V/V (extracted)
+     - open
+   * - pg_startup
+     - pgstart, every corner
+     - at least 0.9 A/A
+     - 1.00 A/A (schematic)
+     - met
+   * - divider_current
+     - testpath, every corner, 1.95 V
+     - at most 0.5 uA
+     - 0.361 uA at ff_hot (schematic)
+     - met
+   * - cold_start_model
+     - model, every corner, 300 mV
+     - at most 1 us
+     - no start at any corner: the tank decays at about -630 per us at
+       the cold DC point (model, printed as inf)
+     - open
+   * - model_agreement
+     - model, every corner, 300 mV, 1.0 V
+     - at most 15%
+     - 141% at ff_hot to 717% at ss_cold; 1.1 to 22% at 1.4 V (model
+       against extracted)
+     - open
+   * - ctrl_bench
+     - ctrl_sim, Icarus
+     - 0 failures
+     - 0 in 646 checks (RTL)
+     - met
+   * - ctrl_reset
+     - ctrl_sim, Icarus
+     - 0 unknown outputs
+     - 0 in 294 samples (RTL)
+     - met
+   * - ctrl_routed
+     - ctrl_flow
+     - 0 violations
+     - 0 (routed)
+     - met
+   * - ctrl_setup_slow
+     - ctrl_flow, ss, 100 C, 1.60 V, 5% derate
+     - at least 0 ns
+     - 2.05 ns (routed)
+     - met
+   * - ctrl_hold_slow
+     - ctrl_flow, ss, 100 C, 1.60 V, 5% derate
+     - at least 0 ns
+     - 0.81 ns (routed)
+     - met
+   * - ctrl_setup_fast
+     - ctrl_flow, ff, -40 C, 1.95 V, 5% derate
+     - at least 0 ns
+     - 3.16 ns (routed)
+     - met
+   * - ctrl_hold_fast
+     - ctrl_flow, ff, -40 C, 1.95 V, 5% derate
+     - at least 0 ns
+     - 0.21 ns (routed)
+     - met
+   * - divider_error (stretch)
+     - testpath, every corner
+     - at most 1%
+     - 0.29% at ss_cold (schematic)
+     - met
+   * - osc_start_200mV (stretch)
+     - oscstart, tt, 200 mV
+     - at least 1 V/V
+     - 8.9e-4 V/V (extracted)
+     - missed
+
+The project's own rows, from the same run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 14 28 14
+
+   * - Row
+     - Bench, conditions
+     - Limit
+     - Figure (source)
+     - Status
+   * - testpath_ioff
+     - testpath, vddio at 0 V or open
+     - at most 10 nA
+     - 5.2 nA at ff_hot (schematic)
+     - met
+   * - pg_false_start
+     - pgstart, ramp from 0 V
+     - 0 V
+     - 0 V (schematic)
+     - met
+   * - pgt_cold
+     - modes, vout at 0 V, vddio on
+     - at most 0.18 V
+     - 8.1 mV at ss_cold (extracted core)
+     - met
+   * - fg_monotonic
+     - fgsweep, 250 and 600 mV
+     - at most 10 mV
+     - 2.5e-7 mV (extracted)
+     - met
+   * - pump_forward_bias
+     - pumpbias, 600 mV
+     - at most 400 mV
+     - 831 mV at ss_cold, 357 mV at tt (extracted)
+     - open
+   * - pump_rest_start
+     - pumpzero, 300 mV, 0.30 V clocks
+     - at least 0.9 V
+     - 0.011 V at ss_cold (extracted)
+     - open
+   * - osc_swing
+     - oscrun (``signoff/osc.toml``), 300 mV, vout at 1.0 V
+     - at least 1.6 V/V
+     - 1.95 V/V at ss_cold (extracted)
+     - met
+   * - pump_current_250mV
+     - pumpload (``signoff/pump.toml``), 250 mV, 0.40 V clocks
+     - at least 6 uA
+     - 4.57 uA at ss_cold (extracted)
+     - open
+
+The start-up at typical from 50 mV below the rising threshold is plotted
+below (run ``startup`` of the same sign-off run, tt, 250 and 300 mV).
+
+.. image:: startup_tt.png
+
+The detector's thresholds over 30 seeds at tt, 0, 27 and 70 C are plotted
+below (``signoff sim signoff/seskickstart.toml pgood --corner tt --samples
+30``, drawn by ``benches/plot.py mismatch``). The dashed lines are the
+limits of the rising threshold.
+
+.. image:: pg_mismatch.png
+
+The model's output against load at tt is plotted below, with the
+transistor points at 300 mV (``make model``, drawn by ``model/table.py``).
+The model holds the clock swing of a run at 1.4 V, so it reads high at low
+output and heavy load (design notes, section 8).
+
+.. image:: model_load.png
+
+COLD_PLOT
 
 6. Test mode
 ============
@@ -337,4 +562,40 @@ mirrored about it.
 
 .. image:: pump_layout.png
 
-LIMITATIONS
+8. Limitations
+==============
+
+The macro does not start from an output of 0 V anywhere in its input range.
+The lvt pair can't start from noise at its own input, because a
+cross-coupled pair on this tank starts only when its fT exceeds about
+200 MHz x C / Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body
+at 300 mV. A native nfet_05v0_nvt pair starts the tank, but it conducts at
+vgs = 0, and every native cold-start cell that started the tank drew 15 to
+40 uA disabled at 600 mV, ff, 70 C, against the 10 uA of the specification.
+The native cell is therefore not in the macro (design notes, section 4.22).
+The pump does not pump from rest with the small clocks of a starting tank
+either (section 4.18). The whole-circuit rows therefore start near their
+operating point, as the specification allows.
+
+The other open figures are listed below with their causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Cause
+   * - Power-good at 250 mV, ss_cold
+     - The drawn pump loses about 40% of its schematic current to wiring
+       (design notes, section 4.29).
+   * - Input current at 300 mV, tt
+     - The boosted pump lifts vout to about 1.65 V, where the clamp takes
+       the surplus (sections 4.14 and 4.20).
+   * - Pump junction forward bias at 600 mV, ss_cold
+     - 831 mV on the extracted pump, against 400 mV (section 4.21).
+   * - Clamp current at 1.40 V, 70 C
+     - 5.7 to 8.6 uA against a budget of 5 uA (sections 4.17 and 4.19).
+   * - Stop after en falls
+     - 1.58 us at tt, and not within 2 us at ff, 0 C (sections 4.25 and 6).
+
+Every open item stands in ``signoff/pending`` with its figure.

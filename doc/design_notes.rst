@@ -1126,3 +1126,107 @@ took 2.7 to 5.5 minutes on two cores, depending on the load of the machine.
 The worst setup path at the slow corner runs from test through the output
 gate to pass, between the input and output delays. No gate-level simulation
 of the routed netlist was run.
+
+
+8. Model
+========
+
+The model in ``model/`` takes every parameter from block runs that the
+command bench ``model`` (``benches/model.py``) makes at the corner it runs
+at, on the extracted oscillator and pump: an oscillator run with vout held
+at 1.4 V for the clock swing and frequency, two runs of the first pump stage
+held at 0.2 and 0.3 V a stage for the coupling ratio and the stage
+resistance, a small kick of the tank at the cold DC point for its growth
+rate, en rising through the strap, a slow ramp of vout through the output
+blocks for their current, capacitance and the detector's threshold, and a
+ramp through the threshold for the detector's delay. A run with vout held
+at 1.0 V at 300 mV is the comparison point, at which nothing was fitted.
+The figures below were printed by ``make model`` at 300 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - osc_growth_per_us at the cold DC point
+     - -633.5
+     - -634.3
+     - -635.6
+   * - t_cold_ns
+     - inf
+     - inf
+     - inf
+   * - t_pump_ns (from a running oscillator)
+     - 89.2
+     - 119.3
+     - 92.4
+   * - t_en_ns (en to 90% through the strap)
+     - 366.3
+     - 171.2
+     - 263.9
+   * - Clock swing and frequency at 1.4 V
+     - 0.537 V, 1.214 GHz
+     - 0.537 V, 1.225 GHz
+     - 0.521 V, 1.201 GHz
+   * - Clock swing and frequency at 1.0 V
+     - 0.414 V, 1.280 GHz
+     - 0.380 V, 1.295 GHz
+     - 0.432 V, 1.255 GHz
+   * - Coupling ratio a
+     - 0.503
+     - 0.574
+     - 0.448
+   * - Pump current at 1.0 V, model and transistors
+     - 96.4 and 20.6 uA
+     - 70.1 and 8.58 uA
+     - 70.2 and 29.1 uA
+   * - pump_error_pct at 1.0 V
+     - 367.9
+     - 717.5
+     - 141.1
+   * - Pump error at 1.4 V
+     - 12.7%
+     - 1.1%
+     - 21.9%
+   * - Rising threshold vth_v
+     - 1.0085 V
+     - 1.0317 V
+     - 0.9625 V
+
+At the cold DC point the tank decays at about R_s / 2L, the spirals' own
+loss, so the oscillator never starts and the model's cold start is
+unbounded at every corner and input (rows cold_start_model, printed as
+inf). From a running oscillator the pump would reach power-good in 89 to
+119 ns, and en alone takes 171 to 366 ns to rise through the strap.
+
+The model misses row model_agreement by far at 1.0 V (one attempt). It
+holds the clock swing of the 1.4 V run at every output voltage, where on the
+transistors the swing falls to about 0.41 V at 1.0 V and to nothing at
+0.8 V, because the pair's gate bias and running footer follow vout. Its
+pump line comes from 0.2 and 0.3 V a stage, where the flying capacitors
+limit the current, but at 1.0 V a stage steps by about 0.12 V, where the
+boosted switches limit it (36, 47 and 51 uA at 0.05, 0.1 and 0.15 V a stage
+in hand runs of the stage at tt with 0.53 V clocks). At 1.4 V the model is
+within 1.1 to 22% of the transistors, and at 300 mV, tt, 2 uA it gives
+1.614 V against 1.634 V from bench ``loaded``. A next attempt would take the
+clock swing against vout from oscillator runs on both sides of 1.0 V and
+the stage current from runs at the steps that the output range needs.
+
+The model leaves out the pump's junction capacitance on vout (only its
+extracted wiring, 171 fF, is counted), measures the detector's delay once
+on the 1 uA ramp, and drives the stage runs with sine clocks rather than the
+tank's waveform. ``make model`` writes its table of output voltage,
+start-up time, ripple and threshold spread against input (250 to 600 mV)
+and load (0 to 5 uA) to ``build/model/table.md`` and draws
+``doc/model_load.png``. Over 30 seeds at each corner's own temperature the
+detector's rising threshold spreads by 33.0 mV (tt), 31.4 mV (ss_cold) and
+35.3 mV (ff_hot) at 3 sigma. At 250 mV, ss_cold the oscillator stops with
+vout held at 1.0 V, so no pump error is given there.
+
+The planted fault ``tests/faults/pgood_r2_short.patch`` ends the detector's
+seventh r2 unit early, so r2 is seven units long. It moves the rising
+threshold to 1.249 to 1.272 V (row pg_threshold), and on a patched copy at
+tt the model's vth_v moves from 1.0085 to 1.2845 V and t_pump_ns from 89.2
+to 96.4 ns.

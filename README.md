@@ -1,6 +1,6 @@
 # seskickstart
 
-seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit.
+seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit. A test controller, kick_test, counts tester clocks from enable to power-good in the 1.8 V domain, and a Python model gives output voltage, start-up time, ripple and threshold spread from block runs of the transistors. The datasheet is `doc/datasheet.rst`.
 
 The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. The macro runs from an output near its operating point. It does not start from 0 V within the specified input range (section 3).
 
@@ -47,9 +47,15 @@ The table below gives each row of the specification with the figure that `signof
 | osc_startup_250mV | oscstart, every corner | at least 1 V/V | 6.9e-4 V/V (no start from rest) | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model | at most 1 us | model not built | open |
-| model_agreement | model | at most 15% | model not built | open |
-| ctrl_* (six rows) | ctrl_sim, ctrl_flow | | kick_test not built | open |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 89 to 119 ns from a running oscillator | open |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 141% (ff_hot) to 717% (ss_cold) | open |
+| ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
+| ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
+| ctrl_routed | ctrl_flow | 0 violations | 0 | met |
+| ctrl_setup_slow | ctrl_flow, ss 100 C 1.60 V, 5% derate | at least 0 ns | 2.05 ns | met |
+| ctrl_hold_slow | ctrl_flow, ss 100 C 1.60 V, 5% derate | at least 0 ns | 0.81 ns | met |
+| ctrl_setup_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 3.16 ns | met |
+| ctrl_hold_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 0.21 ns | met |
 | divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
 | osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 8.9e-4 V/V | missed |
 
@@ -66,7 +72,7 @@ The project adds rows of its own, listed below from the same run.
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 1.95 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
 
-The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Two planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff) and a pump stage whose p-well tap is left unconnected (LVS). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner) and the time the oscillator takes to stop after en falls (1.58 us at tt).
+The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Four planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff), a detector ratio resistor one unit short, which also moves the model's threshold (row pg_threshold), a pump stage whose p-well tap is left unconnected (LVS), and a window bound of kick_test made exclusive (row ctrl_bench). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner) and the time the oscillator takes to stop after en falls (1.58 us at tt).
 
 The start-up at typical is plotted below (run `startup` of that signoff run, tt, 250 and 300 mV, oscillator and pump extracted).
 
@@ -83,11 +89,11 @@ The macro does not start from an output of 0 V anywhere in the input range. The 
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 100 kohm. It carries 6 uA of the disabled current at 600 mV.
 
-The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so at 250 mV and ss_cold power-good does not assert within 300 ns. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model, the test controller and the datasheet are not built yet. `signoff/pending` lists every such item with its figure.
+The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so at 250 mV and ss_cold power-good does not assert within 300 ns. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model holds the clock swing of an oscillator run at 1.4 V, and at 1.0 V, where the clocks are smaller and the pump's switches limit its current, it reads 2.4 to 8 times the transistors' pump current (design notes, section 8). `signoff/pending` lists every open item with its figure.
 
 ## 4. Pins
 
-The pins of the analog top level (`spice/seskickstart.spice`) are listed below. The test controller's pins come with the controller.
+The pins of the analog top level (`spice/seskickstart.spice`) are listed below. The test controller's pins are in the datasheet, section 3.
 
 | Pin | Dir | Level | Function |
 |---|---|---|---|
@@ -110,7 +116,7 @@ make startup    # start-up bench at typical, plot in build/startup.png
 make test       # tests of the measurement code, then signoff run on every configuration
 ```
 
-`make startup` prints the rows of the bench at typical and names those printed as missed, then draws the plot. `make layout` draws the core into `build/gds`. Three targets run outside CI: `make cold` runs the whole circuit from 0 V at every corner and at 250, 300 and 600 mV, `make crossings` runs the shortest bench of each block at four crossed corners (`benches/crossings.toml`), and `make gmid` regenerates the gm/ID tables.
+`make startup` prints the rows of the bench at typical and names those printed as missed, then draws the plot. `make layout` draws the core into `build/gds`. `make ctrl` runs the test controller's Icarus benches and `make flow` its OpenROAD flow. Four targets run outside CI: `make cold` runs the whole circuit from 0 V at every corner and at 250, 300 and 600 mV, `make crossings` runs the shortest bench of each block at four crossed corners (`benches/crossings.toml`), `make model` writes the model's table to `build/model` and draws `doc/model_load.png`, and `make gmid` regenerates the gm/ID tables.
 
 ## 6. Sign-off
 
@@ -124,10 +130,12 @@ The folders of the project hold the following.
 |---|---|
 | spice/ | One subcircuit a file, and the top level |
 | layout/ | core.py, the gdstk layout of the oscillator and pump, and picture.py for its plots |
-| benches/ | ngspice decks, the bench fixture, the measurement and plot scripts |
+| benches/ | ngspice decks, the bench fixture, the measurement and plot scripts, and the model's command bench |
+| model/ | The Python model and its table and plot |
+| rtl/, tb/, flow/ | kick_test, its Icarus testbench and reset test, and its OpenROAD flow script |
 | gmid/ | gm/ID generator and its generated tables |
 | signoff/ | Configuration, copy of the locked limits, open items |
-| doc/ | Design review and design notes, plots |
-| tests/ | Tests of the measurement code, their cases, and the planted faults (faults/) |
+| doc/ | Datasheet, design review and design notes, plots |
+| tests/ | Tests of the measurement code and the model, their cases, and the planted faults (faults/) |
 
-Every package that the specification names is served here. The layout is drawn with gdstk from PyPI.
+Every package that the specification names is served here. The layout is drawn with gdstk from PyPI. The flow uses the OpenROAD flow scripts that the machine holds under `$FLOW_HOME`.
