@@ -88,7 +88,8 @@ yet names that part, and the part stands in ``signoff/pending``.
      - A second measurement from a charged vout gives a short count.
      - medium
      - kick_test accepts start only while the synchronised pg_t is low.
-     - kick_test and its bench ``ctrl_sim`` (not built yet).
+     - Cases refused, pg_half_before and pg_one_and_half_before of bench
+       ``ctrl_sim``, row ctrl_bench.
    * - 10
      - 1.7 uA net charges 5.2 pF by 50 mV in 153 ns against 150 ns, and the
        internal capacitance on vout was not counted.
@@ -101,7 +102,8 @@ yet names that part, and the part stands in ``signoff/pending``.
      - medium
      - Capacitance budget per side inside 0.78 to 1.50 pF; pair sized from
        the gm/ID tables.
-     - Frequency printed by ``oscstart``; the model (not built yet) takes it.
+     - Frequency printed by ``oscstart`` and by bench ``model``
+       (clock_ghz), which takes it.
    * - 12
      - A footer gated at the input needs about 40 mm for 15 mV at 0.5 mA and
        leaks too much when off.
@@ -141,8 +143,8 @@ Each was checked against the design as built.
        junctions in it, 1.1 to 1.65 pF, so its time constant is about
        150 ns. Every bench feeds en through the strap.
      - Benches ``disabled`` (strap current inside iin_ua), ``loaded``,
-       ``startup``, ``oscstart``. The en rise in the cold-start time belongs
-       to the model (not built yet).
+       ``startup``, ``oscstart``. Bench ``model`` prints the en rise
+       (t_en_ns) within the cold-start time.
    * - R2
      - At a cold start the detector's junctions carry almost nothing near
        0.5 V, so an offset can raise pg early, and the node then disables the
@@ -197,15 +199,17 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
        gates sit near vin when vout is 0 V. A start within the input range
        is still out of reach (design notes, section 4.8).
      - ``make cold`` at 300 and 600 mV; row osc_startup_250mV (open);
-       row cold_start_model (model, not built yet).
+       row cold_start_model (open, the model prints no start).
    * - 16
      - The tester holds en low until atest is below 5 mV, so every test
        measurement is a cold start, and no die can pass.
      - high
      - Open. The test procedure must start from a vout that the macro can
        restart from, or at an input above the cold-start input. It belongs
-       to kick_test.
-     - kick_test and ``ctrl_sim`` (not built yet).
+       to kick_test, which refuses a start with pg_t high but can't make a
+       cold start possible.
+     - ``make testmode`` runs kick_test with the transistor macro from a
+       discharged vout (design notes, section 9).
    * - 17
      - With en high the release pull-up, whose current grows with vout - en,
        beats the en-gated input of the footer driver at high vout. fg falls
@@ -238,7 +242,7 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
      - medium
      - The strap is now 100 kohm (6.0 uA at 600 mV, ff, 70 C, inside
        10 uA). The gate bias delay goes into the model.
-     - Row iin_disabled; model (not built yet).
+     - Row iin_disabled; bench ``model`` (t_en_ns).
    * - 21
      - pfet_01v8 at W 0.42, L 20 stops ngspice at ss (Pclm not positive),
        and nfet_01v8_lvt at w=4, nf=2 at ff.
