@@ -409,7 +409,11 @@ output and heavy load (design notes, section 8).
 
 .. image:: model_load.png
 
-COLD_PLOT
+A start from vout = 0 V at 250 mV, ff_hot is plotted below (``make cold``,
+drawn by ``benches/plot.py cold``). The tank does not start, and vout creeps
+to 40 mV in 1.5 us (design notes, section 4.8).
+
+.. image:: cold_ff_hot.png
 
 6. Test mode
 ============
@@ -541,7 +545,12 @@ routed block with that corner's Liberty alone. The flow's extraction has one
 nominal RC corner, which serves both. The block holds 252 cells besides 46
 tap cells (36 flip-flops) on a die of 70 by 70 um.
 
-TESTMODE_RUN
+6.6 Test mode on the transistors
+--------------------------------
+
+``make testmode`` runs kick_test in Icarus through ngspice's d_cosim with the
+whole transistor macro at tt and 300 mV. Its result is recorded in the
+design notes, section 9.
 
 7. Layout
 =========

@@ -265,8 +265,18 @@ the first oscillator cut started from noise only from about 0.7 V (run
 ``oscstart`` at tt, vdd 0.6 to 1.0).
 
 Fix: none yet. A start needs either an output precharged to about 0.9 V or a
-gate bias that does not wait for vout. The row cold_start_model belongs to the
-model, which is not built yet.
+gate bias that does not wait for vout. The model finds no start either
+(section 8).
+
+On the extracted core ``make cold`` runs 1.5 us with the tank noise of
+``oscstart``. Its first run at tt, one corner at a time, ended at 250, 300
+and 600 mV without power-good, and its other figures were lost, because the
+deck of that run voided itself on the missing power-good time. In the
+second run, all nine at once on a loaded machine, only 250 mV at ff_hot
+finished within the bench's 45 minutes: no power-good, clocks of 0.15 mV
+peak to peak at 1.5 us, vout at 40 mV, and a peak input current of 6.2 uA.
+The other eight did not finish. The gate bias at hand-over and vout after
+it have no value, since power-good never rose.
 
 4.9 Clamp over temperature
 --------------------------
