@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := osc pump
 
-.PHONY: setup layout startup cold crossings model test unit signoff gmid clean
+.PHONY: setup layout startup cold crossings model testmode test unit signoff gmid clean
 
 # python packages
 setup:
@@ -76,6 +76,18 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# kick_test in Icarus inside ngspice with the whole macro at tt and 300 mV,
+# from a discharged vout and from 50 mV below the rising threshold, outside CI
+KICK_COSIM := build/kick_cosim.vvp
+
+$(KICK_COSIM): benches/kick_cosim.sv rtl/kick_test.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -Wno-timescale -s kick_cosim -o $@ $^
+
+testmode: setup layout $(KICK_COSIM)
+	@signoff sim signoff/seskickstart.toml testmode --corner tt --at vdd=0.3 --at charged=0,1 -j 2 \
+	  | tee build/testmode.log; exit $${PIPESTATUS[0]}
 
 # test controller benches, and its flow with run folders in build/ctrl_flow
 .PHONY: ctrl flow

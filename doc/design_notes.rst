@@ -1240,3 +1240,23 @@ seventh r2 unit early, so r2 is seven units long. It moves the rising
 threshold to 1.249 to 1.272 V (row pg_threshold), and on a patched copy at
 tt the model's vth_v moves from 1.0085 to 1.2845 V and t_pump_ns from 89.2
 to 96.4 ns.
+
+
+9. Test mode on the transistors
+===============================
+
+``make testmode`` runs kick_test in Icarus inside ngspice (d_cosim, one
+input vector and one output vector, ``benches/kick_cosim.sv``) with the
+whole transistor macro, the oscillator and pump extracted, at tt and 300 mV
+(``benches/testmode.sp``). The tester's pins come through 50 ohm with 1 ns
+edges and a 100 MHz tclk. The window is loaded through shift and sdi, and
+en is let go on the tclk edge that raises start.
+
+From a discharged vout (the tester's procedure) with a window of 1 to 100,
+the run covered 299 tclk cycles (3 us). pg_t did not rise, vout reached
+2 mV, done and pass stayed low, and the count could not be read, because
+kick_test was still counting. Every die would fail this test, which is
+design review finding 16. The second run, from 50 mV below the rising
+threshold with a window of 60 to 170, had not finished when these notes
+were written, so the whole sequence to done and pass has not been shown
+on the transistors.
