@@ -31,10 +31,9 @@ testmode: kick_test counts the macro's start on the tester
 .param tstop={tread+31*tper}
 .param tmax={charged ? 0.02n : 0.05n}
 
-* Window: 1 us at 100 MHz from a discharged vout. Near the threshold en rises
-* through the strap before the tank starts, and vout droops by about 110 mV
-* during the window load, so the count is many times that of bench startup
-* and the window is wide.
+* Window: 1 us at 100 MHz from a discharged vout. Near the threshold the
+* window is wide, because en rises through the strap before the tank starts
+* and vout droops by about 75 mV while en is held low for the window load.
 .param low={charged ? 60 : 1}
 .param high={charged ? 170 : 100}
 
@@ -200,7 +199,7 @@ let high_read = 10 * mean(bits[20,29] * weights)
 if done_seen > 0
   print count low_read high_read
 else
-  echo count not read, kick_test still counting
+  echo count not read because kick_test is still counting
   let cycles_run = floor(($&tlast - tedge - 0.5n) / $&tper)
   print cycles_run
 end

@@ -1252,11 +1252,15 @@ whole transistor macro, the oscillator and pump extracted, at tt and 300 mV
 edges and a 100 MHz tclk. The window is loaded through shift and sdi, and
 en is let go on the tclk edge that raises start.
 
-From a discharged vout (the tester's procedure) with a window of 1 to 100,
-the run covered 299 tclk cycles (3 us). pg_t did not rise, vout reached
-2 mV, done and pass stayed low, and the count could not be read, because
-kick_test was still counting. Every die would fail this test, which is
-design review finding 16. The second run, from 50 mV below the rising
-threshold with a window of 60 to 170, had not finished when these notes
-were written, so the whole sequence to done and pass has not been shown
-on the transistors.
+Both runs leave out the node's 1 uA load, since a die on the tester carries
+only the pad and 5 pF. From a discharged vout (the tester's procedure) with a
+window of 1 to 100, the run covered 299 tclk cycles (3.3 us after start):
+pg_t did not rise, vout reached 2.6 mV, and done and pass stayed low. Every
+die would fail this test (design review, finding 16). From 0.958 V, 50 mV
+below the rising threshold of bench ``startup``, with a window of 60 to 170,
+pg_t rose 865.7 ns after the start edge and kick_test read out a count of 88
+(88 expected from the pg_t edge), with done and pass high and the window read
+back as 60 and 170. With the 1 uA load that run was marginal: one trial
+counted 139 and one never started. With en held low for the window load, gb
+starts at 0 V and charges through about 4.4 Mohm, en reaches 0.25 V about
+250 ns after release, and vout droops by 75 mV during the load.
