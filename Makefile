@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := osc pump
 
-.PHONY: setup layout startup cold crossings model testmode test unit signoff gmid clean
+.PHONY: setup layout startup cold crossings model testmode ctrl flow test unit signoff gmid clean
 
 # python packages
 setup:
@@ -32,8 +32,9 @@ startup: setup layout
 cold: setup layout
 	@mkdir -p build
 	@for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/seskickstart.toml cold --corner $$corner --at vdd=0.25,0.3,0.6 -j 3 \
-	    --out build/signoff/cold.$$corner > build/cold.$$corner.log 2>&1 & \
+	  ( signoff sim signoff/seskickstart.toml cold --corner $$corner --at vdd=0.25,0.3,0.6 -j 3 \
+	      --out build/signoff/cold.$$corner > build/cold.$$corner.log 2>&1; \
+	    echo "cold $$corner exit $$?" ) & \
 	done; wait
 	@for corner in tt ss_cold ff_hot; do grep '^cold' build/cold.$$corner.log; done
 
@@ -90,8 +91,6 @@ testmode: setup layout $(KICK_COSIM)
 	  | tee build/testmode.log; exit $${PIPESTATUS[0]}
 
 # test controller benches, and its flow with run folders in build/ctrl_flow
-.PHONY: ctrl flow
-
 ctrl:
 	$(PYTHON) tb/ctrl_sim.py
 
