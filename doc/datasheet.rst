@@ -217,9 +217,8 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - pg_delay_250mV
      - startup, every corner, 250 mV
      - at most 300 ns
-     - 224 ns at tt, 166 ns at ff_hot, no power-good within 300 ns at
-       ss_cold (extracted)
-     - open
+     - 128.5 ns at ss_cold (extracted)
+     - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C
      - at least 1.4 V
@@ -253,7 +252,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 1.870 mA (extracted)
+     - 1.925 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV

@@ -98,7 +98,7 @@ stands beside its device in the netlist.
    * - osc
      - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
-       4 Mohm from fg and from en. Footers 200 um (en) and 100 um (fg).
+       6 Mohm from fg. Footers 200 um (en) and 100 um (fg).
        Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
        10 / 2 um device at vgs = 0.
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
@@ -948,9 +948,71 @@ run beside each other. The capacitor nets take the top tracks, so their
 down-links drop straight under their capacitors from above every device
 riser. The flying nodes now carry 28 fF and the pfet boost nodes 28 fF, and
 ``pumpload`` gives 4.57 uA at ss_cold (extracted, ``signoff run`` of
-the pump's configuration). The remaining loss is mostly the pfet boost
-nodes, whose cross-coupled clamps sit at the two outer edges of the stage,
-so the budget row pump_current_250mV stays open.
+the pump's configuration), and the budget row pump_current_250mV stays
+open.
+
+Two further attempts were made by hand runs of ``pumpload`` at ss_cold on
+the extracted netlist. Deleting every wire capacitance of the inner nodes
+except the part to their own clock gave 8.01 uA, and deleting it on one
+net kind at a time gave 5.85 uA (pfet boost nodes), 5.86 uA (flying
+nodes), 5.68 uA (nfet boost nodes) and 4.81 uA (n-wells). The loss is
+therefore spread over the inner nodes rather than held by one. Moving the
+pfet boost clamps next to the deep n-well, between it and the output pfets,
+cut the pfet boost nodes from 28 to 26 fF and left the current at 4.570 uA,
+so the floor plan was kept. Larger boost capacitors on the same extraction
+gave 5.37 uA (nfet 8 um, pfet 12 um), 5.77 uA (10 and 14 um), 6.02 uA
+(12 and 16 um) and 6.25 uA (14 and 20 um), so the budget needs boost
+capacitors of two to five times their present area before their own wiring
+is counted, and the stage was left as drawn. The row power-good delay at
+250 mV does not depend on this margin (section 4.32).
+
+4.32 Gate bias at 250 mV, ss, 0 C
+---------------------------------
+
+Cause: at 250 mV, ss_cold, the oscillator of bench ``startup`` decayed
+within 20 ns of its start at vout = 0.98 V, so vout fell to 0.89 V in
+300 ns and pg never rose. gb was 0.547 V. The bias diode was fed from fg
+and from en through 4 Mohm each, and with gb above en the feed from en drew
+0.075 of the 0.107 uA that fg gave, so the bias was lowest at the lowest
+input. With gb held at 0.58 V in a hand run of the same deck the clocks
+reached 0.40 V peak to peak and vout rose 65 mV in 90 ns, and at 0.62 V
+the clocks reached 0.47 V. The pump's current on the extraction
+(section 4.29) was not what stopped the row.
+
+Fix: gb has no feed from en, and its feed from fg is 6 Mohm. Without the en
+feed and with 4 Mohm from fg, ``loaded`` gave a footer drop of 24.3 mV at
+ff_hot (limit 20 mV) and 2.30 mA at tt, so the feed was lengthened. The
+figures with the change are listed below (extracted oscillator and pump,
+runs of ``signoff sim``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, input
+     - Before
+     - After
+   * - ``startup`` t_pg_ns, ss_cold, 250 mV
+     - no pg in 300 ns
+     - 128.5 ns
+   * - ``startup`` t_pg_ns, ff_hot, 250 mV
+     - 166 ns
+     - 102.6 ns
+   * - ``startup`` t_pg_ns, tt, 250 mV
+     - 224 ns
+     - 95.4 ns
+   * - ``loaded`` footer_drop_mv, ff_hot, 300 mV
+     - 18.8 mV
+     - 19.0 mV
+   * - ``loaded`` iin_ma, tt, 300 mV
+     - 1.870 mA
+     - 1.925 mA
+   * - ``loaded`` vout_v, ff_hot, 70 C, 300 mV
+     - 1.478 V
+     - 1.479 V
+
+Without the en feed the gates have no bias while vout is at 0 V. The feed
+had been meant for a restart near the top of the input range, which no run
+showed (section 4.8).
 
 5. Layout
 =========

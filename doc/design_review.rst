@@ -195,9 +195,10 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
        (fT near 1 MHz). The operating point leaves vout at 14 mV (300 mV)
        and 83 mV (600 mV).
      - high
-     - Partly fixed: a second 4 Mohm feed from en to the gate bias, so the
-       gates sit near vin when vout is 0 V. A start within the input range
-       is still out of reach (design notes, section 4.8).
+     - Open. A second 4 Mohm feed from en to the gate bias put the gates
+       near vin with vout at 0 V, but no start followed (design notes,
+       section 4.8), and at 250 mV it pulled the bias below what the pair
+       needs at ss, 0 C, so it was removed (section 4.32).
      - ``make cold`` at 300 and 600 mV; row osc_startup_250mV (open);
        row cold_start_model (open, the model prints no start).
    * - 16
@@ -232,8 +233,9 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
      - A brown-out below about 0.7 to 0.9 V of vout stops the pump, and the
        gate bias then decays, so nothing restarts.
      - high
-     - Partly fixed by the feed from en (finding 15). The lowest vout at
-       which the oscillator sustains is a missing row.
+     - Open. The feed from en of finding 15 is gone (design notes,
+       section 4.32). The lowest vout at which the oscillator sustains is a
+       missing row.
      - ``make cold``; the row comes with the corner work.
    * - 20
      - en carries 1.1 to 1.65 pF (p-well and the n+ junctions in it), not
@@ -278,9 +280,10 @@ Findings 22 to 26 are the review's findings 14 to 18.
      - Fix
      - Cover
    * - 22
-     - gb charges 2.4 pF through two 4 Mohm feeds, a time constant of 1.25
-       to 4.8 us, so the lvt pair would take over at power-good with its
-       gates near 0.21 V and stop.
+     - gb charges 2.4 pF through two 4 Mohm feeds (one 6 Mohm feed from fg
+       since design notes, section 4.32), a time constant of 1.25 to
+       4.8 us, so the lvt pair would take over at power-good with its gates
+       near 0.21 V and stop.
      - high
      - Open. A fast charge path needs several uA from vout while vout is
        still rising, and the native path that would carry vout there is not

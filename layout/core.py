@@ -424,10 +424,9 @@ def osc(library):
         ends = res_chain(cell, x, y, 36, 2)
         _res_hooks(cell, ends, buses, ("gb", gate), downs)
         x += 4.5
-    for feed in ("fg", "en"):
-        first, last = res_chain(cell, x, y, 4000, 40)
-        _res_hooks(cell, (first, last), buses, (feed, "gb"), downs)
-        x += 40 * 1.5 + 2.0
+    first, last = res_chain(cell, x, y, 6000, 60)
+    _res_hooks(cell, (first, last), buses, ("fg", "gb"), downs)
+    x += 60 * 1.5 + 2.0
 
     # trim each bus to its own connections, so that the weakly driven nets
     # don't run beside the others further than they must

@@ -17,8 +17,8 @@
 .param wcross = 22.4
 * 37 kohm, 40 ns with the gate node against a 0.6 ns period
 .param lbias  = 36
-* 4 Mohm from fg, 0.13 uA at vout 1.0 V
-.param lref   = 4000
+* 6 Mohm from fg, 0.08 uA at vout 1.0 V
+.param lref   = 6000
 * gate bias 0.52 V at vout 1.0 V (tt), longest lvt model
 .param lgbias = 20
 * cold-start footer, 0.1 pF on en
@@ -49,11 +49,10 @@ xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
 * At a gate bias of vin the pair can neither start nor sustain below about
 * 0.4 V, so the bias comes from fg, which follows vout while en is high.
 * A long diode-connected device in the pair's p-well sets it near 0.52 V,
-* where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). The second feed
-* from en gives the gates a bias at vin when vout is at 0 V, for a restart
-* at the top of the input range.
+* where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). gb has no feed
+* from en, because at 250 mV such a feed drew the diode's current below
+* vin and left the pair unable to sustain at ss, 0 C.
 xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
-xrefen   en    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
 xgbias   gb    gb     vss   en  sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lgbias} nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 xgbcap   gb    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -34,10 +34,10 @@ The table below gives each row of the specification with the figure that `signof
 |---|---|---|---|---|
 | function_typical | startup, tt, 300 mV | at most 300 ns | 102 ns | met |
 | function | startup, every corner, 300 mV | at most 300 ns | 183 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 224 ns (tt), 166 ns (ff_hot); pg not asserted in 300 ns (ss_cold) | open |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 128.5 ns (ss_cold) | met |
 | vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.478 V (ff_hot, 70 C) | met |
 | vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.847 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt | at most 1.5 mA | 1.870 mA | open |
+| iin_300mV_typical | loaded, tt | at most 1.5 mA | 1.925 mA | open |
 | iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 6.02 uA, of which 6 uA in the 100 kohm strap | met |
 | footer_drop_300mV | loaded, every corner | at most 20 mV | 18.8 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
