@@ -1014,6 +1014,62 @@ Without the en feed the gates have no bias while vout is at 0 V. The feed
 had been meant for a restart near the top of the input range, which no run
 showed (section 4.8).
 
+4.33 Stop after en falls
+------------------------
+
+Cause: when en falls, hold must rise from near 0 V to within a threshold of
+vout before the inverter pulls fg down, and only the mirrored native
+pull-up charges it. In a hand run of the hand-over part of ``modes`` at
+ff, 0 C (extracted oscillator and pump, the gate bias of section 4.32),
+hold was kicked to -54 mV by en's fall through the sense device's overlap,
+then rose at about 0.4 V/us (0.03 V at 200 ns, 0.17 V at 500 ns, 0.33 V at
+900 ns) while vout rose from 1.20 to 1.28 V, so the oscillator kept
+running. That rate is about 40 nA into 100 fF. The pull-up must stay below
+the sense device's current at en = 0.25 V at every corner, and the two
+come from different devices: operating points (ngspice, per device as
+drawn) give the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - ss 0 C
+     - ss 70 C
+     - ff 0 C
+     - ff 70 C
+   * - native 10 / 2 um, vgs 0, vds 0.6 V (pull-up reference, 3 : 1)
+     - 3.6 nA
+     - 59 nA
+     - 13.9 nA
+     - 163 nA
+   * - sense lvt 40 / 0.15 um, vgs 0.25 V, vbs 0.25 V, vds 50 mV
+     - 4.5 nA
+     - 79 nA
+     - 43 nA
+     - 452 nA
+   * - sense lvt 40 / 0.5 um, same bias
+     - 18.9 nA
+     - 195 nA
+     - 78 nA
+     - 590 nA
+   * - sense lvt 40 / 0.15 um, vgs 0, vds 1.2 V (off)
+     - 7 pA
+     - 0.49 nA
+     - 0.60 nA
+     - 18.8 nA
+
+The reference spans 45 times from ss, 0 C to ff, 70 C, so the margin of
+the sense device at ss sets the pull-up everywhere and the stop is slow at
+0 C. A sense device of L 0.5 um would carry four times the current at ss,
+0 C but only 2.5 times at ss, 70 C, where the margin is already thin, so it
+would allow a pull-up about twice as strong, not the ten times that a 1 us
+stop at ff, 0 C needs.
+
+Fix: none yet. Project row driver_stop (bench ``modes``, at most 1 us)
+records the stop time at every corner and stands in ``signoff/pending``.
+A pull-up that follows the sense device's own device type, or a stop path
+that does not go through hold, would be the next design.
+
 5. Layout
 =========
 

@@ -226,9 +226,10 @@ hand and by short ngspice runs on the cells of that moment (findings 15 to
      - Hand-over takes 0.25 us (vout 1.4 V) to 2.6 us (vout 1.0 V) at tt,
        with the oscillator drawing 0.6 mA from the input meanwhile.
      - low
-     - Bench ``modes`` measures the stop time over a 2 us run (0.25 us
-       at tt). The bound comes with the fix of finding 17.
-     - ``modes`` (t_stop_ns).
+     - Open. Bench ``modes`` measures the stop time over a 2 us run, and
+       the bound is 1 us. The pull-up that fixed finding 17 is slow at 0 C
+       (design notes, section 4.33).
+     - Project row driver_stop (``modes``, t_stop_ns).
    * - 19
      - A brown-out below about 0.7 to 0.9 V of vout stops the pump, and the
        gate bias then decays, so nothing restarts.
