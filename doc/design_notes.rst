@@ -966,6 +966,194 @@ capacitors of two to five times their present area before their own wiring
 is counted, and the stage was left as drawn. The row power-good delay at
 250 mV does not depend on this margin (section 4.32).
 
+4.30 Pump start from rest, second design
+----------------------------------------
+
+Cause: section 4.18, and two findings of hand runs of ``pumpzero`` on the
+schematic (tt, 300 mV, 0.30 V clocks). From rest the cross-coupled clamps
+of both boost nodes see only the boost swing, about 0.26 V, as gate drive,
+so they set no level at all, and every boost node keeps the level that the
+clocks' first step left on it (the nfet boost nodes swing between 0.17 and
+0.44 V, whatever their clamp level). Every stage node then settles near
+0.42 V, above vin, and vout stays near 0.05 V, because no switch sees more
+than about 0.45 V of drive. nfet_01v8_lvt passes 2.0 nA/um at vgs 0.3 V and
+0.22 uA/um at 0.5 V (gm/ID tables, tt, vds 0.3 V), so each stage loses its
+whole swing across its switches and the chain has no gain. The hand runs
+also showed that the pump benches ``pumpload``, ``pumpchain`` and
+``pumpbias`` name the extracted pump's inner nets in their initial
+conditions and probes, so on the schematic they stop with an error. Their
+schematic figures below come from the generated decks with those names
+changed to the schematic hierarchy (xpump.xs1.flying_a), run by hand in
+ngspice.
+
+The attempts are listed below, each from ``pumpzero`` on the schematic at
+300 mV with 0.30 V clocks (hand runs of its deck, or ``signoff sim`` where
+the pump file held the attempt), reading vout after 1 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - Cause of the miss
+   * - Pump as built before this section
+     - 0.054 V
+     - 0.015 V
+     - As above.
+   * - 1: nfet boost clamps to the higher of upper and in, from a selector
+       of two pfet_01v8_lvt 1 / 0.35 um in an n-well at the selected node
+     - 0.052 V
+     - not run
+     - The clamps still pass nothing at rest, so the level that they are
+       given has no effect.
+   * - 2: a pfet_01v8_lvt from in to each nfet boost node, gated by the pfet
+       boost node of the same phase, in series with a pfet gated by vout
+       that opens it only at rest, n-well at the boost node, W 2 and 8 um
+     - 0.069 and 0.068 V
+     - not run
+     - The series node follows the boost node through the junctions of the
+       well, so the clamp loses its drive. The boost node's low level rose
+       from 0.17 to 0.25 V against an input at 0.40 V.
+   * - 3: native clamp pairs (nfet_05v0_nvt 1 / 0.9 um) beside the lvt
+       clamps, to the selector node of attempt 1
+     - 0.074 V
+     - not run
+     - The selector is off while in and upper sit within a threshold of
+       each other, which they do at rest, and its node floats at 0.22 to
+       0.32 V. With the native clamps to upper instead, node1 to node3
+       rose to 0.51 to 0.56 V, and the fifth stage, clamped to vout,
+       stopped (0.061 V).
+   * - 4: the selector's in side gated by vout, native and lvt clamps to it,
+       and an nfet from vin to node1
+     - 0.10 V
+     - 0.014 V
+     - The boost nodes now sit at in, but with every node at one level the
+       switches still see only 0.3 to 0.46 V of drive.
+   * - 5: native start switches beside the input nfets, nfet_05v0_nvt 4 /
+       0.9 um, gated by the pfet boost node of the same phase
+     - 0.27 V
+     - 0.018 V
+     - The stage nodes settle at vin and vout creeps towards it, so the
+       chain conducts with no gain. The switch widened to 16 um gave 0.27 V
+       as well, and attempt 4 added nothing to it.
+   * - 6: the same switches gated by the opposite flying node, W 4 and
+       12 um
+     - 0.47 and 0.58 V
+     - 0.020 and 0.018 V
+     - The output pfets, with 0.3 to 0.4 V of drive at ss, 0 C, now limit.
+   * - 7: attempt 6 at 12 um with nfet_05v0_nvt 12 / 0.9 um diodes from each
+       flying node to out
+     - 0.66 V
+     - 0.28 V
+     - ff_hot gives 0.97 V, but ``pumpchain`` (ss, 70 C, 300 mV) gives
+       19.97 uA into 1.40 V against 25.60 uA, with 0.49 pF on each clock,
+       since the 5 V devices load the flying nodes. At 4 um the same gives
+       23.47 uA.
+   * - 8: attempt 7 in nfet_03v3_nvt 4 / 0.5 um, the seventh stage's at
+       1 um
+     - 0.98 V
+     - 1.20 V
+     - ``pumpchain`` gives 19.85 uA into 1.40 V. In running, the switch
+       gated by the opposite flying node is near vgs = 0 while its own node
+       is high, where a native device conducts. With the gate on the pfet
+       boost node the same run gives 26.66 uA (below).
+
+The best circuit was attempt 8 with the switch gated by the pfet boost node
+of the same phase: every stage has two native start switches and two
+native start diodes, all nfet_03v3_nvt of 4 / 0.5 um in the substrate
+(1 um in the seventh stage). Each switch runs from in to a flying node, so
+its gate is at in while its node refills and a boost swing below in while
+it is high. Each diode runs from a flying node to out. The table below
+gives the pump before and after, on the schematic. The ``pumpzero``
+figures come from ``signoff sim`` at each corner, the others from the hand
+runs described above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, input
+     - Before
+     - After
+     - Limit
+   * - ``pumpzero`` vout after 1 us, 0.30 V clocks, tt, 300 mV
+     - 0.057 V
+     - 1.102 V
+     - at least 0.9 V
+   * - The same, ss_cold, 300 mV
+     - 0.015 V
+     - 0.812 V
+     - at least 0.9 V
+   * - The same, ff_hot, 300 mV
+     - 0.242 V
+     - 0.882 V
+     - at least 0.9 V
+   * - ``pumpzero`` with 0.56 V clocks, tt, 300 mV: vout after 1 us and
+       lowest stage node
+     - 0.771 V, node1 at -1.12 V
+     - 2.25 V, every node above 0.03 V
+     - none
+   * - The same, ss_cold, 300 mV
+     - 0.388 V, node4 at -0.41 V
+     - 2.01 V, every node above 0.03 V
+     - none
+   * - ``pumpchain`` into 1.40 V, ss_cold at 70 C, 300 mV
+     - 25.60 uA
+     - 26.66 uA
+     - at least 25 uA
+   * - ``pumpchain`` clock load a side, same run
+     - 0.300 pF
+     - 0.391 pF
+     - at most 0.54 pF
+   * - ``pumpbias`` worst forward bias, tt, 600 mV
+     - 518.9 mV
+     - 367.8 mV
+     - at most 400 mV
+   * - The same, ss_cold, 600 mV
+     - 556.6 mV
+     - 357.2 mV
+     - at most 400 mV
+   * - The same, ff_hot, 600 mV
+     - 391.6 mV
+     - 377.5 mV
+     - at most 400 mV
+
+The worst junction after the change is the sixth stage's p-well, at vout,
+against a flying node, in the pump held at 1.90 V. ``pumpbias`` does not
+read the native devices' n+ regions, which sit in the substrate at vss. The
+lowest flying node in its runs is 0.36 V (ss_cold), 0.38 V (tt) and 0.40 V
+(ff_hot), so those junctions are reverse-biased.
+
+Open: the row pump_rest_start is met at tt and missed at ss_cold (0.812 V)
+and ff_hot (0.882 V) on the schematic. At ff_hot vout levels off near
+0.88 V (0.846 V after 500 ns). Diodes of 4 / 0.9 um gave 1.19 V there,
+which points to the diodes' leakage at vgs = 0 while their flying node is
+low, but 0.65 V at ss_cold and 24.26 uA into 1.40 V in ``pumpchain``. Start switches of
+8 um gave 0.87 V at ss_cold and 25.40 uA into 1.40 V, and diodes of 8 um
+0.80 V and 24.85 uA. Switches of 8 um with diodes of 2 um gave 1.18 V (tt),
+0.865 V (ss_cold) and 0.903 V (ff_hot), with 25.12 uA into 1.40 V and
+0.43 pF a side, which leaves no margin for the layout, and switches of
+12 um with those diodes 0.885 V at ss_cold but 0.806 V at ff_hot and
+23.92 uA (all hand runs). No size of this circuit met ss_cold.
+
+The circuit was then drawn (four native devices and a substrate tap at the
+outer edge of each stage) and passed DRC and LVS in ``signoff run`` of the
+pump's configuration. On the extraction, ``pumpload`` at 250 mV gave
+9.27 uA (tt), 5.60 uA (ss_cold) and -1.96 uA (ff_hot), against 4.57 uA at
+ss_cold without the native devices, which met the 6 uA at tt and ff_hot. At
+ff, 70 C the diodes conduct backwards at vgs = 0 while their flying node is
+low. In hand runs of the same extracted deck, diodes of L 0.9 um (the
+longest that the kit models for nfet_03v3_nvt) gave 9.14 uA at ff_hot and
+4.06 uA at ss_cold, and the switches without the diodes 9.55 and 4.21 uA.
+
+Fix: none in the macro. The native start devices cost the running pump its
+current at ff_hot or at ss_cold, and the start from rest serves only a
+cold start, which the oscillator can't make yet (section 4.22). The pump
+stays as drawn before this section, and row pump_rest_start stays open.
+Note also that ``pumpload``, ``pumpchain`` and ``pumpbias`` probe the
+pump's inner nets by their extracted names, so they run on the extraction
+only.
+
 4.32 Gate bias at 250 mV, ss, 0 C
 ---------------------------------
 
