@@ -607,3 +607,8 @@ The other open figures are listed below with their causes.
      - 1.58 us at tt, and not within 2 us at ff, 0 C (sections 4.25 and 6).
 
 Every open item stands in ``signoff/pending`` with its figure.
+
+The detector's preamplifier loads are res_xhigh_po, whose temperature
+coefficient ngspice drops, so the detector's figures at 0 and 70 C don't
+carry the drift of those loads. A res_high_po load of the same value was
+too slow (design notes, section 4.27).
