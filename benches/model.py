@@ -34,9 +34,16 @@ class BenchError(Exception):
 # Settings
 # ---------------------------------------------------------------------------
 
-V_RUN      = 1.4      # output held in the oscillator run, V
+V_RUN      = 1.4      # oscillator run for the coupling ratio, V
 V_COMPARE  = 1.0      # output held in the comparison run, V
 STEPS      = (0.20, 0.30)   # stage output offsets, V
+
+# Oscillator and stage runs along the output. The comparison point, 1.0 V,
+# is left out, so that no parameter comes from it. At ss_cold the
+# oscillator stops between 0.95 and 0.975 V, so the runs next to 1.0 V are
+# 25 mV from it.
+V_CURVE    = (0.95, 0.975, 1.025, 1.40)
+WINDOW     = 50e-9    # current readings at the end of a run, s
 I_LOAD     = 1e-6     # load of the cold-start row, A
 C_OUTSIDE  = 5e-12    # load capacitance on vout, F
 L_SPIRAL   = 10e-9    # one spiral, H
@@ -135,6 +142,16 @@ def wire_capacitance(netlist_text, name, net):
 # Decks
 # ---------------------------------------------------------------------------
 
+def start_swing(vdd):
+    """Clock swing (V) for which every pump run starts its boost nodes.
+
+    The boost nodes settle over microseconds, so the current that a 150 ns
+    run reads depends on where they start. Every run starts them as the
+    whole-circuit benches do, for clocks of 2 vin - 0.03 V.
+    """
+    return 2 * vdd - 0.03
+
+
 def pump_levels(prefix, vin, vout, clock_pp, held=False):
     """.ic lines that start every pump node at its running level.
 
@@ -194,7 +211,7 @@ rhold    hold     vout     10
 
 * the tank starts 10 mV off balance, as in the whole-circuit benches
 .ic v(clk)={0.97 * vdd + 0.01:.6g} v(clkb)={0.97 * vdd - 0.01:.6g}
-{pump_levels("xpump.", vdd, v_hold, 2 * vdd - 0.03)}
+{pump_levels("xpump.", vdd, v_hold, start_swing(vdd))}
 
 .control
 save v(clk) v(clkb) v(vin) i(vsense)
@@ -225,9 +242,9 @@ wrdata start.txt v(clk) v(clkb)
 """
 
 
-def stage_deck(context, name, step, clock_pp, f):
-    """Pump with every stage output held on a line of `step` a stage, clocks as measured."""
-    vdd = context["vdd"]
+def stage_deck(context, name, step, clock_pp, f, supply, stop):
+    """Pump with every stage output held on a line of `step` a stage from `supply`, clocks as measured."""
+    vdd = supply
     holds = []
     for k, node in enumerate(("n1", "n2", "n3", "n4", "n5", "n6", "n7"), 1):
         level = vdd + k * step
@@ -248,11 +265,11 @@ xpump    in       clk      clkb     n6       0        n1       n2       n3      
 
 .ic v(n1)={vdd + step:.6g} v(n2)={vdd + 2 * step:.6g} v(n3)={vdd + 3 * step:.6g} v(n4)={vdd + 4 * step:.6g}
 .ic v(n5)={vdd + 5 * step:.6g} v(n6)={vdd + 6 * step:.6g} v(n7)={vdd + 7 * step:.6g}
-{pump_levels("xpump.", vdd, vdd + 6 * step, clock_pp, held=True)}
+{pump_levels("xpump.", vdd, vdd + 6 * step, start_swing(context["vdd"]), held=True)}
 
 .control
 save i(vsupply) v(in) v(n1) v(clk) v(clkb)
-tran 25p 60n 0 25p
+tran 25p {stop:.6g} 0 25p
 wrdata {name}.txt i(vsupply) v(in) v(n1) v(clk) v(clkb)
 .endc
 .end
@@ -490,6 +507,21 @@ def environment():
     return context
 
 
+def curve_name(V):
+    """Suffix of the runs and figures at output V, in millivolts (osc975)."""
+    return f"{round(V * 1000)}"
+
+
+def stage_reading(folder, name):
+    """Step (V), current (A) and clock swing (V) at the end of a stage run."""
+    time, (i_supply, v_in, v_n1, s_clk, s_clkb) = measure.read_waves(folder / f"{name}.txt", 5)
+    start, stop = time[-1] - min(WINDOW, time[-1] / 2), time[-1]
+    current = -measure.mean(time, i_supply, start, stop)
+    step = measure.mean(time, v_n1, start, stop) - measure.mean(time, v_in, start, stop)
+    swing, _ = clocks(time, s_clk, s_clkb, 20e-9)
+    return step, current, swing
+
+
 def bench(context):
     folder = context["dir"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -498,15 +530,50 @@ def bench(context):
     (folder / "pumpheld.spice").write_text(held_pump(netlist_text))
     context["held_pump"] = str(folder / "pumpheld.spice")
     width, length = flying_capacitor(netlist_text)
+    N = pump.STAGES
+    if V_RUN not in V_CURVE or V_COMPARE in V_CURVE:
+        raise BenchError(f"the curve {V_CURVE} must hold {V_RUN} V and leave out {V_COMPARE} V")
 
-    # oscillator run, then the stage runs on its clocks
-    logs = {"osc": run(folder, "osc", running_deck(context, "osc", V_RUN))}
-    time, (clk, clkb, vin_pin, i_run) = measure.read_waves(folder / "osc.txt", 4)
-    Vc, f = clocks(time, clk, clkb, 20e-9)
-    vin = measure.mean(time, vin_pin, time[-1] - 50e-9, time[-1])
-    I_run = measure.mean(time, i_run, time[-1] - 50e-9, time[-1])
+    # oscillator runs along the output
+    logs, points = {}, []
+    for V in V_CURVE:
+        name = f"osc{curve_name(V)}"
+        logs[name] = run(folder, name, running_deck(context, name, V))
+        time, (clk, clkb, vin_pin, i_run) = measure.read_waves(folder / f"{name}.txt", 4)
+        Vc, f = clocks(time, clk, clkb, 20e-9, must_run=V == V_RUN)
+        start = time[-1] - WINDOW
+        points.append({"vout": V, "Vc": Vc, "f": f, "vin": measure.mean(time, vin_pin, start, time[-1]),
+                       "I": measure.mean(time, i_run, start, time[-1])})
+    at_run = next(point for point in points if point["vout"] == V_RUN)
+    Vc, f, vin, I_run = at_run["Vc"], at_run["f"], at_run["vin"], at_run["I"]
+
+    # coupling ratio from two stage runs on the clocks of V_RUN
+    stage_points = []
     for k, step in enumerate(STEPS, 1):
-        logs[f"stage{k}"] = run(folder, f"stage{k}", stage_deck(context, f"stage{k}", step, Vc, f))
+        logs[f"stage{k}"] = run(folder, f"stage{k}", stage_deck(context, f"stage{k}", step, Vc, f, vin, 60e-9))
+        stage_points.append(stage_reading(folder, f"stage{k}"))
+    intercept, slope = pump.stage_line(stage_points[0][0], stage_points[0][1], stage_points[1][0], stage_points[1][1])
+    Vc_stage = sum(point[2] for point in stage_points) / len(stage_points)
+    a = pump.coupling_ratio(intercept, Vc_stage)
+
+    # stage conductance along the output, on the clocks that the oscillator gives there
+    # A point where the clocks leave a stage no headroom gives no current
+    # and stays out of the curve, as do points with still clocks.
+    running = []
+    for point in points:
+        step = (point["vout"] - point["vin"]) / N
+        if point["f"] <= 0 or pump.headroom(step, a, point["Vc"]) <= 0:
+            continue
+        name = f"stage{curve_name(point['vout'])}"
+        logs[name] = run(folder, name, stage_deck(context, name, step, point["Vc"], point["f"], point["vin"], 150e-9))
+        point["step"], point["I_stage"], point["Vc_stage"] = stage_reading(folder, name)
+        if pump.headroom(point["step"], a, point["Vc_stage"]) > 0 and point["I_stage"] > 0:
+            point["G"] = pump.stage_conductance(point["I_stage"], point["step"], a, point["Vc_stage"])
+            running.append(point)
+    if not running:
+        raise BenchError(f"the pump has no headroom at any of the outputs {V_CURVE} V")
+    curve = {key: [point[key] for point in running] for key in ("vout", "vin", "Vc", "f", "G")}
+    V_low = curve["vout"][0]
 
     # comparison, start, enable and loads
     logs["compare"] = run(folder, "compare", running_deck(context, "compare", V_COMPARE))
@@ -514,25 +581,12 @@ def bench(context):
     logs["enable"] = run(folder, "enable", enable_deck(context))
     logs["loads"] = run(folder, "loads", loads_deck(context, width, length))
 
-    # stage line
-    stage_points = []
-    for k in range(1, len(STEPS) + 1):
-        time, (i_supply, v_in, v_n1, s_clk, s_clkb) = measure.read_waves(folder / f"stage{k}.txt", 5)
-        start, stop = time[-1] - 30e-9, time[-1]
-        current = -measure.mean(time, i_supply, start, stop)
-        step = measure.mean(time, v_n1, start, stop) - measure.mean(time, v_in, start, stop)
-        swing, _ = clocks(time, s_clk, s_clkb, 20e-9)
-        stage_points.append((step, current, swing))
-    intercept, slope = pump.stage_line(stage_points[0][0], stage_points[0][1], stage_points[1][0], stage_points[1][1])
-    Vc_stage = sum(point[2] for point in stage_points) / len(stage_points)
-    a = pump.coupling_ratio(intercept, Vc_stage)
-
     # capacitances and loads
     capacitances = read_echoes(logs["loads"], ["c_internal_f", "c_flying_f"])
     C = capacitances["c_flying_f"]
     C_wiring = wire_capacitance(netlist_text, "pump", "vout")
     C_out = C_OUTSIDE + capacitances["c_internal_f"] + C_wiring
-    R_out = pump.STAGES * pump.stage_resistance(slope, f, C)
+    R_out = N * pump.stage_resistance(slope, f, C)
     Cp = pump.parasitic_capacitance(C, a)
     time, (ramp, i_ramp, pg) = measure.read_waves(folder / "loads.txt", 3)
     V_th, _ = measure.thresholds(ramp, pg)
@@ -547,12 +601,12 @@ def bench(context):
     I_internal = interpolator(load_v, load_i)
 
     def I_pump(V):
-        return pump.current(V, vin, a, Vc, f, C, R_out)
+        return pump.following_current(V, curve, a)
 
     # comparison with the transistors
     time, (c_clk, c_clkb, _, i_sense) = measure.read_waves(folder / "compare.txt", 4)
-    I_transistor = measure.mean(time, i_sense, time[-1] - 50e-9, time[-1])
-    I_early = measure.mean(time, i_sense, time[-1] - 100e-9, time[-1] - 50e-9)
+    I_transistor = measure.mean(time, i_sense, time[-1] - WINDOW, time[-1])
+    I_early = measure.mean(time, i_sense, time[-1] - 2 * WINDOW, time[-1] - WINDOW)
     # At 250 mV and ss_cold the oscillator stops with vout held at 1.0 V,
     # which is a result of the comparison, not a failed run.
     Vc_compare, f_compare = clocks(time, c_clk, c_clkb, 20e-9, must_run=False)
@@ -571,11 +625,12 @@ def bench(context):
     time, (en, _) = measure.read_waves(folder / "enable.txt", 2)
     t_en = settle_time(time, en)
 
-    # charge and detector
+    # charge and detector, from 0 V cold and from V_low with the oscillator running
     def I_net(V):
         return I_pump(V) - I_LOAD - I_internal(V)
 
-    t_charge = startup.charge_time(C_out, V_th, I_net)
+    t_charge_cold = startup.charge_time(C_out, V_th, I_net)
+    t_charge = startup.charge_time(C_out, V_th, I_net, start=V_low)
     rate = I_net(V_th) / C_out
     figures_det = {}
     if math.isfinite(t_charge) and rate > 0:
@@ -589,7 +644,7 @@ def bench(context):
     else:
         t_det = math.inf
     t_pump = t_charge + t_det
-    t_cold = startup.cold_start_time(t_en, t_osc, t_charge, t_det)
+    t_cold = startup.cold_start_time(t_en, t_osc, t_charge_cold, t_det)
 
     figures = {
         "t_cold_ns": t_cold * 1e9,
@@ -599,18 +654,22 @@ def bench(context):
         "t_en_ns": t_en * 1e9,
         "t_osc_ns": t_osc * 1e9,
         "t_charge_ns": t_charge * 1e9,
+        "t_charge_cold_ns": t_charge_cold * 1e9,
         **figures_det,
         "i_model_ua": I_model * 1e6,
         "i_transistor_ua": I_transistor * 1e6,
         "i_transistor_early_ua": I_early * 1e6,
+        "clock_pp_model_v": pump.along(V_COMPARE, curve["vout"], curve["Vc"]),
+        "conductance_model_us": pump.along(V_COMPARE, curve["vout"], curve["G"]) * 1e6,
+        "clock_pp_compare_v": Vc_compare,
+        "clock_compare_ghz": f_compare * 1e-9,
         "i_model_run_ua": I_pump(V_RUN) * 1e6,
         "i_transistor_run_ua": I_run * 1e6,
         "pump_error_run_pct": pump.error_pct(I_pump(V_RUN), I_run),
+        "v_clocks_low_v": V_low,
         "vin_pin_v": vin,
         "clock_pp_v": Vc,
         "clock_ghz": f * 1e-9,
-        "clock_pp_compare_v": Vc_compare,
-        "clock_compare_ghz": f_compare * 1e-9,
         "coupling_ratio": a,
         "stage_intercept_v": intercept,
         "stage_slope_kohm": slope * 1e-3,
@@ -623,18 +682,25 @@ def bench(context):
         "c_pump_wiring_ff": C_wiring * 1e15,
         "vth_v": V_th,
         "i_internal_vth_ua": I_internal(V_th) * 1e6,
-        "ripple_compare_mv": pump.ripple(I_transistor, f, C_out) * 1e3,
+        "ripple_compare_mv": pump.ripple(I_transistor, f_compare or f, C_out) * 1e3,
     }
     for k, (step, current, swing) in enumerate(stage_points, 1):
         figures[f"stage{k}_step_v"] = step
         figures[f"stage{k}_current_ua"] = current * 1e6
+    for point in points:
+        suffix = curve_name(point["vout"])
+        figures[f"clock_pp_{suffix}_v"] = point["Vc"]
+        figures[f"i_transistor_{suffix}_ua"] = point["I"] * 1e6
+        if "G" in point:
+            figures[f"i_stage_{suffix}_ua"] = point["I_stage"] * 1e6
+            figures[f"conductance_{suffix}_us"] = point["G"] * 1e6
 
     parameters = {
         "corner": context["corner"], "vdd": context["vdd"], "temp": context["temp"],
         "vin": vin, "Vc": Vc, "f": f, "a": a, "C": C, "Cp": Cp, "R_out": R_out, "C_out": C_out,
         "V_th": V_th, "sigma": sigma, "t_en": t_en, "t_osc": t_osc, "t_det": t_det,
         "I_transistor": I_transistor, "V_compare": V_COMPARE, "I_run": I_run, "V_run": V_RUN,
-        "load_v": load_v, "I_internal": load_i,
+        "curve": curve, "V_low": V_low, "load_v": load_v, "I_internal": load_i,
     }
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, allow_nan=True))
     return figures

@@ -33,8 +33,9 @@ class TableError(Exception):
 # Reading
 # ---------------------------------------------------------------------------
 
-PARAMETERS = ("corner", "vdd", "vin", "Vc", "f", "a", "C", "R_out", "C_out", "V_th",
-              "t_en", "t_osc", "t_det", "load_v", "I_internal")
+PARAMETERS = ("corner", "vdd", "a", "C_out", "V_th", "t_en", "t_osc", "t_det", "curve", "V_low",
+              "load_v", "I_internal")
+CURVE = ("vout", "vin", "Vc", "f", "G")
 
 
 def read_parameters(path):
@@ -51,6 +52,11 @@ def read_parameters(path):
         raise TableError(f"{path} lacks {', '.join(missing)}")
     if len(parameters["load_v"]) != len(parameters["I_internal"]) or len(parameters["load_v"]) < 2:
         raise TableError(f"{path} holds no usable load line")
+    curve = parameters["curve"]
+    if not isinstance(curve, dict) or any(key not in curve for key in CURVE):
+        raise TableError(f"{path} holds no curve with {', '.join(CURVE)}")
+    if len({len(curve[key]) for key in CURVE}) != 1 or not curve["vout"]:
+        raise TableError(f"{path} holds a curve with lists of different lengths")
     return parameters
 
 
@@ -99,10 +105,8 @@ def internal_load(parameters):
 
 
 def pump_current(parameters):
-    p = parameters
-
     def value(V):
-        return pump.current(V, p["vin"], p["a"], p["Vc"], p["f"], p["C"], p["R_out"])
+        return pump.following_current(V, parameters["curve"], parameters["a"])
     return value
 
 
@@ -113,10 +117,13 @@ def figures(parameters, I_load):
     def I_net(V):
         return I_pump(V) - I_load - I_internal(V)
 
+    curve = parameters["curve"]
     V_out = startup.operating_point(I_net, parameters["load_v"][-1])
-    t_pump = startup.charge_time(parameters["C_out"], parameters["V_th"], I_net) + parameters["t_det"]
-    t_cold = parameters["t_en"] + parameters["t_osc"] + t_pump
-    ripple = pump.ripple(I_load + I_internal(V_out), parameters["f"], parameters["C_out"])
+    t_pump = (startup.charge_time(parameters["C_out"], parameters["V_th"], I_net, start=parameters["V_low"])
+              + parameters["t_det"])
+    t_cold = (parameters["t_en"] + parameters["t_osc"] + startup.charge_time(parameters["C_out"], parameters["V_th"], I_net)
+              + parameters["t_det"])
+    ripple = pump.ripple(I_load + I_internal(V_out), pump.along(V_out, curve["vout"], curve["f"]), parameters["C_out"])
     return {"V_out": V_out, "t_pump": t_pump, "t_cold": t_cold, "ripple": ripple}
 
 
@@ -157,7 +164,7 @@ def rows(runs, spreads):
 
 HEADINGS = {
     "corner": "Corner", "vin_mv": "Input (mV)", "load_ua": "Load (uA)", "vout_v": "Output (V)",
-    "t_cold_ns": "Cold start (ns)", "t_pump_ns": "From a running oscillator (ns)",
+    "t_cold_ns": "Cold start (ns)", "t_pump_ns": "From the lowest running output (ns)",
     "ripple_mv": "Ripple (mV)", "vth_3sigma_mv": "Threshold 3 sigma (mV)",
 }
 

@@ -13,6 +13,7 @@ import pytest
 ROOT = pathlib.Path(__file__).parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import measure  # noqa: E402
 from model import detector, oscillator, pump, startup, table  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -77,6 +78,60 @@ def test_stage_resistance():
     assert pump.stage_resistance(400, 1e9, 1e-12) == 0.0
 
 
+def test_stage_conductance():
+    # 20 uA over 0.5 x 0.4 V less a 0.1 V step
+    assert pump.headroom(0.1, 0.5, 0.4) == pytest.approx(0.1)
+    assert pump.stage_conductance(20e-6, 0.1, 0.5, 0.4) == pytest.approx(200e-6)
+
+
+def test_stage_without_headroom_fails():
+    with pytest.raises(ValueError, match="no headroom"):
+        pump.stage_conductance(20e-6, 0.25, 0.5, 0.4)
+
+
+def test_capacitor_conductance():
+    # 1 / (2 f C) = 500 ohm, plus 1 kohm / 6
+    assert pump.capacitor_conductance(1e9, 1e-12) == pytest.approx(2e-3)
+    assert pump.capacitor_conductance(1e9, 1e-12, 1e3) == pytest.approx(1 / (500 + 1e3 / 6))
+
+
+def test_along_interpolates_and_holds_its_ends():
+    outputs, values = [0.9, 1.1, 1.4], [0.3, 0.5, 0.8]
+    assert pump.along(1.0, outputs, values) == pytest.approx(0.4)
+    assert pump.along(1.3, outputs, values) == pytest.approx(0.7)
+    assert pump.along(0.5, outputs, values) == 0.3
+    assert pump.along(2.0, outputs, values) == 0.8
+
+
+def test_along_of_a_bad_curve_fails():
+    with pytest.raises(ValueError, match="must rise"):
+        pump.along(1.0, [1.1, 0.9], [0.5, 0.3])
+    with pytest.raises(ValueError, match="outputs against"):
+        pump.along(1.0, [0.9, 1.1], [0.3])
+
+
+# clocks from 0.3 to 0.5 V and G from 100 to 300 uS between 0.9 and 1.1 V
+FOLLOWING = dict(vout=[0.9, 1.1], vin=[0.4, 0.4], Vc=[0.3, 0.5], G=[100e-6, 300e-6])
+
+
+def test_following_current_midway():
+    # Vc 0.4 V and G 200 uS at 1.0 V, headroom 0.5 x 0.4 V less 0.6 V / 6
+    assert pump.following_current(1.0, FOLLOWING, 0.5) == pytest.approx(20e-6)
+
+
+def test_following_current_below_its_clocks_is_zero():
+    assert pump.following_current(0.89, FOLLOWING, 0.5) == 0.0
+    assert pump.following_current(0.9, FOLLOWING, 0.5) == pytest.approx(100e-6 * (0.15 - 0.5 / 6))
+
+
+def test_following_current_of_fixed_clocks_is_the_fixed_pump():
+    G = pump.capacitor_conductance(1e9, 1e-12, 1e3)
+    fixed = dict(vout=[0.0], vin=[0.3], Vc=[0.5], G=[G])
+    for V in (1.0, 2.66, 2.74):
+        assert pump.following_current(V, fixed, 0.8) == pytest.approx(pump.current(V, **PUMP))
+    assert pump.following_current(2.74, fixed, 0.8) < 0
+
+
 @pytest.mark.parametrize("model, transistor, error", [(110, 100, 10), (90, 100, 10), (100, 50, 100)])
 def test_error_pct(model, transistor, error):
     assert pump.error_pct(model, transistor) == pytest.approx(error)
@@ -105,6 +160,13 @@ def test_charge_time_at_constant_current():
     assert startup.charge_time(5e-12, 1.0, lambda V: 10e-6) == pytest.approx(500e-9)
 
 
+def test_charge_time_from_a_start():
+    assert startup.charge_time(5e-12, 1.0, lambda V: 10e-6, start=0.5) == pytest.approx(250e-9)
+    assert startup.charge_time(5e-12, 1.0, lambda V: -1e-6, start=1.2) == 0.0
+    assert startup.charge_time(5e-12, 1.0, lambda V: 10e-6 if V >= 0.9 else 0.0, start=0.9) == pytest.approx(50e-9)
+    assert startup.charge_time(5e-12, 1.0, lambda V: 10e-6 if V >= 0.9 else 0.0) == math.inf
+
+
 def test_charge_time_stops_where_the_net_current_vanishes():
     assert startup.charge_time(5e-12, 1.0, lambda V: (0.9 - V) / 10e3) == math.inf
     assert startup.charge_time(5e-12, 1.0, lambda V: -1e-6) == math.inf
@@ -122,6 +184,14 @@ def test_operating_point():
     assert startup.operating_point(I_net, 3.0) == pytest.approx(1.99, abs=1e-5)
     assert startup.operating_point(lambda V: -1e-6, 3.0) == 0.0
     assert startup.operating_point(lambda V: 1e-6, 3.0) == 3.0
+
+
+def test_operating_point_above_a_dead_band():
+    # no clocks below 0.9 V, so the pump only holds the load above it
+    def I_net(V):
+        return -1e-6 if V < 0.9 else (1.5 - V) / 1e4
+
+    assert startup.operating_point(I_net, 2.0) == pytest.approx(1.5, abs=1e-5)
 
 
 # ---------------------------------------------------------------------------
@@ -292,6 +362,29 @@ def test_pump_levels_of_the_first_stage():
     assert "v(x.xs1_ngate_a)=0.925" in lines[1] and "v(x.xs1_pgate_b)=0.075" in lines[1]
 
 
+def test_start_swing_and_curve_names():
+    assert bench.start_swing(0.3) == pytest.approx(0.57)
+    assert [bench.curve_name(V) for V in (0.95, 0.975, 1.025, 1.4)] == ["950", "975", "1025", "1400"]
+
+
+def test_stage_deck_holds_its_supply_and_start():
+    context = {"vdd": 0.3, "header": "h.spice", "netlist": "n.spice", "held_pump": "p.spice"}
+    deck = bench.stage_deck(context, "stage975", 0.1, 0.4, 1.2e9, 0.29, 150e-9)
+    assert "vsupply  supply   0        0.29" in deck
+    assert "sin(0.29 0.2 1.2e+09 0 0 0)" in deck
+    assert "tran 25p 1.5e-07 0 25p" in deck
+    # boost nodes start for 0.57 V clocks, 0.2565 V above 0.29 + 2 x 0.1 V
+    assert "v(xpump.xs1_ngate_a)=0.7465" in deck
+
+
+def test_stage_reading_of_a_missing_or_garbled_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        bench.stage_reading(tmp_path, "stage975")
+    (tmp_path / "stage975.txt").write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        bench.stage_reading(tmp_path, "stage975")
+
+
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
@@ -303,8 +396,9 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 # ---------------------------------------------------------------------------
 
 def parameters(**changes):
-    values = dict(corner="tt", vdd=0.3, vin=0.3, Vc=0.5, f=1e9, a=0.8, C=1e-12, R_out=1e3, C_out=5e-12,
-                  V_th=1.0, t_en=100e-9, t_osc=math.inf, t_det=50e-9, load_v=[0.0, 3.0], I_internal=[0.0, 0.0])
+    curve = dict(vout=[0.0], vin=[0.3], Vc=[0.5], f=[1e9], G=[pump.capacitor_conductance(1e9, 1e-12, 1e3)])
+    values = dict(corner="tt", vdd=0.3, a=0.8, C_out=5e-12, V_th=1.0, t_en=100e-9, t_osc=math.inf,
+                  t_det=50e-9, curve=curve, V_low=0.0, load_v=[0.0, 3.0], I_internal=[0.0, 0.0])
     values.update(changes)
     return values
 
@@ -319,10 +413,29 @@ def test_table_figures_of_a_known_pump():
     assert values["t_cold"] == math.inf
 
 
+def test_table_figures_from_the_lowest_running_output():
+    curve = dict(vout=[0.9, 1.1], vin=[0.3, 0.3], Vc=[0.3, 0.5], f=[1e9, 1e9], G=[100e-6, 300e-6])
+    values = table.figures(parameters(curve=curve, V_low=0.9, t_osc=0.0), 0.0)
+    # no clocks below 0.9 V, so no cold start, and the output stays above the dead band
+    assert values["t_cold"] == math.inf
+    assert math.isfinite(values["t_pump"]) and values["t_pump"] > 50e-9
+    assert values["V_out"] > 1.1
+
+
 def test_table_reads_a_parameter_file(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(parameters()))
-    assert table.read_parameters(path)["Vc"] == 0.5
+    assert table.read_parameters(path)["curve"]["Vc"] == [0.5]
+    broken = parameters()
+    del broken["curve"]["G"]
+    path.write_text(json.dumps(broken))
+    with pytest.raises(table.TableError, match="no curve"):
+        table.read_parameters(path)
+    uneven = parameters()
+    uneven["curve"]["G"] = [1e-3, 2e-3]
+    path.write_text(json.dumps(uneven))
+    with pytest.raises(table.TableError, match="different lengths"):
+        table.read_parameters(path)
     path.write_text(json.dumps({"corner": "tt"}))
     with pytest.raises(table.TableError, match="lacks"):
         table.read_parameters(path)
