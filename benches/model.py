@@ -40,8 +40,8 @@ STEPS      = (0.20, 0.30)   # stage output offsets, V
 
 # Oscillator and stage runs along the output. The comparison point, 1.0 V,
 # is left out, so that no parameter comes from it. At ss_cold the
-# oscillator stops between 0.95 and 0.975 V, so the runs next to 1.0 V are
-# 25 mV from it.
+# oscillator stops between 0.95 and 0.975 V, so the runs next to 1.0 V sit
+# 25 mV either side of it.
 V_CURVE    = (0.95, 0.975, 1.025, 1.40)
 WINDOW     = 50e-9    # current readings at the end of a run, s
 I_LOAD     = 1e-6     # load of the cold-start row, A
@@ -523,6 +523,8 @@ def stage_reading(folder, name):
 
 
 def bench(context):
+    if V_RUN not in V_CURVE or V_COMPARE in V_CURVE:
+        raise BenchError(f"the curve {V_CURVE} must hold {V_RUN} V and leave out {V_COMPARE} V")
     folder = context["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -531,8 +533,6 @@ def bench(context):
     context["held_pump"] = str(folder / "pumpheld.spice")
     width, length = flying_capacitor(netlist_text)
     N = pump.STAGES
-    if V_RUN not in V_CURVE or V_COMPARE in V_CURVE:
-        raise BenchError(f"the curve {V_CURVE} must hold {V_RUN} V and leave out {V_COMPARE} V")
 
     # oscillator runs along the output
     logs, points = {}, []
@@ -556,9 +556,9 @@ def bench(context):
     Vc_stage = sum(point[2] for point in stage_points) / len(stage_points)
     a = pump.coupling_ratio(intercept, Vc_stage)
 
-    # stage conductance along the output, on the clocks that the oscillator gives there
-    # A point where the clocks leave a stage no headroom gives no current
-    # and stays out of the curve, as do points with still clocks.
+    # Stage conductance along the output, on the clocks that the oscillator
+    # gives there. A point with still clocks, or clocks that leave a stage no
+    # headroom, gives no current and stays out of the curve.
     running = []
     for point in points:
         step = (point["vout"] - point["vin"]) / N

@@ -1143,15 +1143,46 @@ of the routed netlist was run.
 
 The model in ``model/`` takes every parameter from block runs that the
 command bench ``model`` (``benches/model.py``) makes at the corner it runs
-at, on the extracted oscillator and pump: an oscillator run with vout held
-at 1.4 V for the clock swing and frequency, two runs of the first pump stage
-held at 0.2 and 0.3 V a stage for the coupling ratio and the stage
-resistance, a small kick of the tank at the cold DC point for its growth
-rate, en rising through the strap, a slow ramp of vout through the output
-blocks for their current, capacitance and the detector's threshold, and a
-ramp through the threshold for the detector's delay. A run with vout held
-at 1.0 V at 300 mV is the comparison point, at which nothing was fitted.
-The figures below were printed by ``make model`` at 300 mV.
+at, on the extracted oscillator and pump. The pump delivers
+
+.. code-block:: text
+
+   I = G (a Vc - (V - vin) / 6)
+
+at an output V, where a Vc - (V - vin) / 6 is the headroom of one stage and
+G its conductance. The clock swing Vc, the pin voltage vin and G follow the
+output, because the oscillator's gate bias and running footer come from
+vout. Vc, the frequency and vin are read from oscillator runs (oscillator,
+spirals and pump, vout held through 10 ohm) at 0.95, 0.975, 1.025 and
+1.4 V. At each of these outputs where the clocks run, a run of the pump with
+every stage output held on a line of (V - vin) / 6 a stage, on sine clocks
+of the swing and frequency that the oscillator gives there, gives the stage
+current and so G. The coupling ratio a comes from two such runs at 0.2 and
+0.3 V a stage on the clocks of the 1.4 V run, where the flying capacitors
+limit the current. The curves are linear between the outputs and held above
+1.4 V. Below the lowest output at which the oscillator runs, the pump has
+no clocks and gives no current. The bench also kicks the tank at the cold
+DC point for its growth rate, raises en through the strap, ramps vout
+slowly through the output blocks for their current, capacitance and the
+detector's threshold, and ramps vout through the threshold for the
+detector's delay. A run with vout held at 1.0 V is the comparison point. No
+block run is made at 1.0 V and no parameter is taken from the comparison
+run.
+
+Every pump run starts its boost nodes for clocks of twice the input less
+30 mV (0.57 V at 300 mV), as the whole-circuit benches do, and the runs
+along the output read their current over the last 50 ns of a 150 ns run,
+as the comparison run does. This matters because the boost nodes settle
+over microseconds. In hand runs of the extracted pump on
+0.46 V sine clocks with vout held at 1.1 V (tt, 300 mV), the current read
+27.6 uA after 1.5 us when the boost nodes started for 0.57 V clocks, and
+19.0 uA when they started for 0.30 V clocks. The comparison figure is
+therefore the current of a 150 ns run from the benches' starting levels,
+not a settled current.
+
+The figures below were printed by ``signoff sim`` of bench ``model`` at
+300 mV at each corner, with the oscillator and pump extracted. The run
+times are for one core, with the other cores of the machine busy.
 
 .. list-table::
    :header-rows: 1
@@ -1168,78 +1199,135 @@ The figures below were printed by ``make model`` at 300 mV.
      - inf
      - inf
      - inf
-   * - t_pump_ns (from a running oscillator)
-     - 89.2
-     - 119.3
-     - 92.4
+   * - t_pump_ns, from the lowest output at which the oscillator runs
+     - 76.2 (from 0.95 V)
+     - 118.0 (from 0.975 V)
+     - 53.0 (from 0.95 V)
    * - t_en_ns (en to 90% through the strap)
      - 366.3
      - 171.2
      - 263.9
-   * - Clock swing and frequency at 1.4 V
-     - 0.537 V, 1.214 GHz
-     - 0.537 V, 1.225 GHz
-     - 0.521 V, 1.201 GHz
-   * - Clock swing and frequency at 1.0 V
-     - 0.414 V, 1.280 GHz
-     - 0.380 V, 1.295 GHz
-     - 0.432 V, 1.255 GHz
+   * - Clock swing at 0.95, 0.975, 1.025 and 1.4 V
+     - 0.378, 0.398, 0.427, 0.537 V
+     - none, 0.339, 0.404, 0.537 V
+     - 0.410, 0.422, 0.441, 0.521 V
+   * - Clock swing at 1.0 V, model and transistors
+     - 0.413 and 0.414 V
+     - 0.371 and 0.380 V
+     - 0.431 and 0.432 V
+   * - Stage conductance G at 1.0 V
+     - 242 uS
+     - 95.5 uS
+     - 407 uS
    * - Coupling ratio a
-     - 0.503
-     - 0.574
-     - 0.448
+     - 0.495
+     - 0.561
+     - 0.441
    * - Pump current at 1.0 V, model and transistors
-     - 96.4 and 20.6 uA
-     - 70.1 and 8.58 uA
-     - 70.2 and 29.1 uA
+     - 20.83 and 20.60 uA
+     - 8.63 and 8.58 uA
+     - 29.08 and 29.09 uA
    * - pump_error_pct at 1.0 V
-     - 367.9
-     - 717.5
-     - 141.1
+     - 1.11
+     - 0.67
+     - 0.05
    * - Pump error at 1.4 V
-     - 12.7%
-     - 1.1%
-     - 21.9%
+     - 3.2%
+     - 4.8%
+     - 1.8%
    * - Rising threshold vth_v
      - 1.0085 V
      - 1.0317 V
      - 0.9625 V
+   * - Bench run time
+     - 5 min 17 s
+     - 4 min 35 s
+     - 4 min 52 s
 
 At the cold DC point the tank decays at about R_s / 2L, the spirals' own
 loss, so the oscillator never starts and the model's cold start is
 unbounded at every corner and input (rows cold_start_model, printed as
-inf). From a running oscillator the pump would reach power-good in 89 to
-119 ns, and en alone takes 171 to 366 ns to rise through the strap.
+inf). Below 0.95 V (0.975 V at ss_cold) the model has no clocks either,
+because on the transistors the oscillator does not run there once vout is
+that low (its clocks were still at 0.8 V at tt and at 0.95 V at ss_cold).
+From the lowest output at which it runs, the pump reaches power-good in 53
+to 118 ns with 1 uA of load, and en alone takes 171 to 366 ns to rise
+through the strap.
 
-The model misses row model_agreement by far at 1.0 V (one attempt). It
-holds the clock swing of the 1.4 V run at every output voltage, where on the
-transistors the swing falls to about 0.41 V at 1.0 V and to nothing at
-0.8 V, because the pair's gate bias and running footer follow vout. Its
-pump line comes from 0.2 and 0.3 V a stage, where the flying capacitors
-limit the current, but at 1.0 V a stage steps by about 0.12 V, where the
-boosted switches limit it (36, 47 and 51 uA at 0.05, 0.1 and 0.15 V a stage
-in hand runs of the stage at tt with 0.53 V clocks). At 1.4 V the model is
-within 1.1 to 22% of the transistors, and at 300 mV, tt, 2 uA it gives
-1.614 V against 1.634 V from bench ``loaded``. A next attempt would take the
-clock swing against vout from oscillator runs on both sides of 1.0 V and
-the stage current from runs at the steps that the output range needs.
+8.1 Pump current at 1.0 V
+-------------------------
+
+Row model_agreement is met at every corner in the third attempt. Every
+figure in this section is from bench ``model`` at 300 mV at the three
+corners, oscillator and pump extracted, unless it is named as a hand run.
+
+Cause (first attempt, 367.9% at tt, 717.5% at ss_cold and 141.1% at
+ff_hot): the model held the clock swing of the 1.4 V oscillator run (0.52
+to 0.54 V) at every output, where on the transistors the swing falls to
+0.38 to 0.43 V at 1.0 V. Its straight stage line came from 0.2 and 0.3 V a
+stage, where the flying capacitors limit the current, while at 1.0 V a
+stage steps by about 0.12 V and the boosted switches limit it. It gave
+96.4, 70.1 and 70.2 uA against 20.6, 8.58 and 29.1 uA.
+
+Fix (second attempt): the swing, the frequency and vin were taken from
+oscillator runs at 0.9, 0.95, 1.05, 1.1 and 1.4 V, and G from stage runs at
+each of them, as described above. Hand runs at tt showed why the stage runs
+must start like the whole-circuit benches. Held on the step and clocks of
+1.0 V, the stages read 14.8 uA with their boost nodes started for the
+measured clocks and 20.5 uA when started for 0.57 V clocks, against 20.6 uA
+in the comparison run. At 1.1 V the pump with free stage outputs read within
+3% of the held stages from either start. The second attempt gave 1.86% (tt),
+100% (ss_cold) and 0.87% (ff_hot).
+
+Cause (second attempt, 100% at ss_cold): the oscillator stops between 0.95
+and 0.975 V at ss_cold (a hand run at 0.975 V gave 0.339 V clocks). With no
+clocks at 0.9 and 0.95 V the curve began at 1.05 V, so the model gave no
+current at 1.0 V against 8.58 uA.
+
+Fix (third attempt): the runs next to the comparison point were moved to
+0.975 and 1.025 V, with 0.95 and 1.4 V kept. This is the version described
+above. It gives 1.11% (tt), 0.67% (ss_cold) and 0.05% (ff_hot). At ss_cold
+part of the agreement is a cancellation. The interpolated swing is 2.3%
+low, and the stage run at 0.975 V reads 5.16 uA where the oscillator run's
+pump delivers 4.56 uA (13% high). At the other curve points the stage runs
+read within -2.8 to +4.5% of the oscillator runs' pump current (0.95 to
+1.025 V at tt and ff_hot, 1.025 V at ss_cold), and at 1.4 V the model is
+within 1.8 to 4.8% of the transistors.
+
+8.2 Table and limits of the model
+---------------------------------
 
 The model leaves out the pump's junction capacitance on vout (only its
 extracted wiring, 171 fF, is counted), measures the detector's delay once
-on the 1 uA ramp, and drives the stage runs with sine clocks rather than the
-tank's waveform. ``make model`` writes its table of output voltage,
-start-up time, ripple and threshold spread against input (250 to 600 mV)
-and load (0 to 5 uA) to ``build/model/table.md`` and draws
-``doc/model_load.png``. Over 30 seeds at each corner's own temperature the
-detector's rising threshold spreads by 33.0 mV (tt), 31.4 mV (ss_cold) and
-35.3 mV (ff_hot) at 3 sigma. At 250 mV, ss_cold the oscillator stops with
-vout held at 1.0 V, so no pump error is given there.
+on the 1 uA ramp, and holds every curve above 1.4 V. Its stage runs use sine
+clocks. The tank's own waveform, replayed through the same 5 ohm, read 4%
+less than sine clocks of the same swing at 1.1 V, tt (hand runs of the pump
+chain). ``make model`` writes its table of output voltage, start-up time,
+ripple and threshold spread against input (250 to 600 mV) and load (0 to
+5 uA) to ``build/model/table.md`` and draws ``doc/model_load.png``.
+Over 30 seeds at each corner's own temperature the detector's rising
+threshold spreads by 33.0 mV (tt), 31.4 mV (ss_cold) and 35.3 mV (ff_hot)
+at 3 sigma (bench ``pgood``). At 300 mV, tt, 2 uA the table gives 1.603 V
+against 1.634 V from bench ``loaded``. The plot draws every output at which
+the model's pump carries a load, so at 300 mV its curve passes through the
+comparison run and the 1.4 V oscillator run. Below the current peak at
+1.4 V the clocks grow with vout, so there a constant load would not hold the
+output still.
+
+At the other inputs of ``make model`` the pump error at 1.0 V is 0.6 to 3.6%
+at 250 and 400 mV and 0.6% at 600 mV, ff_hot, but 66.0% (tt) and 72.2%
+(ss_cold) at 600 mV. There the stage runs read 49 to 71% above the
+oscillator runs' pump at 0.95 to 1.025 V (tt), and the comparison run's
+current still falls by 20% over its last 100 ns. The cause was not traced,
+and the table reads high near 1.0 V at 600 mV. At 250 mV, ss_cold the
+oscillator runs only at 1.4 V, so the model has no clocks at 1.0 V and
+gives no pump error there (the transistors give -0.12 uA).
 
 The planted fault ``tests/faults/pgood_r2_short.patch`` ends the detector's
 seventh r2 unit early, so r2 is seven units long. It moves the rising
 threshold to 1.249 to 1.272 V (row pg_threshold), and on a patched copy at
-tt the model's vth_v moves from 1.0085 to 1.2845 V and t_pump_ns from 89.2
-to 96.4 ns.
+tt the model's vth_v moves from 1.0085 to 1.2845 V and t_pump_ns from 76.2
+to 113.6 ns (bench ``model``, 300 mV).
 
 
 9. Test mode on the transistors

@@ -188,15 +188,20 @@ def plot(runs, points, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    top = max([40e-6] + [current * 1.2 for current, _, _ in points])
-    loads = [top * k / 200 for k in range(201)]
+    # Every output at which the pump carries the load is drawn, including
+    # the branch below the current peak, where the clocks grow with vout and
+    # a constant load would not hold still.
     figure, axis = pyplot.subplots(figsize=(6, 3.6))
     for vdd in PLOTTED:
         parameters = runs.get(("tt", vdd))
         if parameters is None:
             continue
-        outputs = [figures(parameters, I_load)["V_out"] for I_load in loads]
-        axis.plot([I * 1e6 for I in loads], outputs, label=f"model, {vdd * 1e3:.0f} mV", linewidth=1.2)
+        I_pump, I_internal = pump_current(parameters), internal_load(parameters)
+        low, high = parameters["V_low"], parameters["load_v"][-1]
+        branch = [(I_pump(V) - I_internal(V), V) for V in (low + (high - low) * k / 400 for k in range(401))]
+        branch = [(I, V) for I, V in branch if I >= 0]
+        axis.plot([I * 1e6 for I, _ in branch], [V for _, V in branch], label=f"model, {vdd * 1e3:.0f} mV",
+                  linewidth=1.2)
     for current, voltage, label in points:
         axis.plot(current * 1e6, voltage, "o", markersize=5, label=label)
     axis.set_xlabel("load (uA)")

@@ -385,6 +385,15 @@ def test_stage_reading_of_a_missing_or_garbled_run_fails(tmp_path):
         bench.stage_reading(tmp_path, "stage975")
 
 
+def test_curve_through_the_comparison_point_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "V_CURVE", (0.95, 1.0, 1.4))
+    with pytest.raises(bench.BenchError, match="leave out 1.0 V"):
+        bench.bench({"dir": tmp_path})
+    monkeypatch.setattr(bench, "V_CURVE", (0.95, 1.1))
+    with pytest.raises(bench.BenchError, match="must hold 1.4 V"):
+        bench.bench({"dir": tmp_path})
+
+
 def test_bench_without_its_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 1
@@ -419,7 +428,8 @@ def test_table_figures_from_the_lowest_running_output():
     # no clocks below 0.9 V, so no cold start, and the output stays above the dead band
     assert values["t_cold"] == math.inf
     assert math.isfinite(values["t_pump"]) and values["t_pump"] > 50e-9
-    assert values["V_out"] > 1.1
+    # held at 0.5 V clocks above 1.1 V, so open circuit at 0.3 + 6 x 0.8 x 0.5 V
+    assert values["V_out"] == pytest.approx(2.7, abs=1e-5)
 
 
 def test_table_reads_a_parameter_file(tmp_path):
