@@ -1182,7 +1182,8 @@ not a settled current.
 
 The figures below were printed by ``signoff sim`` of bench ``model`` at
 300 mV at each corner, with the oscillator and pump extracted. The run
-times are for one core, with the other cores of the machine busy.
+times were taken with other jobs on the remaining cores. Under a heavier load
+the same runs took 5 min 17 s, 4 min 35 s and 4 min 52 s.
 
 .. list-table::
    :header-rows: 1
@@ -1239,10 +1240,10 @@ times are for one core, with the other cores of the machine busy.
      - 1.0085 V
      - 1.0317 V
      - 0.9625 V
-   * - Bench run time
-     - 5 min 17 s
-     - 4 min 35 s
-     - 4 min 52 s
+   * - Bench run time, one core
+     - 4 min 18 s
+     - 4 min 7 s
+     - 3 min 39 s
 
 At the cold DC point the tank decays at about R_s / 2L, the spirals' own
 loss, so the oscillator never starts and the model's cold start is
@@ -1318,8 +1319,10 @@ At the other inputs of ``make model`` the pump error at 1.0 V is 0.6 to 3.6%
 at 250 and 400 mV and 0.6% at 600 mV, ff_hot, but 66.0% (tt) and 72.2%
 (ss_cold) at 600 mV. There the stage runs read 49 to 71% above the
 oscillator runs' pump at 0.95 to 1.025 V (tt), and the comparison run's
-current still falls by 20% over its last 100 ns. The cause was not traced,
-and the table reads high near 1.0 V at 600 mV. At 250 mV, ss_cold the
+current is still falling (134 uA in the first and 108 uA in the second of
+its last two 50 ns windows, tt). The cause was not traced, so at 600 mV, tt
+and ss_cold, the model's current and start-up times near 1.0 V are
+optimistic. At 250 mV, ss_cold the
 oscillator runs only at 1.4 V, so the model has no clocks at 1.0 V and
 gives no pump error there (the transistors give -0.12 uA).
 
