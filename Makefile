@@ -50,7 +50,8 @@ crossings: setup layout
 	done; done
 
 # model table at every corner and input, and the load plot, outside CI.
-# Each model run uses two cores of its own, so signoff runs one at a time.
+# The model bench runs its decks one after another, so signoff runs one
+# input at a time.
 MODEL_CORNERS := tt:27 ss_cold:0 ff_hot:70
 model: setup layout
 	@mkdir -p build/model
