@@ -288,9 +288,9 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 141% at ff_hot to 717% at ss_cold; 1.1 to 22% at 1.4 V (model
-       against extracted)
-     - open
+     - 4.04% at ss_cold, 1.20% at tt, 0.60% at ff_hot; 1.8 to 4.2% at
+       1.4 V (model against extracted)
+     - met
    * - ctrl_bench
      - ctrl_sim, Icarus
      - 0 failures
@@ -403,8 +403,9 @@ limits of the rising threshold.
 
 The model's output against load at tt is plotted below, with the
 transistor points at 300 mV (``make model``, drawn by ``model/table.py``).
-The model holds the clock swing of a run at 1.4 V, so it reads high at low
-output and heavy load (design notes, section 8).
+The model's clock swing and stage conductance follow vout between
+oscillator and stage runs at 0.95, 0.975, 1.025 and 1.4 V, and below 0.95 V
+it has no clocks (design notes, section 8).
 
 .. image:: model_load.png
 

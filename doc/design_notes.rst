@@ -1487,9 +1487,9 @@ therefore the current of a 150 ns run from the benches' starting levels,
 not a settled current.
 
 The figures below were printed by ``signoff sim`` of bench ``model`` at
-300 mV at each corner, with the oscillator and pump extracted. The run
-times were taken with other jobs on the remaining cores. Under a heavier load
-the same runs took 5 min 17 s, 4 min 35 s and 4 min 52 s.
+300 mV at each corner, with the oscillator and pump extracted and the gate
+bias of section 4.32. The attempts of section 8.1 ran on the earlier gate
+bias, whose figures they quote.
 
 .. list-table::
    :header-rows: 1
@@ -1499,67 +1499,63 @@ the same runs took 5 min 17 s, 4 min 35 s and 4 min 52 s.
      - ss_cold
      - ff_hot
    * - osc_growth_per_us at the cold DC point
-     - -633.5
-     - -634.3
-     - -635.6
+     - -634.8
+     - -634.7
+     - -639.1
    * - t_cold_ns
      - inf
      - inf
      - inf
    * - t_pump_ns, from the lowest output at which the oscillator runs
-     - 76.2 (from 0.95 V)
-     - 118.0 (from 0.975 V)
-     - 53.0 (from 0.95 V)
+     - 66.0 (from 0.95 V)
+     - 86.8 (from 0.95 V)
+     - 50.9 (from 0.95 V)
    * - t_en_ns (en to 90% through the strap)
-     - 366.3
-     - 171.2
-     - 263.9
+     - 349.3
+     - 134.3
+     - 245.4
    * - Clock swing at 0.95, 0.975, 1.025 and 1.4 V
-     - 0.378, 0.398, 0.427, 0.537 V
-     - none, 0.339, 0.404, 0.537 V
-     - 0.410, 0.422, 0.441, 0.521 V
+     - 0.436, 0.446, 0.464, 0.544 V
+     - 0.442, 0.452, 0.471, 0.551 V
+     - 0.435, 0.443, 0.459, 0.522 V
    * - Clock swing at 1.0 V, model and transistors
-     - 0.413 and 0.414 V
-     - 0.371 and 0.380 V
-     - 0.431 and 0.432 V
+     - 0.455 and 0.456 V
+     - 0.462 and 0.462 V
+     - 0.451 and 0.452 V
    * - Stage conductance G at 1.0 V
-     - 242 uS
-     - 95.5 uS
-     - 407 uS
+     - 280 uS
+     - 156 uS
+     - 421 uS
    * - Coupling ratio a
-     - 0.495
-     - 0.561
+     - 0.490
+     - 0.560
      - 0.441
    * - Pump current at 1.0 V, model and transistors
-     - 20.83 and 20.60 uA
-     - 8.63 and 8.58 uA
-     - 29.08 and 29.09 uA
+     - 29.23 and 29.58 uA
+     - 21.84 and 22.76 uA
+     - 33.54 and 33.34 uA
    * - pump_error_pct at 1.0 V
-     - 1.11
-     - 0.67
-     - 0.05
+     - 1.20
+     - 4.04
+     - 0.60
    * - Pump error at 1.4 V
-     - 3.2%
-     - 4.8%
+     - 2.1%
+     - 4.2%
      - 1.8%
    * - Rising threshold vth_v
      - 1.0085 V
      - 1.0317 V
      - 0.9625 V
-   * - Bench run time, one core
-     - 4 min 18 s
-     - 4 min 7 s
-     - 3 min 39 s
 
 At the cold DC point the tank decays at about R_s / 2L, the spirals' own
 loss, so the oscillator never starts and the model's cold start is
 unbounded at every corner and input (rows cold_start_model, printed as
-inf). Below 0.95 V (0.975 V at ss_cold) the model has no clocks either,
-because on the transistors the oscillator does not run there once vout is
-that low (its clocks were still at 0.8 V at tt and at 0.95 V at ss_cold).
-From the lowest output at which it runs, the pump reaches power-good in 53
-to 118 ns with 1 uA of load, and en alone takes 171 to 366 ns to rise
-through the strap.
+inf). Below 0.95 V, the lowest output of its oscillator runs, the model
+has no clocks either (on the earlier gate bias the clocks were still at
+0.8 V at tt and at 0.95 V at ss_cold). From 0.95 V the pump reaches
+power-good in 51 to 87 ns with 1 uA of load, and en alone takes 134 to
+349 ns to rise through the strap. Each bench run took 3.5 to 5.5 minutes
+on one core.
 
 8.1 Pump current at 1.0 V
 -------------------------

@@ -48,7 +48,7 @@ The table below gives each row of the specification with the figure that `signof
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
 | cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 89 to 119 ns from a running oscillator | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 141% (ff_hot) to 717% (ss_cold) | open |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.04% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
