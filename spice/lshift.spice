@@ -29,7 +29,9 @@ xc1    na   vddio  sky130_fd_pr__cap_mim_m3_1  w=4 l=4
 * ---------------------------------------------------------------------------
 * Output
 * ---------------------------------------------------------------------------
-xm6    pg_t na   vddio vddio  sky130_fd_pr__pfet_01v8  w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At L 0.15 the off pull-up leaked 28 nA into xm7 (ff, 70 C, 1.95 V).
+* L 0.5 cuts that under 0.3 nA and still rises in 1.4 to 3.2 ns.
+xm6    pg_t na   vddio vddio  sky130_fd_pr__pfet_01v8  w=1 l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7    pg_t na   vss   vss    sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * While vddio rises below the nfet threshold, pg_t sees only xm6's junction
