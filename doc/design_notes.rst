@@ -1258,6 +1258,159 @@ records the stop time at every corner and stands in ``signoff/pending``.
 A pull-up that follows the sense device's own device type, or a stop path
 that does not go through hold, would be the next design.
 
+4.34 Tester supply current with vout at 0 V
+-------------------------------------------
+
+Cause: in the second run of ``modes`` (vout from 0 V, vddio on from 2 ns,
+en pulled low at 2 ns) the mean vddio current from 200 to 300 ns was
+43.3 nA at tt (``signoff sim``, 300 mV, oscillator and pump extracted),
+against 10 nA (row vddio_cold_current). A hand copy of that run gave the
+same 43.3 nA at tt, and 32.4 nA (ss_cold), 107.8 nA (ff_hot) and 62.8 nA
+(ff, 0 C). Two causes add up. The shifter's output pull-up leaked at
+ff, 70 C, and the test path draws a charge from vddio when test falls,
+which it does at 220 ns in that run, inside the window.
+
+The hand copy is the deck that ``signoff sim`` generated for ``modes`` at
+tt, cut to its second run, with the corner's model files, and with the
+shifter's and the test path's vddio fed through separate 0 V sources.
+vout lies at -34 to -56 mV during the window, because the 1 uA load pulls
+it below ground. The shares before and after the fix below are listed in
+the following table, in nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the mean, 200 to 300 ns
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, 0 C
+   * - Shifter, before
+     - 0.33
+     - 0.008
+     - 28.0
+     - 0.95
+   * - Shifter, after
+     - 0.012
+     - 0.007
+     - 0.31
+     - 0.021
+   * - Test path
+     - 43.0
+     - 32.4
+     - 79.8
+     - 61.9
+   * - Test path, 250 to 300 ns only
+     - 0.0018
+     - 0.0016
+     - 0.0081
+     - 0.0020
+   * - Whole run with test held low, after
+     - 0.015
+     - 0.008
+     - 0.32
+     - not run
+
+The shifter's share was the output pull-up xm6 (pfet_01v8 1 / 0.15 um,
+gate at vddio), whose drain-induced leakage of 27.7 nA at ff, 70 C, 1.95 V
+flowed through xm7 to vss (operating point of the shifter alone, vout
+-50 mV, pg 2 mV). The lvt pull-down xm1 on na carried 0.28 nA there, and
+no other path of the shifter more than 0.01 nA.
+
+The test path's share is almost all the recharge of testn after test
+falls. From 219 to 250 ns it draws 139 nA at tt, a charge of 4.3 fC, into
+testn's node, xm2's gate, the channel of the inverter's pfet and the
+crossing current. Outside that edge the test path takes 1.6 to 8.1 pA
+from vddio. The test pin's pull-down takes its current from the test
+driver, and the pad is reached only through the pass gate in the vout
+domain, so neither loads vddio.
+
+Fix: the shifter's output pull-up is L 0.5 um. A hand run of the shifter
+alone (vout 1.0 V, vddio at the corner's vtest, 10 fF on pg_t, pg edges of
+1 ns) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shifter alone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pg_t rise delay, L 0.15 / 0.5 um
+     - 1.17 / 1.98 ns
+     - 1.71 / 3.17 ns
+     - 0.85 / 1.39 ns
+   * - pg_t fall delay, L 0.15 / 0.5 um
+     - 3.31 / 3.41 ns
+     - 6.32 / 6.50 ns
+     - 2.12 / 2.15 ns
+   * - vddio current with pg low, L 0.15 / 0.5 um
+     - 0.33 / 0.010 nA
+     - 0.007 / 0.005 nA
+     - 28.0 / 0.27 nA
+
+In the operating point above, L 0.35 and 0.5 um both leave 0.29 nA at
+ff_hot, and L 0.5 um is used for margin at a small cost in delay. With
+the change, ``modes`` (``signoff sim``, 300 mV, oscillator and pump
+extracted) gives iio_cold_na of 43.0 nA (tt),
+32.4 nA (ss_cold) and 80.1 nA (ff_hot), pgt_cold_v of 4.6 mV (tt),
+8.1 mV (ss_cold) and 3.6 mV (ff_hot), and pgt_powerup_v of 17.6 mV
+(tt), 16.5 mV (ss_cold) and 18.8 mV (ff_hot). ``testpath``
+(``signoff sim`` at the three corners) gives divider_current of 0.361 uA,
+testpath_ioff of 5.2 nA (both ff_hot) and divider_error of 0.29%
+(ss_cold), as before. With the planted fault of a switch gated from testn
+applied to a copy, it gives testpath_ioff of 325 nA (tt), 299 nA
+(ss_cold) and 361 nA (ff_hot).
+
+The row is still missed, because 10 nA over 100 ns allows 1 fC, and any
+inverter in the vddio domain that test switches inside the window takes
+more. Three attempts on the test path alone are listed below (hand runs,
+vout -50 mV, vddio and test as in ``modes``, mean vddio current from 200
+to 300 ns in nA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test path
+     - tt
+     - ss_cold
+     - ff_hot
+   * - As built
+     - 43.0
+     - 32.4
+     - 79.8
+   * - 1. xm2 0.42 / 0.15 um in place of 1 / 0.15 um
+     - 30.5
+     - 21.4
+     - 67.5
+   * - 2. As 1, with a pfet 0.42 / 8 um, gate at vss, in series with the
+       inverter's pull-up to limit the crossing current
+     - 29.5
+     - 21.3
+     - 53.3
+   * - Inverter of 0.42 / 0.15 um alone, xm2 removed (lower bound)
+     - 21.7
+     - 13.4
+     - 59.2
+   * - 3. Inverter's pfet supplied from vout, no device on vddio
+     - 0
+     - 0
+     - 0
+
+The third attempt meets the row, and ``testpath`` on a copy
+(``signoff sim`` at the three corners) gave
+divider_current of 0.363 uA, divider_error of 0.29% and testpath_ioff of
+5.2 nA at worst. testn is then itself a signal of the vout domain, high
+whenever test is low, so a top switch gated from testn is a valid design,
+and the planted fault gave testpath_ioff of 0.050 nA (tt), 0.008 nA
+(ss_cold) and 5.2 nA (ff_hot) and was no longer caught. It is not in the
+macro.
+
+The test path is unchanged, and the row stands in ``signoff/pending``.
+With test held low through the second run of ``modes`` the whole circuit
+draws 0.32 nA at worst (table above), so what remains is the charge of
+leaving test mode with vout at 0 V, not a current between the domains.
+
 5. Layout
 =========
 
