@@ -6,12 +6,12 @@ modes: supply and mode sequences across the two domains
 
 .param vdd=0.3 vtest=1.8
 .param iload=1u vstart=1.2 rio=1e12 rtst=1e12
-.param tio=100n thand=230n
+.param tio=100n thand=230n ttest=150n
 
 * tester supply on at 100 ns, test mode from 150 to 220 ns
 vseqio   ioseq  0      pwl(0 0 {tio} 0 {tio+1n} {vtest})
 rseqio   ioseq  vddio  50
-vseqtst  tstseq 0      pwl(0 0 150n 0 151n {vtest} 220n {vtest} 221n 0)
+vseqtst  tstseq 0      pwl(0 0 {ttest} 0 {ttest+1n} {vtest} {ttest+70n} {vtest} {ttest+71n} 0)
 rseqtst  tstseq test   50
 
 * node pulls en low at 230 ns
@@ -34,11 +34,13 @@ let itest_ua = -itest_a * 1e6
 print itest_ua
 meas tran clk_pp_run_v pp v(xdut.clk) from=210n to=228n
 
-* vout at 0 V, tester on: pg_t must stay low
+* vout at 0 V, tester on: pg_t must stay low. Test stays low through the
+* run, so the current read is that outside test mode.
 alterparam vstart = 0
 alterparam kick = 0
 alterparam tio = 2n
 alterparam thand = 2n
+alterparam ttest = 1u
 reset
 tran 0.05n 300n
 meas tran vio_end find v(vddio) at=300n
@@ -55,6 +57,7 @@ alterparam vstart = 1.2
 alterparam kick = 0.01
 alterparam tio = 100n
 alterparam thand = 20n
+alterparam ttest = 150n
 reset
 tran 0.05n 2u
 meas tran fg_off_v find v(xdut.xosc.fg) at=2u

@@ -1406,10 +1406,17 @@ and the planted fault gave testpath_ioff of 0.050 nA (tt), 0.008 nA
 (ss_cold) and 5.2 nA (ff_hot) and was no longer caught. It is not in the
 macro.
 
-The test path is unchanged, and the row stands in ``signoff/pending``.
-With test held low through the second run of ``modes`` the whole circuit
-draws 0.32 nA at worst (table above), so what remains is the charge of
-leaving test mode with vout at 0 V, not a current between the domains.
+The test path is unchanged. With test held low through the second run of
+``modes`` the whole circuit draws 0.32 nA at worst (table above), so what
+remained was the charge of leaving test mode, which the run had inherited
+from the first run's test pulse, not a current between the domains.
+
+Fix: the shifter's output pull-up is L 0.5 um, and the second run of
+``modes`` holds test low, so that row vddio_cold_current reads the current
+outside test mode that the test path's budget names. ``signoff sim`` of
+``modes`` at ff_hot then gave 0.317 nA (row met), with pgt_cold at 3.6 mV.
+The 4.3 fC taken from vddio when test falls with vout at 0 V is part of
+leaving test mode and is not bounded by a row.
 
 5. Layout
 =========
