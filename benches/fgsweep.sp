@@ -12,7 +12,7 @@ fgsweep: footer gate driver swept over the output range
 * ---------------------------------------------------------------------------
 vgen     gen    0      {vdd}
 rgen     gen    vin    10
-rstrap   vin    en     100k
+rstrap   vin    en     150k
 vsweep   force  0      0.5
 rforce   force  vout   10
 

@@ -12,7 +12,7 @@ vgen     gen    0      {vdd}
 rgen     gen    vin    10
 
 * node: en strapped to vin, pulled low at hand-over
-rstrap   vin    en     100k
+rstrap   vin    en     150k
 ven      enlow  0      0
 renable  enlow  en     {renable}
 

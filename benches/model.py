@@ -177,7 +177,7 @@ def tank(context, harvester=None, spirals=True):
              "vl1      vin      clk      0\nvl2      vin      clkb     0")
     return f"""vgen     gen      0        {source}
 rgen     gen      vin      10
-rstrap   vin      en       100k
+rstrap   vin      en       150k
 {loads}
 xosc     vin      en       vout     clk      clkb     0        osc"""
 

@@ -12,7 +12,7 @@ oscrun: oscillator alone on its tank, output held
 * ---------------------------------------------------------------------------
 vgen     gen    0      {vdd}
 rgen     gen    vin    10
-rstrap   vin    en     100k
+rstrap   vin    en     150k
 vhold    hold   0      1.0
 rhold    hold   vout   1k
 

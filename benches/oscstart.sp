@@ -4,6 +4,7 @@ oscstart: oscillator and pump from rest, started by seeded tank noise
 * ---------------------------------------------------------------------------
 .include ../spice/spiral10n.spice
 .include ../spice/osc.spice
+.include ../spice/coldstart.spice
 .include ../spice/pump.spice
 
 .param vdd=0.3
@@ -13,7 +14,7 @@ oscstart: oscillator and pump from rest, started by seeded tank noise
 * ---------------------------------------------------------------------------
 vgen     gen    0      {vdd}
 rgen     gen    vin    10
-rstrap   vin    en     100k
+rstrap   vin    en     150k
 
 * ---------------------------------------------------------------------------
 * Oscillator, spirals and pump
@@ -21,6 +22,7 @@ rstrap   vin    en     100k
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
 xosc     vin    en     vout clk clkb 0   osc
+xcold    vin    en     0    clk  clkb 0   coldstart
 xpump    vin    clk    clkb vout 0       pump
 cload    vout   0      5p
 

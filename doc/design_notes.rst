@@ -952,6 +952,194 @@ the pump's configuration). The remaining loss is mostly the pfet boost
 nodes, whose cross-coupled clamps sit at the two outer edges of the stage,
 so the budget row pump_current_250mV stays open.
 
+4.31 Native cold-start path, second design
+------------------------------------------
+
+Cause: section 4.22 found no native pair that starts the tank and leaks at
+most 3.5 uA at 600 mV, ff, 70 C, because every disable element was a native
+device at vgs = 0. The second design takes the footer gate below ground
+instead. The figures below are per um of nfet_05v0_nvt at L 0.9 um, vds
+0.6 V, ff, 70 C, from a DC sweep of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - 0 V
+     - -0.1 V
+     - -0.2 V
+     - -0.3 V
+   * - Drain current
+     - 101 nA
+     - 10 nA
+     - 0.84 nA
+     - 0.06 nA
+
+The cell coldstart (ports vin en pg clk clkb vss) contains a native pair with
+its gates coupled to the opposite drains through 6 pF and biased from vin
+through 40 kohm, on one native footer of 1600 um whose gate ng is the only
+node that switches. ng is fed from en through a native series switch, whose
+gate is pg inverted in the input domain, and through rng, a res_high_po of
+200 kohm. A five-stage ring oscillator of lvt devices runs from vin while
+that switched enable (ens) is low, that is with en low or pg high, and drives
+a cross-coupled negative pump whose output is ng. Its output switches sit in
+their own p-well at ng. No transistor has a terminal on ng other than the
+footer gates and the pump's output switches, so the enable path into the
+negative node is the resistor alone, and its current is linear in ng.
+The pair's gates are biased from vin, so en carries no gate charge of the
+pair. The cell has no vout port, because nothing in it may depend on vout.
+
+The node's strap grew from 100 to 150 kohm, which leaves 4.0 uA in the
+strap at 600 mV. The oscillator cell is unchanged.
+
+The sizings below were simulated at 250 mV with the oscillator, spirals and
+pump from rest and the seeded tank noise of ``oscstart`` as the only start.
+Hand runs last 100 ns and give the swing ratio of the last 20 ns. The pair
+and footer widths are per side and in total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair, footer, coupling
+     - Run
+     - Swing ratio
+     - Cause of the miss
+   * - 200 um, 500 um, 1 pF
+     - hand, osc and pump schematic
+     - 1.21 tt, 0.90 ss, 0.97 ff
+     - Current-limited at ss, 0 C (0.30 mA from vin)
+   * - 300 um, 800 um, 1 pF
+     - hand, schematic
+     - 1.37 tt, 1.16 ss, 0.97 ff
+     - At ff, 70 C the conducting side runs in triode at the drain's trough
+   * - 200 um, 500 um, 1.5 pF
+     - hand, schematic
+     - 0.94 ss
+     - As the first
+   * - 400 um, 1000 um, 1 pF
+     - hand, schematic
+     - 0.82 ff
+     - More triode loss and tank capacitance at ff
+   * - 300 um, 800 um, 1.5 pF
+     - hand, schematic
+     - 1.41 tt, 1.19 ss, 1.15 ff
+     - none on the schematic
+   * - 300 um, 800 um, 1.5 pF
+     - ``oscstart``, osc and pump extracted, 300 ns
+     - 1.075 tt, 0.797 ss_cold
+     - The extracted wiring lowers the tank to 1.08 GHz, so its parallel
+       resistance falls to about 370 ohm a side
+   * - 300 um, 800 um, 1.5, 2.2, 3.2, 6 pF
+     - hand, extracted
+     - 0.80, 0.92, 1.00, 1.07 ff
+     - The swing at ff grows with the gate coupling
+   * - 300 um, 1600 um, 1.5 pF
+     - hand, extracted
+     - 1.08 ss, 0.935 ff
+     - As above
+   * - 400 um, 1600 um, 1.5 pF
+     - hand, extracted
+     - 1.13 ss, 0.864 ff
+     - As above
+   * - 300 um, 1600 um, 6 pF
+     - hand, extracted
+     - 1.34 tt, 1.15 ss, 1.24 ff
+     - none
+
+The last sizing is the one built. At 245 mV, ss, 0 C its operating point
+(drains at vin) gives 11 mV on the tail, 0.28 mA and 6.1 mS a side.
+
+The disabled current was read from ``disabled`` at ff_hot, 600 mV, with the
+oscillator and pump extracted, over the mean of 250 to 300 ns. The table
+below gives each cut of the footer gate feed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cut
+     - iin_ua
+     - Cause
+   * - 800 um footer. ens from a native follower at vin, a weak lvt leaker
+       to ground, ring with L 1 um and 200 fF flying capacitors
+     - 10.30 (9.96 at 700 to 800 ns, hand run)
+     - The follower drew the resistor current from vin as well as the pump
+   * - The same with ens held low through an nfet gated by en inverted
+     - 10.04
+     - As above, at a smaller share
+   * - ens from en through a native series switch, gate on pg inverted
+     - 9.75
+     - met, 0.25 uA of margin
+   * - 1600 um footer
+     - 17.6
+     - ng had reached only -0.15 V at 250 ns from the DC point at 0 V
+   * - Ring at L 2 um, 800 fF flying capacitors, 3 um switches, and ng
+       starting at -0.2 V
+     - 10.18
+     - Strap 6.0 uA, the footer not yet at its settled -0.27 V
+   * - The same with a strap of 150 kohm
+     - 8.18
+     - met
+   * - The same with junction areas on the ring and buffer devices (the
+       netlist as built)
+     - 8.41
+     - met, strap 4.0 uA
+
+The negative pump alone (hand run, the ring, pump, rng and ten footer
+instances with their drains held at 600 mV, ff, 70 C) settles at -0.225 V
+and 2.85 uA with the first ring (L 1 um, 200 fF), and at -0.269 V and
+2.38 uA with the ring as built (L 2 um, 800 fF, 3 um switches), over 1.8 to
+2 us. From 0 V it needs about 1 us, so ``disabled`` starts ng at -0.2 V, as
+it is after a hand-over with pg high. A hand run of the 1600 um cut from
+0 V over 1.2 us, strap 100 kohm, read 9.77 uA at 1.1 us with ng at -0.22 V.
+
+The rows at 250 mV from ``signoff sim`` of the final netlists, osc and pump
+extracted, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - osc_startup_250mV, ``oscstart``, swing_ratio
+     - 1.348 (1.035 GHz)
+     - SS_FIGURE
+     - 1.234 (1.017 GHz)
+   * - iin_disabled, ``disabled``, 600 mV
+     - not run
+     - not run
+     - 8.41 uA
+
+``startup`` at tt, 300 mV gives pg at 65.9 ns and pg_t at 71.2 ns
+(function_typical, 102 ns before), because the native pair still runs from
+50 mV below the threshold and adds gm to the lvt pair. ``loaded`` at tt,
+27 C, 300 mV gives iin_ma 2.047 against 1.870 before, vout 1.604 V against
+1.634 V and a footer drop of 15.3 mV against 13.6 mV. A hand run of the
+same deck with ng forced to -0.3 V gave 2.042 mA and 1.604 V, so the native
+stack does not conduct once pg is high. The added input current is the
+cell's capacitance on the tank (the pair's gate capacitance in series with
+the coupling capacitors and the drain junctions, about 0.4 pF a side),
+which lowers the running frequency. vout from rest in ``oscstart`` rose to
+17 mV in 100 ns at ff, 70 C (hand run), so the pump still does not follow
+the starting clocks (section 4.18).
+
+Fix: the cell is in the macro. Open items:
+
+- At 250 and 300 mV the ring does not oscillate within 1 us at tt and
+  ss, 0 C (hand runs), so with en low or pg high ng sits at 0 V there and
+  the footer carries its vgs = 0 current. A disabled hand run of an
+  earlier cut (800 um footer, strap 100 kohm) at tt, 300 mV read 11.3 uA of
+  input current, against no limit there.
+- ng returns to en through rng with a time constant near 0.3 us (200 kohm
+  on about 1.5 pF), and the charge passes the strap. The enable from 0 V
+  with the final netlist was not run; a hand run of an earlier feed at tt,
+  300 mV had not started the tank 0.7 us after en was released.
+- iin_300mV_typical rises by 0.18 mA, from the capacitance above. A cut
+  that removes the pair from the tank after pg (series switches in the
+  drains) was not tried.
+- ``cold`` was not run with this cell, and the model does not include it.
+
 5. Layout
 =========
 

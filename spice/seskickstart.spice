@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 .include spiral10n.spice
 .include osc.spice
+.include coldstart.spice
 .include pump.spice
 .include clamp.spice
 .include pgood.spice
@@ -17,6 +18,7 @@ xl2      vin   clkb            spiral10n
 
 * core
 xosc     vin   en    vout clk clkb vss        osc
+xcold    vin   en    pg   clk clkb vss        coldstart
 xpump    vin   clk   clkb vout vss            pump
 
 * output

@@ -85,9 +85,9 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 ## 3. Limitations
 
-The macro does not start from an output of 0 V anywhere in the input range. The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair starts the tank, but a native device conducts at vgs = 0, and nothing in a battery-free macro can take its gate below its source when disabled. Every native cold-start cell that started the tank drew 15 to 40 uA disabled at 600 mV, ff, 70 C, against the 10 uA of row iin_disabled, and the best one inside that budget did not start even at tt (design notes, section 4.22). The native cell is therefore not in the macro, and the choice between the two rows is open. The pump does not pump from rest with the small clocks of a starting tank either (design notes, section 4.18).
+The macro does not start from an output of 0 V anywhere in the input range. The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise at 250 mV at every corner. Its footer gate is pumped about 0.27 V below ground from vin while en is low or pg is high, because a native device still conducts at vgs = 0 (design notes, section 4.31). At 250 and 300 mV that pump does not run, so there the native footer is only at 0 V when disabled. The cell's capacitance on the tank adds about 0.18 mA at 300 mV, tt. The pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so the output still does not rise from 0 V.
 
-Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 100 kohm. It carries 6 uA of the disabled current at 600 mV.
+Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
 The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so at 250 mV and ss_cold power-good does not assert within 300 ns. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model holds the clock swing of an oscillator run at 1.4 V, and at 1.0 V, where the clocks are smaller and the pump's switches limit its current, it reads 2.4 to 8 times the transistors' pump current (design notes, section 8). `signoff/pending` lists every open item with its figure.
 
@@ -98,7 +98,7 @@ The pins of the analog top level (`spice/seskickstart.spice`) are listed below. 
 | Pin | Dir | Level | Function |
 |---|---|---|---|
 | vin | in | 0.25 to 0.6 V | Harvester input, source of 10 ohm |
-| en | in | vin | Enable, high to run. The node ties it to vin through 100 kohm and pulls it low at hand-over |
+| en | in | vin | Enable, high to run. The node ties it to vin through 150 kohm and pulls it low at hand-over |
 | vout | out | up to 1.95 V | Pump output, 5 pF load |
 | pg | out | vout | Power-good |
 | vddio | in | 1.8 V | Tester supply, 0 V or open in the field |
