@@ -1092,8 +1092,9 @@ and 2.85 uA with the first ring (L 1 um, 200 fF), and at -0.269 V and
 it is after a hand-over with pg high. A hand run of the 1600 um cut from
 0 V over 1.2 us, strap 100 kohm, read 9.77 uA at 1.1 us with ng at -0.22 V.
 
-The rows at 250 mV from ``signoff sim`` of the final netlists, osc and pump
-extracted, are listed below.
+The rows from ``signoff sim``, osc and pump extracted, are listed below.
+The junction areas of the ring and buffer devices were added after the three
+``oscstart`` runs, which keep the ring stopped.
 
 .. list-table::
    :header-rows: 1
@@ -1104,7 +1105,7 @@ extracted, are listed below.
      - ff_hot
    * - osc_startup_250mV, ``oscstart``, swing_ratio
      - 1.348 (1.035 GHz)
-     - SS_FIGURE
+     - 1.169 (1.062 GHz)
      - 1.234 (1.017 GHz)
    * - iin_disabled, ``disabled``, 600 mV
      - not run
