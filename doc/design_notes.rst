@@ -1112,6 +1112,9 @@ The junction areas of the ring and buffer devices were added after the three
      - not run
      - 8.41 uA
 
+At 200 mV, tt, ``oscstart`` gives a swing ratio of 0.979 at 1.062 GHz, so
+the stretch row osc_start_200mV stays missed.
+
 ``startup`` at tt, 300 mV gives pg at 65.9 ns and pg_t at 71.2 ns
 (function_typical, 102 ns before), because the native pair still runs from
 50 mV below the threshold and adds gm to the lvt pair. ``loaded`` at tt,
