@@ -23,11 +23,15 @@ cross-coupled charge pump on cap_mim_m3_1 directly. A two-junction clamp
 limits the output, a self-biased detector asserts power-good, a level
 shifter carries power-good into a 1.8 V tester domain, and a switched
 res_high_po divider shows a quarter of the output at a pad in test mode.
-The test controller kick_test counts tester clocks from the start of a
+A native nfet_05v0_nvt pair shares the tank and starts it from noise at
+250 mV. Its footer gate is pumped below ground from vin while the macro is
+disabled or power-good is high, because a native device conducts at
+vgs = 0. The test controller kick_test counts tester clocks from the start of a
 measurement to power-good and checks the count against a programmed window.
 
-The macro runs from 250 mV once its output is up. It does not start from an
-output of 0 V (section 8).
+The macro runs from 250 mV once its output is up. The tank starts from
+noise, but the pump does not pump from rest, so the macro does not start
+from an output of 0 V (section 8).
 
 2. Block diagram
 ================
@@ -40,9 +44,10 @@ output of 0 V (section 8).
      en ---|------------------+     +--+--+--+    |
            |                  |     |  pump  |    |
            |   +--------------+-+   | 6 stage|    |
-           +---| osc  pair      |   +---+----+    |
+           +---| osc  lvt pair  |   +---+----+    |
                |      footers   |       |         |
                |      p-well=en |<---- vout ---+--+---+-------+-----> node
+               | coldstart nvt  |<-- pg |      |      |       |
                +----------------+       |      |      |       |
                                       clamp  pgood  testpath  lshift
                                                |      |       |
@@ -76,7 +81,7 @@ The analog pins of the macro are listed below.
    * - en
      - in
      - vin
-     - Enable, high to run. Tied to vin by the node through 100 kohm and
+     - Enable, high to run. Tied to vin by the node through 150 kohm and
        pulled low at hand-over. Supplies the p-well.
    * - vout
      - out
@@ -173,7 +178,7 @@ says otherwise.
      - 5 pF, 0 to 2 uA
      -
    * - Strap from vin to en
-     - 100 kohm
+     - 150 kohm
      - Part of the node
    * - Tester supply vddio
      - 1.6 to 1.95 V, or 0 V
@@ -578,13 +583,14 @@ The macro does not start from an output of 0 V anywhere in its input range.
 The lvt pair can't start from noise at its own input, because a
 cross-coupled pair on this tank starts only when its fT exceeds about
 200 MHz x C / Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body
-at 300 mV. A native nfet_05v0_nvt pair starts the tank, but it conducts at
-vgs = 0, and every native cold-start cell that started the tank drew 15 to
-40 uA disabled at 600 mV, ff, 70 C, against the 10 uA of the specification.
-The native cell is therefore not in the macro (design notes, section 4.22).
-The pump does not pump from rest with the small clocks of a starting tank
-either (section 4.18). The whole-circuit rows therefore start near their
-operating point, as the specification allows.
+at 300 mV. The native pair of cell coldstart starts the tank from noise at
+250 mV at every corner (row osc_startup_250mV), but the pump does not pump
+from rest with the small clocks of a starting tank (design notes, sections
+4.18 and 4.30), so the output stays near 0 V. The whole-circuit rows
+therefore start near their operating point, as the specification allows.
+The ring that pumps the native footer gate below ground does not oscillate
+at 250 and 300 mV, so there the native stack is not cut while disabled or
+after power-good (section 4.31).
 
 The other open figures are listed below with their causes.
 
@@ -594,18 +600,23 @@ The other open figures are listed below with their causes.
 
    * - Figure
      - Cause
-   * - Power-good at 250 mV, ss_cold
-     - The drawn pump loses about 40% of its schematic current to wiring
-       (design notes, section 4.29).
    * - Input current at 300 mV, tt
-     - The boosted pump lifts vout to about 1.65 V, where the clamp takes
-       the surplus (sections 4.14 and 4.20).
+     - The boosted pump lifts vout to about 1.6 V, where the clamp takes
+       the surplus, and the native pair loads the tank (sections 4.14,
+       4.20 and 4.31).
+   * - Pump current into 1.12 V at 250 mV, ss_cold (pump alone)
+     - 4.57 uA on the extracted pump against a budget of 6 uA. Power-good
+       at 250 mV is met without it (sections 4.29 and 4.32).
    * - Pump junction forward bias at 600 mV, ss_cold
      - 831 mV on the extracted pump, against 400 mV (section 4.21).
    * - Clamp current at 1.40 V, 70 C
      - 5.7 to 8.6 uA against a budget of 5 uA (sections 4.17 and 4.19).
    * - Stop after en falls
-     - 1.58 us at tt, and not within 2 us at ff, 0 C (sections 4.25 and 6).
+     - 1.51 us at tt, and not within 2 us at ss_cold and at ff, 0 C
+       (sections 4.25, 4.33 and 6).
+   * - Pump current into 1.40 V at 300 mV, ss, 70 C
+     - 17.6 uA on the extracted pump against a budget of 25 uA (sections
+       4.15 and 4.29).
 
 Every open item stands in ``signoff/pending`` with its figure.
 

@@ -2,7 +2,7 @@
 
 seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit. A test controller, kick_test, counts tester clocks from enable to power-good in the 1.8 V domain, and a Python model gives output voltage, start-up time, ripple and threshold spread from block runs of the transistors. The datasheet is `doc/datasheet.rst`.
 
-The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. The macro runs from an output near its operating point. It does not start from 0 V within the specified input range (section 3).
+The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, but it does not yet start from 0 V within the specified input range, because the pump does not pump from rest (section 3).
 
 ## 1. Block diagram
 
@@ -13,9 +13,10 @@ The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLay
   en ---|------------------+     +--+--+--+    |
         |                  |     |  pump  |    |
         |   +--------------+-+   | 6 stage|    |
-        +---| osc  pair      |   +---+----+    |
+        +---| osc  lvt pair  |   +---+----+    |
             |      footers   |       |         |
             |      p-well=en |<---- vout ---+--+---+-------+-----> node
+            | coldstart nvt  |<-- pg |      |      |       |
             +----------------+       |      |      |       |
                                    clamp  pgood  testpath  lshift
                                             |      |       |
@@ -24,7 +25,7 @@ The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLay
                                      test, vddio --+--> atest
 ```
 
-The oscillator also takes vout. A driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3).
+The oscillator also takes vout. A driver supplied from vout gates the running footer and biases the pair's gates once vout is up (design notes, sections 4.2 and 4.3). The native cold-start pair shares the tank, and power-good cuts its footer (design notes, section 4.31).
 
 ## 2. Results
 
@@ -89,7 +90,7 @@ The macro does not start from an output of 0 V anywhere in the input range. The 
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
-The boosted pump meets its budget at 250 mV on the schematic, but the drawn pump loses about 40% of its current to wiring, so at 250 mV and ss_cold power-good does not assert within 300 ns. The stronger pump lifts vout to about 1.65 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C. After en falls the oscillator takes about 1.6 us to stop (tt). The model holds the clock swing of an oscillator run at 1.4 V, and at 1.0 V, where the clocks are smaller and the pump's switches limit its current, it reads 2.4 to 8 times the transistors' pump current (design notes, section 8). `signoff/pending` lists every open item with its figure.
+The drawn pump loses about 40% of its schematic current to wiring, but with the pair's gate bias fed from fg alone power-good still asserts within 300 ns at 250 mV at every corner (design notes, section 4.32). The pump lifts vout to about 1.6 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C, the pump gives less than its 25 uA into 1.40 V at ss, 70 C, and after en falls the oscillator takes about 1.5 us to stop at tt and longer at ss_cold. `signoff/pending` lists every open item with its figure.
 
 ## 4. Pins
 
