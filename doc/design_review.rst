@@ -287,10 +287,10 @@ Findings 22 to 26 are the review's findings 14 to 18.
        near 0.21 V and stop.
      - high
      - Open. A fast charge path needs several uA from vout while vout is
-       still rising, and the native path that would carry vout there is not
-       in the macro (design notes, section 4.22).
+       still rising, and no cold start carries vout there yet, because the
+       pump does not pump from rest (design notes, section 4.30).
      - ``make cold`` prints gb at hand-over once a cold start reaches
-       power-good; item cold_start in ``signoff/pending``.
+       power-good; item gb_fast_path in ``signoff/pending``.
    * - 23
      - At 250 mV both pairs are partly on near 0.7 V of vout and power-good
        never asserts.
@@ -304,21 +304,24 @@ Findings 22 to 26 are the review's findings 14 to 18.
      - A DC-coupled native pair can't be blocked when disabled, and the
        footer needed for a start at ss, 0 C leaks far more than 3.5 uA.
      - high
-     - AC-coupled native gates biased from en, with a native footer stack,
-       were sized three ways. Every size gave about 0.46 mS a side at ss,
-       0 C per uA of leakage at ff, 70 C, because a native device can't be
-       driven below vgs = 0 when disabled. The best in budget did not start
-       even at tt (design notes, section 4.22). Out of reach within the
-       disabled-current budget, so the native cell is not in the macro.
-     - Rows iin_disabled (met without the native path) and
-       osc_startup_250mV (open).
+     - Fixed in the second design. AC-coupled native gates biased from en,
+       with a native footer stack, gave about 0.46 mS a side at ss, 0 C per
+       uA of leakage at ff, 70 C in three sizings (design notes,
+       section 4.22). The cell as built pumps its footer gate to about
+       -0.27 V from vin while en is low or pg is high, which cuts the
+       native leakage about a hundredfold at ff, 70 C, and the strap is
+       150 kohm (section 4.31). Below 300 mV the ring does not run, so
+       there the stack is not cut.
+     - Rows iin_disabled and osc_startup_250mV; item coldstart_low_input
+       in ``signoff/pending``.
    * - 25
      - A feed from en that pg grounds through a resistor makes en sag with
        the strap, and the footer driver cycles.
      - medium
-     - In the native cells that were tried, pg opens a native series switch
-       and grounds the footer gates, so only the switch gate's feed (75 nA
-       at 300 mV) stays on en. The footer driver's pull-up is now a mirror
+     - pg opens a native series switch in the footer gate's feed and the
+       negative pump takes the gate below ground, so no DC current from en
+       flows into the cell after power-good beyond the 200 kohm feed's
+       share (section 4.31). The footer driver's pull-up is now a mirror
        of a native device at vgs = 0, which does not grow with vout.
      - Project row fg_monotonic (bench ``fgsweep``, every corner, 250 and
        600 mV); row footer_drop_300mV; bench ``modes`` (t_stop_ns).
