@@ -318,10 +318,10 @@ Findings 22 to 26 are the review's findings 14 to 18.
      - A feed from en that pg grounds through a resistor makes en sag with
        the strap, and the footer driver cycles.
      - medium
-     - pg opens a native series switch in the footer gate's feed and the
-       negative pump takes the gate below ground, so no DC current from en
-       flows into the cell after power-good beyond the 200 kohm feed's
-       share (section 4.31). The footer driver's pull-up is now a mirror
+     - pg opens a native series switch in the footer gate's feed, and the
+       negative pump holds the gate below ground while pg is high (design
+       notes, section 4.31). The current that en then gives the cell was
+       not measured on its own. The footer driver's pull-up is now a mirror
        of a native device at vgs = 0, which does not grow with vout.
      - Project row fg_monotonic (bench ``fgsweep``, every corner, 250 and
        600 mV); row footer_drop_300mV; bench ``modes`` (t_stop_ns).
