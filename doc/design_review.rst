@@ -333,3 +333,100 @@ Findings 22 to 26 are the review's findings 14 to 18.
        points, and a resistor-loaded preamplifier ahead of the decision
        stage holds the hysteresis sigma to 3.0 to 4.8 mV.
      - Rows pg_hysteresis and pg_hysteresis_mismatch at 0, 27 and 70 C.
+
+
+5. Review of the negative-gate cold-start cell
+==============================================
+
+The second design of the cold-start cell (design notes, section 4.31)
+changed the plan: the native pair's gates are biased from vin, a single
+native footer is cut by pumping its gate ng below ground from vin while en
+is low or pg is high, en reaches ng through a native series switch and
+200 kohm, and the strap is 150 kohm. That change was reviewed against the
+specification and the plan by a review that had no part in it, with its
+own operating points and transients on the kit. Its findings are listed
+below as numbers 27 to 34, with the state of the design. The review worked
+from the plan's text, which did not name the nfet that grounds the feed's
+lower end while pg is high, so its first finding was checked against the
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 27
+     - Where the ring stalls (250 and 300 mV at tt and ss, 0 C), nothing
+       drives ng after power-good, so it keeps the en level and the native
+       path draws 1.13 mA at 300 mV, tt.
+     - high in the review
+     - Not the case in the cell as built: pg grounds the feed's lower end
+       through an lvt nfet, so ng falls to 0 V through the 200 kohm. At
+       ng = 0 V the review gives 13 uA at 300 mV, tt. Below 300 mV the
+       native footer is not cut below 0 V.
+     - Item coldstart_low_input in ``signoff/pending``.
+   * - 28
+     - With its footer off the native pair still loads the tank after
+       hand-over, through its common source: 72 uW at 300 mV, tt
+       (0.12 to 0.24 mA at vin), 475 uW at 600 mV, ff, 70 C.
+     - high
+     - Open. Biasing the pair's gates from vss while pg is high would cut
+       the loss to about 8 uW. Row iin_300mV_typical was already missed.
+     - Row iin_300mV_typical (open).
+   * - 29
+     - While pg is high the native series switch sits at vgs = 0 and
+       passes current from en, so en sags through the 150 kohm strap
+       (0.95 to 1.19 uA at 600 mV, ff, 70 C in the review, which assumed
+       the feed's lower end below ground).
+     - medium
+     - Open. The lower end is at 0 V in the cell as built, so the current
+       is the switch's leakage at vgs = 0. A switch in the ng p-well,
+       driven from an inverter between vin and ng, would cut it.
+     - Row footer_drop_300mV at every corner.
+   * - 30
+     - ng charges from en through 350 kohm into 1.65 to 3.4 pF, so the
+       pair reaches the tank's loss 0.44 to 0.57 us after enable at
+       300 mV, ss, 0 C, and the cold-start budget grows to 1.14 to 1.27 us
+       against the 1 us row.
+     - high
+     - Open. A vin-supplied buffer gated by en would drive ng. The model
+       does not yet hold the cell.
+     - Row cold_start_model (open).
+   * - 31
+     - The native pair adds 0.57 to 0.82 pF a side to the tank, not
+       0.4 pF, so the tank runs near 1.16 GHz and the pump gives about 11%
+       less at 250 mV, ss, 0 C.
+     - medium
+     - Open. The pair has twice the start margin at 245 mV, ss, 0 C and
+       could shrink.
+     - Row pg_delay_250mV at every corner.
+   * - 32
+     - gb through 6 Mohm alone can't settle before hand-over, so the lvt
+       pair takes over at half its bias and the hand-over cycles.
+     - high
+     - Open, as finding 22.
+     - Item gb_fast_path in ``signoff/pending``.
+   * - 33
+     - The test-mode count depends on how long en was held low, because
+       ng starts near 0 V after a short low and at the pumped level after
+       a long one (about 25 to 30 tclk cycles at 300 mV, ff, 70 C).
+     - low
+     - Open. A minimum en-low time before start belongs in the test
+       procedure.
+     - ``make testmode``.
+   * - 34
+     - Disabled where the ring stalls, the native path draws 17 uA at
+       300 mV, tt, and 135 uA at 300 mV, ff, 70 C if the ring stalls there
+       too.
+     - low
+     - Open. The row binds only at 600 mV, ff, 70 C.
+     - Item coldstart_low_input in ``signoff/pending``.
+
+The review found no fault in the strap's current and en's rise, in the
+disabled budget at 600 mV, ff, 70 C (provided the pump holds -0.27 V), in
+the start margin at 245 mV, ss, 0 C, or in the gate coupling. It did not
+look at CPU time.
