@@ -212,27 +212,27 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 102 ns (extracted)
+     - 69.6 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV
      - at most 300 ns
-     - 183 ns at ss_cold (extracted)
+     - 84.8 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
      - startup, every corner, 250 mV
      - at most 300 ns
-     - 128.5 ns at ss_cold (extracted)
+     - 120.0 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C
      - at least 1.4 V
-     - 1.478 V at ff_hot, 70 C (extracted)
+     - 1.444 V at ff_hot, 70 C (extracted)
      - met
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
      - at most 1.95 V
-     - 1.847 V at ss_cold, 0 C (extracted)
+     - 1.821 V at ss_cold, 0 C (extracted)
      - met
    * - pg_threshold
      - pgood, every corner, 0, 27, 70 C
@@ -257,23 +257,23 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 1.925 mA (extracted)
+     - 2.213 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
      - at most 10 uA
-     - 6.02 uA, of which 6 uA in the strap (extracted)
+     - 8.41 uA, of which 4.0 uA in the strap (extracted)
      - met
    * - footer_drop_300mV
      - loaded, every corner
      - at most 20 mV
-     - 18.8 mV at ff_hot (extracted)
+     - 16.0 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest
      - at least 1 V/V
-     - 6.9e-4 V/V (extracted)
-     - open
+     - 1.18 V/V at ss_cold, from tank noise (extracted)
+     - met
    * - pg_startup
      - pgstart, every corner
      - at least 0.9 A/A
@@ -287,14 +287,14 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - cold_start_model
      - model, every corner, 300 mV
      - at most 1 us
-     - no start at any corner: the tank decays at about -630 per us at
-       the cold DC point (model, printed as inf)
+     - no start at any corner: the tank decays at about -635 per us
+       at the cold DC point (model, printed as inf)
      - open
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 4.04% at ss_cold, 1.20% at tt, 0.60% at ff_hot; 1.8 to 4.2% at
-       1.4 V (model against extracted)
+     - 4.02% at ss_cold; 1.8 to 4.2% at 1.4 V (model against
+       extracted)
      - met
    * - ctrl_bench
      - ctrl_sim, Icarus
@@ -339,7 +339,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - osc_start_200mV (stretch)
      - oscstart, tt, 200 mV
      - at least 1 V/V
-     - 8.9e-4 V/V (extracted)
+     - 0.991 V/V (extracted)
      - missed
 
 The project's own rows, from the same run, are listed below.
@@ -366,12 +366,12 @@ The project's own rows, from the same run, are listed below.
    * - pgt_cold
      - modes, vout at 0 V, vddio on
      - at most 0.18 V
-     - 8.1 mV at ss_cold (extracted core)
+     - 7.8 mV at ss_cold (schematic)
      - met
    * - fg_monotonic
      - fgsweep, 250 and 600 mV
      - at most 10 mV
-     - 2.5e-7 mV (extracted)
+     - 1.6e-5 mV at ss_cold, 250 mV (extracted)
      - met
    * - pump_forward_bias
      - pumpbias, 600 mV
@@ -383,6 +383,32 @@ The project's own rows, from the same run, are listed below.
      - at least 0.9 V
      - 0.011 V at ss_cold (extracted)
      - open
+   * - clamp_hot
+     - clamp, every corner, 1.40 V, 70 C
+     - at most 5 uA
+     - 8.63 uA at ff_hot (schematic)
+     - open
+   * - clamp_cold
+     - clamp, every corner, 1.90 V, 0 C
+     - at least 300 uA
+     - 379 uA at ff_hot (schematic)
+     - met
+   * - pump_hot
+     - pumpchain, ss, 70 C, 300 mV, into 1.40 V
+     - at least 25 uA
+     - 17.6 uA (extracted)
+     - open
+   * - driver_stop
+     - modes, every corner, en pulled low while running
+     - at most 1 us
+     - 1.63 us at tt, no stop within 2 us at ss_cold, 0.21 us at ff_hot
+       (extracted)
+     - open
+   * - vddio_cold_current
+     - modes, every corner, vout at 0 V, test low
+     - at most 10 nA
+     - 0.34 nA at ff_hot (schematic)
+     - met
    * - osc_swing
      - oscrun (``signoff/osc.toml``), 300 mV, vout at 1.0 V
      - at least 1.6 V/V

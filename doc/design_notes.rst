@@ -98,7 +98,7 @@ stands beside its device in the netlist.
    * - osc
      - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
-       6 Mohm from fg. Footers 200 um (en) and 100 um (fg).
+       6 Mohm from fg. Footers 200 um (en) and 140 um (fg).
        Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
        10 / 2 um device at vgs = 0.
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
@@ -1609,6 +1609,21 @@ outside test mode that the test path's budget names. ``signoff sim`` of
 ``modes`` at ff_hot then gave 0.317 nA (row met), with pgt_cold at 3.6 mV.
 The 4.3 fC taken from vddio when test falls with vout at 0 V is part of
 leaving test mode and is not bounded by a row.
+
+4.35 Running footer with the native pair on the tank
+----------------------------------------------------
+
+Cause: with the native cold-start cell on the tank and the gate bias of
+section 4.32, ``signoff run`` gave a footer drop of 21.6 mV at ff_hot,
+300 mV, 70 C in bench ``loaded`` (limit 20 mV), with 13.8 mV at ss_cold and
+15.8 mV at tt.
+
+Fix: the running footer on fg is 140 um in 28 fingers (two units of 70 um
+beside the en footers), where it was 100 um. ``signoff sim`` of ``loaded``
+then gave 16.0 mV at ff_hot and 11.7 mV at tt, vout of 1.444 V at ff_hot,
+70 C (row vout_300mV_2uA), and 2.213 mA at tt, against 2.124 mA with the
+100 um footer (row iin_300mV_typical, open), because the pair's sources
+sit lower. The oscillator's configuration passes DRC and LVS with it.
 
 5. Layout
 =========

@@ -301,9 +301,9 @@ UNIT_GAP = 1.3
 # The tank's buses come first and vss shields them from hold, gb and mirror,
 # whose weak pull-ups a few fF of clock coupling would overwhelm.
 OSC_BUSES = ["clk", "clkb", "gate1", "gate2", "vss", "en", "fg", "hold", "gb", "mirror", "vout"]
-PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 50, 10), ("clk", "gate1", 150, 20),
+PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 70, 14), ("clk", "gate1", 150, 20),
               ("clkb", "gate2", 150, 20), ("clkb", "gate2", 150, 20), ("clk", "gate1", 150, 20),
-              ("vss", "fg", 50, 10), ("vss", "en", 100, 10)]
+              ("vss", "fg", 70, 14), ("vss", "en", 100, 10)]
 
 
 def _check_risers(name, risers):

@@ -23,8 +23,9 @@
 .param lgbias = 20
 * cold-start footer, 0.1 pF on en
 .param wfoot1 = 200
-* 7.8 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV)
-.param wfoot2 = 100
+* 5.6 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV). 100 um gave
+* 21.6 mV at 300 mV, ff, 70 C with the native pair on the tank.
+.param wfoot2 = 140
 
 * ---------------------------------------------------------------------------
 * Cross-coupled pair
@@ -65,8 +66,8 @@ xfoot1   tail  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot1} l=0.15 nf
 + ad={wfoot1*0.29*10/20} as={wfoot1*0.29*11/20} pd={2*10*(wfoot1/20+0.29)} ps={2*11*(wfoot1/20+0.29)}
 
 * running footer on fg
-xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf=20
-+ ad={wfoot2*0.29*10/20} as={wfoot2*0.29*11/20} pd={2*10*(wfoot2/20+0.29)} ps={2*11*(wfoot2/20+0.29)}
+xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf=28
++ ad={wfoot2*0.29*14/28} as={wfoot2*0.29*15/28} pd={2*14*(wfoot2/28+0.29)} ps={2*15*(wfoot2/28+0.29)}
 
 * ---------------------------------------------------------------------------
 * Footer gate driver, supplied from vout

@@ -33,23 +33,23 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 102 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 183 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 128.5 ns (ss_cold) | met |
-| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.478 V (ff_hot, 70 C) | met |
-| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.847 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt | at most 1.5 mA | 1.925 mA | open |
-| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 6.02 uA, of which 6 uA in the 100 kohm strap | met |
-| footer_drop_300mV | loaded, every corner | at most 20 mV | 18.8 mV (ff_hot) | met |
+| function_typical | startup, tt, 300 mV | at most 300 ns | 69.6 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 84.8 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 120.0 ns (ss_cold) | met |
+| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.444 V (ff_hot, 70 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.821 V (ss_cold, 0 C) | met |
+| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.213 mA | open |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 8.41 uA, of which 4.0 uA in the 150 kohm strap | met |
+| footer_drop_300mV | loaded, every corner | at most 20 mV | 16.0 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
 | pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.935 to 1.053 V | met |
 | pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.8 to 127.4 mV | met |
 | pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.8 to 134.9 mV | met |
-| osc_startup_250mV | oscstart, every corner | at least 1 V/V | 6.9e-4 V/V (no start from rest) | open |
+| osc_startup_250mV | oscstart, every corner | at least 1 V/V | 1.18 V/V (ss_cold), from tank noise | met |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 89 to 119 ns from a running oscillator | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.04% (ss_cold) | met |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 51 to 87 ns from a running oscillator at 0.95 V | open |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.02% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
@@ -58,7 +58,7 @@ The table below gives each row of the specification with the figure that `signof
 | ctrl_setup_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 3.16 ns | met |
 | ctrl_hold_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 0.21 ns | met |
 | divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
-| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 8.9e-4 V/V | missed |
+| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 0.991 V/V | missed |
 
 The project adds rows of its own, listed below from the same run.
 
@@ -66,14 +66,19 @@ The project adds rows of its own, listed below from the same run.
 |---|---|---|---|---|
 | testpath_ioff | testpath, vddio at 0 V or open | at most 10 nA | 5.2 nA (ff_hot) | met |
 | pg_false_start | pgstart, ramp from 0 V | 0 V | 0 V | met |
-| pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 8.1 mV (ss_cold) | met |
-| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 2.5e-7 mV | met |
+| pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 7.8 mV (ss_cold) | met |
+| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 1.6e-5 mV | met |
 | pump_forward_bias | pumpbias, 600 mV | at most 400 mV | 831 mV (ss_cold); 357 mV (tt), 370 mV (ff_hot) | open |
 | pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.011 V (ss_cold) | open |
+| clamp_hot | clamp, 1.40 V, 70 C | at most 5 uA | 8.63 uA (ff_hot) | open |
+| clamp_cold | clamp, 1.90 V, 0 C | at least 300 uA | 379 uA (ff_hot) | met |
+| pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
+| driver_stop | modes, en pulled low while running | at most 1 us | 1.63 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
+| vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 0.34 nA (ff_hot) | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 1.95 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
 
-The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Four planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff), a detector ratio resistor one unit short, which also moves the model's threshold (row pg_threshold), a pump stage whose p-well tap is left unconnected (LVS), and a window bound of kick_test made exclusive (row ctrl_bench). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner) and the time the oscillator takes to stop after en falls (1.58 us at tt).
+The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Four planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff), a detector ratio resistor one unit short, which also moves the model's threshold (row pg_threshold), a pump stage whose p-well tap is left unconnected (LVS), and a window bound of kick_test made exclusive (row ctrl_bench). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner).
 
 The start-up at typical is plotted below (run `startup` of that signoff run, tt, 250 and 300 mV, oscillator and pump extracted).
 
