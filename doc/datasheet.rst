@@ -212,12 +212,12 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 69.6 ns (extracted)
+     - 68.7 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV
      - at most 300 ns
-     - 84.8 ns at ss_cold (extracted)
+     - 83.6 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
      - startup, every corner, 250 mV
@@ -232,7 +232,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
      - at most 1.95 V
-     - 1.821 V at ss_cold, 0 C (extracted)
+     - 1.826 V at ss_cold, 0 C (extracted)
      - met
    * - pg_threshold
      - pgood, every corner, 0, 27, 70 C
@@ -293,7 +293,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 4.02% at ss_cold; 1.8 to 4.2% at 1.4 V (model against
+     - 4.10% at ss_cold; 1.8 to 4.2% at 1.4 V (model against
        extracted)
      - met
    * - ctrl_bench
@@ -371,7 +371,7 @@ The project's own rows, from the same run, are listed below.
    * - fg_monotonic
      - fgsweep, 250 and 600 mV
      - at most 10 mV
-     - 1.6e-5 mV at ss_cold, 250 mV (extracted)
+     - 2.0e-5 mV at ff_hot, 250 mV (extracted)
      - met
    * - pump_forward_bias
      - pumpbias, 600 mV
@@ -401,7 +401,7 @@ The project's own rows, from the same run, are listed below.
    * - driver_stop
      - modes, every corner, en pulled low while running
      - at most 1 us
-     - 1.63 us at tt, no stop within 2 us at ss_cold, 0.21 us at ff_hot
+     - 1.61 us at tt, no stop within 2 us at ss_cold, 0.21 us at ff_hot
        (extracted)
      - open
    * - vddio_cold_current
@@ -434,6 +434,10 @@ limits of the rising threshold.
 
 The model's output against load at tt is plotted below, with the
 transistor points at 300 mV (``make model``, drawn by ``model/table.py``).
+The plot was drawn before the gate bias change of design notes,
+section 4.32, and before the native cold-start cell was in the macro.
+``make model`` was not rerun on this version, whose model figures are those
+of section 5.
 The model's clock swing and stage conductance follow vout between
 oscillator and stage runs at 0.95, 0.975, 1.025 and 1.4 V, and below 0.95 V
 it has no clocks (design notes, section 8).
@@ -441,8 +445,9 @@ it has no clocks (design notes, section 8).
 .. image:: model_load.png
 
 A start from vout = 0 V at 250 mV, ff_hot is plotted below (``make cold``,
-drawn by ``benches/plot.py cold``). The tank does not start, and vout creeps
-to 40 mV in 1.5 us (design notes, section 4.8).
+drawn by ``benches/plot.py cold``), from a run before the native cold-start
+cell was in the macro. The tank does not start, and vout creeps to 40 mV in
+1.5 us (design notes, section 4.8).
 
 .. image:: cold_ff_hot.png
 
@@ -638,7 +643,7 @@ The other open figures are listed below with their causes.
    * - Clamp current at 1.40 V, 70 C
      - 5.7 to 8.6 uA against a budget of 5 uA (sections 4.17 and 4.19).
    * - Stop after en falls
-     - 1.51 us at tt, and not within 2 us at ss_cold and at ff, 0 C
+     - 1.61 us at tt, and not within 2 us at ss_cold and at ff, 0 C
        (sections 4.25, 4.33 and 6).
    * - Pump current into 1.40 V at 300 mV, ss, 70 C
      - 17.6 uA on the extracted pump against a budget of 25 uA (sections

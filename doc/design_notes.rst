@@ -278,6 +278,14 @@ peak to peak at 1.5 us, vout at 40 mV, and a peak input current of 6.2 uA.
 The other eight did not finish. The gate bias at hand-over and vout after
 it have no value, since power-good never rose.
 
+With the native cold-start cell in (section 4.31), one run of ``cold`` at
+tt, 300 mV (``signoff sim``, oscillator and pump extracted, the cell
+schematic) started the tank from noise, with clocks of 0.387 V peak to
+peak at 1.5 us and a peak input current of 1.29 mA, but vout reached only
+57 mV and pg did not rise, because the pump does not pump from rest with
+such clocks (section 4.30). The other corners and inputs of ``make cold``
+were not run with the cell.
+
 4.9 Clamp over temperature
 --------------------------
 

@@ -33,11 +33,11 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 69.6 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 84.8 ns (ss_cold) | met |
+| function_typical | startup, tt, 300 mV | at most 300 ns | 68.7 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 83.6 ns (ss_cold) | met |
 | pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 120.0 ns (ss_cold) | met |
 | vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.444 V (ff_hot, 70 C) | met |
-| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.821 V (ss_cold, 0 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.826 V (ss_cold, 0 C) | met |
 | iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.213 mA | open |
 | iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 8.41 uA, of which 4.0 uA in the 150 kohm strap | met |
 | footer_drop_300mV | loaded, every corner | at most 20 mV | 16.0 mV (ff_hot) | met |
@@ -49,7 +49,7 @@ The table below gives each row of the specification with the figure that `signof
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
 | cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 51 to 87 ns from a running oscillator at 0.95 V | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.02% (ss_cold) | met |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.10% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
@@ -67,13 +67,13 @@ The project adds rows of its own, listed below from the same run.
 | testpath_ioff | testpath, vddio at 0 V or open | at most 10 nA | 5.2 nA (ff_hot) | met |
 | pg_false_start | pgstart, ramp from 0 V | 0 V | 0 V | met |
 | pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 7.8 mV (ss_cold) | met |
-| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 1.6e-5 mV | met |
+| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 2.0e-5 mV | met |
 | pump_forward_bias | pumpbias, 600 mV | at most 400 mV | 831 mV (ss_cold); 357 mV (tt), 370 mV (ff_hot) | open |
 | pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.011 V (ss_cold) | open |
 | clamp_hot | clamp, 1.40 V, 70 C | at most 5 uA | 8.63 uA (ff_hot) | open |
 | clamp_cold | clamp, 1.90 V, 0 C | at least 300 uA | 379 uA (ff_hot) | met |
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
-| driver_stop | modes, en pulled low while running | at most 1 us | 1.63 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
+| driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
 | vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 0.34 nA (ff_hot) | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 1.95 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
@@ -95,7 +95,7 @@ The macro does not start from an output of 0 V anywhere in the input range. The 
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
-The drawn pump loses about 40% of its schematic current to wiring, but with the pair's gate bias fed from fg alone power-good still asserts within 300 ns at 250 mV at every corner (design notes, section 4.32). The pump lifts vout to about 1.6 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C, the pump gives less than its 25 uA into 1.40 V at ss, 70 C, and after en falls the oscillator takes about 1.5 us to stop at tt and longer at ss_cold. `signoff/pending` lists every open item with its figure.
+The drawn pump loses about 40% of its schematic current to wiring, but with the pair's gate bias fed from fg alone power-good still asserts within 300 ns at 250 mV at every corner (design notes, section 4.32). The pump lifts vout to about 1.6 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C, the pump gives less than its 25 uA into 1.40 V at ss, 70 C, and after en falls the oscillator takes about 1.6 us to stop at tt and longer at ss_cold. `signoff/pending` lists every open item with its figure.
 
 ## 4. Pins
 
