@@ -51,8 +51,8 @@ xbias2   gb    gate2  vss  sky130_fd_pr__res_high_po_0p35 l={lbias}
 * 0.4 V, so the bias comes from fg, which follows vout while en is high.
 * A long diode-connected device in the pair's p-well sets it near 0.52 V,
 * where the pair runs at about 0.6 to 0.9 mA (tt, 300 mV). gb has no feed
-* from en, because at 250 mV such a feed drew the diode's current below
-* vin and left the pair unable to sustain at ss, 0 C.
+* from en, because at 250 mV such a feed, with gb above en, took most of
+* the diode's current and left the pair unable to sustain at ss, 0 C.
 xref     fg    gb     vss  sky130_fd_pr__res_high_po_0p35 l={lref}
 xgbias   gb    gb     vss   en  sky130_fd_pr__nfet_01v8_lvt w=0.42 l={lgbias} nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
