@@ -412,7 +412,7 @@ The project's own rows, from the same run, are listed below.
    * - osc_swing
      - oscrun (``signoff/osc.toml``), 300 mV, vout at 1.0 V
      - at least 1.6 V/V
-     - 1.95 V/V at ss_cold (extracted)
+     - 2.13 V/V at ss_cold (extracted)
      - met
    * - pump_current_250mV
      - pumpload (``signoff/pump.toml``), 250 mV, 0.40 V clocks

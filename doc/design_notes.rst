@@ -102,8 +102,9 @@ stands beside its device in the netlist.
        Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
        10 / 2 um device at vgs = 0.
      - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
-       a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 1.9 to 2.1 x vin with
-       vout held at 1.0 V (bench ``oscrun``, extracted, every corner).
+       a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 2.13 to 2.17 x vin with
+       vout held at 1.0 V (bench ``oscrun``, extracted, every corner, in
+       the clean-clone sign-off run of the oscillator's configuration).
    * - pump
      - Six stages and a seventh with no load that sets topgate. Flying MIM
        12 x 12 um (288 fF) a side, 4 x 4 um in the seventh stage. nfet lvt

@@ -75,7 +75,7 @@ The project adds rows of its own, listed below from the same run.
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
 | driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
 | vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 0.34 nA (ff_hot) | met |
-| osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 1.95 V/V (ss_cold) | met |
+| osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 2.13 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
 
 The last two rows come from `signoff/osc.toml` and `signoff/pump.toml`, which also pass DRC (Magic and KLayout) and LVS on the drawn cells. Four planted faults are caught: a test-path switch gated from the unshifted test signal (row testpath_ioff), a detector ratio resistor one unit short, which also moves the model's threshold (row pg_threshold), a pump stage whose p-well tap is left unconnected (LVS), and a window bound of kick_test made exclusive (row ctrl_bench). The `modes` bench also prints pg_t while vddio comes up with vout at 0 V (under 19 mV at every corner).
