@@ -101,7 +101,7 @@ stands beside its device in the netlist.
        6 Mohm from fg. Footers 200 um (en) and 140 um (fg).
        Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
        10 / 2 um device at vgs = 0.
-     - About 1 mA peak at 0.6 V of gate; 7.8 mV of footer drop at 0.5 mA with
+     - About 1 mA peak at 0.6 V of gate; 5.6 mV of footer drop at 0.5 mA with
        a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 2.13 to 2.17 x vin with
        vout held at 1.0 V (bench ``oscrun``, extracted, every corner, in
        the clean-clone sign-off run of the oscillator's configuration).
