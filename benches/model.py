@@ -38,16 +38,21 @@ V_RUN      = 1.4      # oscillator run for the coupling ratio, V
 V_COMPARE  = 1.0      # output held in the comparison run, V
 STEPS      = (0.20, 0.30)   # stage output offsets, V
 
-# Oscillator and stage runs along the output. The comparison point, 1.0 V,
-# is left out, so that no parameter comes from it. At ss_cold the
-# oscillator stops between 0.95 and 0.975 V, so the runs next to 1.0 V sit
-# 25 mV either side of it.
-V_CURVE    = (0.95, 0.975, 1.025, 1.40)
+# Oscillator and stage runs along the output, with pg low as below the
+# threshold, so the native pair runs beside the lvt pair. The comparison
+# point, 1.0 V, is left out, so that no parameter comes from it, and the
+# runs next to it sit 25 mV either side. The lowest run is the take-over
+# level, where the start from rest hands over to the running curve.
+V_CURVE    = (0.50, 0.75, 0.95, 0.975, 1.025, 1.40)
 WINDOW     = 50e-9    # current readings at the end of a run, s
 I_LOAD     = 1e-6     # load of the cold-start row, A
 C_OUTSIDE  = 5e-12    # load capacitance on vout, F
 L_SPIRAL   = 10e-9    # one spiral, H
 I_KICK     = 100e-6   # tank kick, 100 ps long, about 13 mV across the tank
+START_STOP = 150e-9   # tank growth run at the cold DC point, s
+REST_STOP  = 1e-6     # pump from rest, s
+ENABLE_LAG = 0.02     # ng counts as enabled within this of en, V
+GROWN      = 0.3      # share of the rest swing that ends the growth fit
 AC_FREQ    = 100e3    # capacitance readings, Hz
 RAMP       = "0 0 16u 0.8 51u 1.15 68u 2.0"
 RAMP_STOP  = "68u"
@@ -114,6 +119,16 @@ def flying_capacitor(netlist_text):
             except (KeyError, ValueError):
                 raise BenchError(f"flying capacitor without a readable w and l: {line}") from None
     raise BenchError("the pump holds no MIM from xs1_flying_a to clk")
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line of `cell` with its ports taken from the netlist and wired by `nets`."""
+    head, _ = subcircuit(netlist_text, cell)
+    ports = head.split()[2:]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BenchError(f"no net given for the ports {missing} of {cell}")
+    return f"{name:<8} " + " ".join(f"{nets[port]:<8}" for port in ports) + f" {cell}"
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -187,16 +202,34 @@ def preamble(title, context, *extra):
     return "\n".join([title, *(f".include {path}" for path in includes)])
 
 
-def tank(context, harvester=None, spirals=True):
+def tank(context, harvester=None, spirals=True, pg="0"):
+    """Harvester, strap, spirals, oscillator and cold-start cell; pg low unless given."""
     vdd = context["vdd"]
     source = harvester or f"{vdd:.6g}"
     loads = ("xl1      vin      clk      spiral10n\nxl2      vin      clkb     spiral10n" if spirals else
              "vl1      vin      clk      0\nvl2      vin      clkb     0")
+    nets = {"vin": "vin", "en": "en", "vout": "vout", "pg": pg, "clk": "clk", "clkb": "clkb", "vss": "0"}
     return f"""vgen     gen      0        {source}
 rgen     gen      vin      10
 rstrap   vin      en       150k
 {loads}
-xosc     vin      en       vout     clk      clkb     0        osc"""
+{instance(context["netlist_text"], "osc", "xosc", nets)}
+{instance(context["netlist_text"], "coldstart", "xcold", nets)}"""
+
+
+def output_loads():
+    """Clamp, detector, shifter and test path on vout, vddio and test low."""
+    return """xclamp   vout     0        clamp
+xpgood   vout     pg       0        pgood
+vio      io       0        0
+rio      io       vddio    50
+xlshift  vout     pg       vddio    pg_t     0        lshift
+vtst     tst      0        0
+rtst     tst      test     50
+xtest    vout     vddio    test     atest    0        testpath
+ratest   atest    0        1g
+catest   atest    0        10p
+cwire    vout     0        30f"""
 
 
 def running_deck(context, name, v_hold):
@@ -223,20 +256,53 @@ wrdata {name}.txt v(clk) v(clkb) v(vin) i(vsense)
 
 
 def start_deck(context):
-    """Cold DC point (vout at 0 V, en through the strap) and a small kick across the tank."""
+    """Cold DC point (vout at 0 V, en through the strap, pg low) and a small kick across the tank.
+
+    The run goes on until the tank has reached the swing that it holds at
+    rest with the pump attached, the clocks of the start from rest.
+    """
     return f"""{preamble("model start: tank kicked at the cold DC point", context, context["spiral"])}
 {tank(context)}
 xpump    vin      clk      clkb     vout     0        pump
 vcold    vout     0        0
 ikick    clk      clkb     pulse(0 {I_KICK:.6g} 0.2n 10p 10p 100p 1)
 
-* the decay is read down to a few uV, so the tolerances are tight
+* the growth is read from a few uV up, so the tolerances are tight
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14
 
 .control
 save v(clk) v(clkb)
-tran 10p 10n 0 10p
+tran 10p {START_STOP:.6g} 0 10p
 wrdata start.txt v(clk) v(clkb)
+.endc
+.end
+"""
+
+
+def rest_deck(context, clock_pp, f):
+    """Pump alone from rest (every node at 0 V) on the starting tank's clocks, 1 uA and the output loads."""
+    vdd = context["vdd"]
+    return f"""{preamble("model rest: pump from rest on the starting tank's clocks", context)}
+vsupply  supply   0        {vdd:.6g}
+rsupply  supply   vin      10
+
+* The clocks sit at vin, as the tank's do, and come through 5 ohm, as in
+* the stage runs, because the swing was read with the pump attached.
+vclk     clksrc   0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 0)
+rclk     clksrc   clk      5
+vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
+rclkb    clkbsrc  clkb     5
+xpump    vin      clk      clkb     vout     0        pump
+
+* 1 uA at 1 V; a current source would pull vout below ground at rest
+cload    vout     0        {C_OUTSIDE:.6g}
+rload    vout     0        1meg
+{output_loads()}
+
+.control
+save v(vout)
+tran 20p {REST_STOP:.6g} 0 50p uic
+wrdata rest.txt v(vout)
 .endc
 .end
 """
@@ -277,16 +343,20 @@ wrdata {name}.txt i(vsupply) v(in) v(n1) v(clk) v(clkb)
 
 
 def enable_deck(context):
-    """Harvester connected at t = 0, en rising through the strap, vout at 0 V."""
-    vdd = context["vdd"]
-    return f"""{preamble("model enable: en rise through the strap", context, context["spiral"])}
-{tank(context, harvester=f"pwl(0 0 10n {vdd:.6g})")}
-vcold    vout     0        0
+    """Harvester stepped at t = 0 with every node at 0 V: en and the native footer's gate ng.
+
+    No noise is placed on the tank, so it stays still and the run shows the
+    enable path alone.
+    """
+    return f"""{preamble("model enable: en and ng from rest", context, context["spiral"])}
+{tank(context)}
+xpump    vin      clk      clkb     vout     0        pump
+cload    vout     0        {C_OUTSIDE:.6g}
 
 .control
-save v(en) v(vin)
-tran 1n 2u 0 2n uic
-wrdata enable.txt v(en) v(vin)
+save v(en) v(xcold.ng)
+tran 0.1n 300n 0 0.1n uic
+wrdata enable.txt v(en) v(xcold.ng)
 .endc
 .end
 """
@@ -297,18 +367,8 @@ def loads_deck(context, width, length):
     return f"""{preamble("model loads: loads and capacitance on vout", context)}
 * The spirals are replaced by their DC shorts. At 600 mV the tank started on
 * the ramp, and the run then resolved every cycle for 68 us.
-{tank(context, spirals=False)}
-xclamp   vout     0        clamp
-xpgood   vout     pg       0        pgood
-vio      io       0        0
-rio      io       vddio    50
-xlshift  vout     pg       vddio    pg_t     0        lshift
-vtst     tst      0        0
-rtst     tst      test     50
-xtest    vout     vddio    test     atest    0        testpath
-ratest   atest    0        1g
-catest   atest    0        10p
-cwire    vout     0        30f
+{tank(context, spirals=False, pg="pg")}
+{output_loads()}
 
 * 50 mV/us, and 10 mV/us across the detector's thresholds as in bench pgood
 vvout    vout     0        dc 0.5 ac 1 pwl({RAMP})
@@ -446,13 +506,21 @@ def crossing_time(time, values, level):
     raise BenchError(f"the signal never rises through {level:g}")
 
 
-def settle_time(time, values, share=0.9):
-    """Time at which a rising signal first reaches `share` of its final value."""
-    final = values[-1]
-    late = [v for t, v in zip(time, values) if t >= 0.9 * time[-1]]
-    if final <= 0 or max(late) - min(late) > 0.01 * final:
-        raise BenchError(f"the signal has not settled by {time[-1]:g} s")
-    return crossing_time(time, values, share * final)
+def follow_time(time, follower, leader, margin):
+    """Time from which follower stays within margin below leader to the end, or inf when it ends further off."""
+    lags = [lead - follow for lead, follow in zip(leader, follower)]
+    if lags[-1] > margin:
+        return math.inf
+    late = next((k for k in range(len(lags) - 1, -1, -1) if lags[k] > margin), None)
+    return 0.0 if late is None else time[late + 1]
+
+
+def growth_end(time, signal, share):
+    """First time at which |signal| reaches `share` of its largest value in the last 20 ns."""
+    last = max(abs(v) for t, v in zip(time, signal) if t >= time[-1] - 20e-9)
+    if last <= 0:
+        raise BenchError("the signal is still at the end of the run")
+    return next(t for t, v in zip(time, signal) if abs(v) >= share * last)
 
 
 def load_line(time, ramp, source_current, C_internal):
@@ -529,6 +597,7 @@ def bench(context):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     netlist_text = pathlib.Path(context["netlist"]).read_text()
+    context["netlist_text"] = netlist_text
     (folder / "pumpheld.spice").write_text(held_pump(netlist_text))
     context["held_pump"] = str(folder / "pumpheld.spice")
     width, length = flying_capacitor(netlist_text)
@@ -612,24 +681,37 @@ def bench(context):
     Vc_compare, f_compare = clocks(time, c_clk, c_clkb, 20e-9, must_run=False)
     I_model = I_pump(V_COMPARE)
 
-    # oscillator start
+    # Tank growth at the cold DC point, read until the envelope reaches a
+    # share of the rest swing, and the rest swing itself.
     time, (s_clk, s_clkb) = measure.read_waves(folder / "start.txt", 2)
     difference = [p - q for p, q in zip(s_clk, s_clkb)]
     kick = max(abs(v) for t, v in zip(time, difference) if t < 2e-9)
-    sigma = envelope_rate(time, difference, 1e-9, time[-1], 1e-4 * kick)
-    C_tank = oscillator.tank_capacitance(f, L_SPIRAL)
+    Vc_rest, f_rest = clocks(time, s_clk, s_clkb, 20e-9, must_run=False)
+    grown = growth_end(time, difference, GROWN) if Vc_rest > 0.01 else time[-1]
+    sigma = envelope_rate(time, difference, 1e-9, max(grown, 5e-9), 1e-4 * kick)
+    C_tank = oscillator.tank_capacitance(f_rest or f, L_SPIRAL)
     V_noise = oscillator.noise_amplitude(C_tank, context["temp"] + 273.15)
-    t_osc = oscillator.growth_time(sigma, Vc / 2, V_noise)
+    t_osc = oscillator.growth_time(sigma, Vc_rest / 2, V_noise) if Vc_rest > 0.01 else math.inf
 
-    # enable
-    time, (en, _) = measure.read_waves(folder / "enable.txt", 2)
-    t_en = settle_time(time, en)
+    # pump from rest up to the take-over level, on the rest clocks
+    t_start = math.inf
+    if math.isfinite(t_osc):
+        logs["rest"] = run(folder, "rest", rest_deck(context, Vc_rest, f_rest))
+        time, (r_vout,) = measure.read_waves(folder / "rest.txt", 1)
+        if max(r_vout) >= V_low:
+            t_start = crossing_time(time, r_vout, V_low)
+        vout_rest_end = r_vout[-1]
+    else:
+        vout_rest_end = 0.0
+
+    # native footer's gate against en from rest
+    time, (en, ng) = measure.read_waves(folder / "enable.txt", 2)
+    t_en = follow_time(time, ng, en, ENABLE_LAG)
 
     # charge and detector, from 0 V cold and from V_low with the oscillator running
     def I_net(V):
         return I_pump(V) - I_LOAD - I_internal(V)
 
-    t_charge_cold = startup.charge_time(C_out, V_th, I_net)
     t_charge = startup.charge_time(C_out, V_th, I_net, start=V_low)
     rate = I_net(V_th) / C_out
     figures_det = {}
@@ -644,7 +726,7 @@ def bench(context):
     else:
         t_det = math.inf
     t_pump = t_charge + t_det
-    t_cold = startup.cold_start_time(t_en, t_osc, t_charge_cold, t_det)
+    t_cold = startup.cold_start_time(t_en, t_osc, t_start, t_charge, t_det)
 
     figures = {
         "t_cold_ns": t_cold * 1e9,
@@ -653,8 +735,11 @@ def bench(context):
         "t_pump_ns": t_pump * 1e9,
         "t_en_ns": t_en * 1e9,
         "t_osc_ns": t_osc * 1e9,
+        "t_start_ns": t_start * 1e9,
         "t_charge_ns": t_charge * 1e9,
-        "t_charge_cold_ns": t_charge_cold * 1e9,
+        "clock_rest_pp_v": Vc_rest,
+        "clock_rest_ghz": f_rest * 1e-9,
+        "vout_rest_end_v": vout_rest_end,
         **figures_det,
         "i_model_ua": I_model * 1e6,
         "i_transistor_ua": I_transistor * 1e6,
@@ -698,7 +783,8 @@ def bench(context):
     parameters = {
         "corner": context["corner"], "vdd": context["vdd"], "temp": context["temp"],
         "vin": vin, "Vc": Vc, "f": f, "a": a, "C": C, "Cp": Cp, "R_out": R_out, "C_out": C_out,
-        "V_th": V_th, "sigma": sigma, "t_en": t_en, "t_osc": t_osc, "t_det": t_det,
+        "V_th": V_th, "sigma": sigma, "t_en": t_en, "t_osc": t_osc, "t_start": t_start, "t_det": t_det,
+        "Vc_rest": Vc_rest, "f_rest": f_rest,
         "I_transistor": I_transistor, "V_compare": V_COMPARE, "I_run": I_run, "V_run": V_RUN,
         "curve": curve, "V_low": V_low, "load_v": load_v, "I_internal": load_i,
     }

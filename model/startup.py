@@ -1,11 +1,14 @@
 # ---------------------------------------------------------------------------
 # startup.py: cold-start time to power-good
 # ---------------------------------------------------------------------------
-"""t_cold = t_en + t_osc + integral from 0 to V_th of C_out dV / I_net(V) + t_det
+"""t_cold = t_en + t_osc + t_start + integral from V_take to V_th of C_out dV / I_net(V) + t_det
 
-with I_net(V) = I_pump(V) - I_load - I_internal(V). The integral is infinite
-when I_net reaches zero anywhere below V_th. From a running oscillator it
-starts at the lowest output at which the oscillator runs instead of 0 V."""
+t_en is the time the native footer's gate takes to reach en, t_osc the
+tank's growth from noise, and t_start the time the pump takes from rest to
+V_take through its start path on the starting tank's clocks. Above V_take
+I_net(V) = I_pump(V) - I_load - I_internal(V) with the oscillator's running
+clocks, and the integral is infinite when I_net reaches zero anywhere below
+V_th."""
 
 import math
 
@@ -33,9 +36,9 @@ def charge_time(C_out, V_th, I_net, steps=4000, start=0.0):
     return C_out * total * h / 3
 
 
-def cold_start_time(t_en, t_osc, t_charge, t_det):
-    """Sum of the four phases, in s; inf when any phase is."""
-    return t_en + t_osc + t_charge + t_det
+def cold_start_time(t_en, t_osc, t_start, t_charge, t_det):
+    """Sum of the five phases, in s; inf when any phase is."""
+    return t_en + t_osc + t_start + t_charge + t_det
 
 
 def operating_point(I_net, V_high, tolerance=1e-6, steps=400):

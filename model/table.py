@@ -121,8 +121,9 @@ def figures(parameters, I_load):
     V_out = startup.operating_point(I_net, parameters["load_v"][-1])
     t_pump = (startup.charge_time(parameters["C_out"], parameters["V_th"], I_net, start=parameters["V_low"])
               + parameters["t_det"])
-    t_cold = (parameters["t_en"] + parameters["t_osc"] + startup.charge_time(parameters["C_out"], parameters["V_th"], I_net)
-              + parameters["t_det"])
+    # The start from rest is the 1 uA run of the model bench at every load.
+    t_cold = startup.cold_start_time(parameters["t_en"], parameters["t_osc"], parameters["t_start"],
+                                     t_pump - parameters["t_det"], parameters["t_det"])
     ripple = pump.ripple(I_load + I_internal(V_out), pump.along(V_out, curve["vout"], curve["f"]), parameters["C_out"])
     return {"V_out": V_out, "t_pump": t_pump, "t_cold": t_cold, "ripple": ripple}
 

@@ -173,8 +173,9 @@ def test_charge_time_stops_where_the_net_current_vanishes():
 
 
 def test_cold_start_time_adds_its_phases():
-    assert startup.cold_start_time(100e-9, 50e-9, 500e-9, 80e-9) == pytest.approx(730e-9)
-    assert startup.cold_start_time(100e-9, math.inf, 500e-9, 80e-9) == math.inf
+    assert startup.cold_start_time(10e-9, 50e-9, 400e-9, 100e-9, 80e-9) == pytest.approx(640e-9)
+    assert startup.cold_start_time(10e-9, math.inf, 400e-9, 100e-9, 80e-9) == math.inf
+    assert startup.cold_start_time(10e-9, 50e-9, math.inf, 0.0, 80e-9) == math.inf
 
 
 def test_operating_point():
@@ -289,16 +290,23 @@ def test_envelope_of_too_few_peaks_fails():
         bench.envelope_rate(time, ringing, 1e-9, 10e-9, 1e-4)
 
 
-def test_settle_time_of_an_exponential():
-    time = [k * 1e-9 for k in range(2001)]
-    en = [0.3 * (1 - math.exp(-t / 100e-9)) for t in time]
-    assert bench.settle_time(time, en) == pytest.approx(100e-9 * math.log(10), rel=1e-3)
+def test_follow_time_of_a_lagging_follower():
+    time = [k * 1e-9 for k in range(301)]
+    en = [0.25 * (1 - math.exp(-t / 2e-9)) for t in time]
+    ng = [0.25 * (1 - math.exp(-t / 20e-9)) for t in time]
+    # the lag falls under 20 mV once exp(-t / 20 ns) - exp(-t / 2 ns) < 0.08
+    assert bench.follow_time(time, ng, en, 0.02) == pytest.approx(51e-9, abs=1e-12)
+    assert bench.follow_time(time, [0.0] * len(time), en, 0.02) == math.inf
+    assert bench.follow_time(time, en, en, 0.02) == 0.0
 
 
-def test_unsettled_signal_fails():
-    time = [k * 1e-9 for k in range(2001)]
-    with pytest.raises(bench.BenchError, match="not settled"):
-        bench.settle_time(time, [1e5 * t for t in time])
+def test_growth_end_of_a_growing_sine():
+    time = [k * 5e-12 for k in range(30001)]
+    ringing = [min(1e-3 * math.exp(5e7 * t), 0.2) * math.sin(2 * math.pi * 1.3e9 * t) for t in time]
+    # the envelope reaches 0.06 V when exp(5e7 t) = 60
+    assert bench.growth_end(time, ringing, 0.3) == pytest.approx(math.log(60) / 5e7, abs=1e-9)
+    with pytest.raises(bench.BenchError, match="still"):
+        bench.growth_end(time, [0.0] * len(time), 0.3)
 
 
 def test_load_line_removes_the_ramp_current():
@@ -407,7 +415,7 @@ def test_bench_without_its_environment_fails(monkeypatch, capsys):
 def parameters(**changes):
     curve = dict(vout=[0.0], vin=[0.3], Vc=[0.5], f=[1e9], G=[pump.capacitor_conductance(1e9, 1e-12, 1e3)])
     values = dict(corner="tt", vdd=0.3, a=0.8, C_out=5e-12, V_th=1.0, t_en=100e-9, t_osc=math.inf,
-                  t_det=50e-9, curve=curve, V_low=0.0, load_v=[0.0, 3.0], I_internal=[0.0, 0.0])
+                  t_start=400e-9, t_det=50e-9, curve=curve, V_low=0.0, load_v=[0.0, 3.0], I_internal=[0.0, 0.0])
     values.update(changes)
     return values
 
@@ -425,8 +433,9 @@ def test_table_figures_of_a_known_pump():
 def test_table_figures_from_the_lowest_running_output():
     curve = dict(vout=[0.9, 1.1], vin=[0.3, 0.3], Vc=[0.3, 0.5], f=[1e9, 1e9], G=[100e-6, 300e-6])
     values = table.figures(parameters(curve=curve, V_low=0.9, t_osc=0.0), 0.0)
-    # no clocks below 0.9 V, so no cold start, and the output stays above the dead band
-    assert values["t_cold"] == math.inf
+    # no clocks below 0.9 V, so the start from rest must bring the output there
+    assert values["t_cold"] == pytest.approx(100e-9 + 400e-9 + values["t_pump"], rel=1e-9)
+    assert table.figures(parameters(curve=curve, V_low=0.9, t_osc=0.0, t_start=math.inf), 0.0)["t_cold"] == math.inf
     assert math.isfinite(values["t_pump"]) and values["t_pump"] > 50e-9
     # held at 0.5 V clocks above 1.1 V, so open circuit at 0.3 + 6 x 0.8 x 0.5 V
     assert values["V_out"] == pytest.approx(2.7, abs=1e-5)
