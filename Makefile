@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := osc pump
 
-.PHONY: setup layout startup cold crossings model testmode ctrl flow test unit signoff gmid clean
+.PHONY: setup layout startup cold recover crossings model testmode ctrl flow test unit signoff gmid clean
 
 # python packages
 setup:
@@ -37,6 +37,13 @@ cold: setup layout
 	    echo "cold $$corner exit $$?" ) & \
 	done; wait
 	@for corner in tt ss_cold ff_hot; do grep '^cold' build/cold.$$corner.log; done
+
+# brown-out below the falling threshold and the restart, outside CI
+recover: setup layout
+	@mkdir -p build
+	@signoff sim signoff/seskickstart.toml recover --at vdd=0.3 -j 3 \
+	  --out build/signoff/recover > build/recover.log 2>&1; echo "recover exit $$?"
+	@grep '^recover' build/recover.log
 
 # shortest bench of each block at the crossed corners, outside CI
 CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high
