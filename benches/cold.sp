@@ -19,7 +19,7 @@ inoise   xdut.clk xdut.clkb dc 0 trrandom(2 20p 0 0.47u 0)
 .ic v(pg)=0 v(pg_t)=0
 
 .control
-save v(vout) v(pg) v(en) i(vgen) v(xdut.clk) v(xdut.clkb) v(xdut.xosc.gb)
+save v(vout) v(pg) v(en) i(vgen) v(xdut.clk) v(xdut.clkb) v(xdut.gb)
 * half again the 1 us of a cold start, because the extracted core runs slowly
 tran 0.02n 1.5u 0 0.02n uic
 
@@ -30,7 +30,7 @@ meas tran t_pg when v(pg)=0.5 rise=1
 if t_pg > 0
   let t_pg_ns = t_pg * 1e9
   print t_pg_ns
-  meas tran gb_handover_v find v(xdut.xosc.gb) when v(pg)=0.5 rise=1
+  meas tran gb_handover_v find v(xdut.gb) when v(pg)=0.5 rise=1
   let t_after = t_pg + 200n
   meas tran vout_after_v find v(vout) at=$&t_after
 end

@@ -21,7 +21,7 @@ rforce   force  vout   10
 * ---------------------------------------------------------------------------
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
-xosc     vin    en     vout clk clkb 0   osc
+xosc     vin    en     vout gb   clk  clkb 0   osc
 
 .control
 save v(vout) v(xosc.fg)

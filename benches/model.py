@@ -208,12 +208,13 @@ def tank(context, harvester=None, spirals=True, pg="0"):
     source = harvester or f"{vdd:.6g}"
     loads = ("xl1      vin      clk      spiral10n\nxl2      vin      clkb     spiral10n" if spirals else
              "vl1      vin      clk      0\nvl2      vin      clkb     0")
-    nets = {"vin": "vin", "en": "en", "vout": "vout", "pg": pg, "clk": "clk", "clkb": "clkb", "vss": "0"}
+    nets = {"vin": "vin", "en": "en", "vout": "vout", "pg": pg, "gb": "gb", "clk": "clk", "clkb": "clkb", "vss": "0"}
     return f"""vgen     gen      0        {source}
 rgen     gen      vin      10
 rstrap   vin      en       150k
 {loads}
 {instance(context["netlist_text"], "osc", "xosc", nets)}
+{instance(context["netlist_text"], "gbfast", "xgbfast", nets)}
 {instance(context["netlist_text"], "coldstart", "xcold", nets)}"""
 
 
@@ -239,6 +240,7 @@ def running_deck(context, name, v_hold):
 {tank(context)}
 vsense   pumpout  vout     0
 xpump    vin      clk      clkb     pumpout  0        pump
+xstart   vin      clk      clkb     pumpout  0        pumpstart
 vhold    hold     0        {v_hold}
 rhold    hold     vout     10
 
@@ -264,6 +266,7 @@ def start_deck(context):
     return f"""{preamble("model start: tank kicked at the cold DC point", context, context["spiral"])}
 {tank(context)}
 xpump    vin      clk      clkb     vout     0        pump
+xstart   vin      clk      clkb     vout     0        pumpstart
 vcold    vout     0        0
 ikick    clk      clkb     pulse(0 {I_KICK:.6g} 0.2n 10p 10p 100p 1)
 
@@ -293,6 +296,7 @@ rclk     clksrc   clk      5
 vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
 rclkb    clkbsrc  clkb     5
 xpump    vin      clk      clkb     vout     0        pump
+xstart   vin      clk      clkb     vout     0        pumpstart
 
 * 1 uA at 1 V; a current source would pull vout below ground at rest
 cload    vout     0        {C_OUTSIDE:.6g}
@@ -327,6 +331,7 @@ rclk     clksrc   clk      5
 vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
 rclkb    clkbsrc  clkb     5
 xpump    in       clk      clkb     n6       0        n1       n2       n3       n4       n5       n7       pumpheld
+xstart   in       clk      clkb     n6       0        pumpstart
 {chr(10).join(holds)}
 
 .ic v(n1)={vdd + step:.6g} v(n2)={vdd + 2 * step:.6g} v(n3)={vdd + 3 * step:.6g} v(n4)={vdd + 4 * step:.6g}
@@ -351,6 +356,7 @@ def enable_deck(context):
     return f"""{preamble("model enable: en and ng from rest", context, context["spiral"])}
 {tank(context)}
 xpump    vin      clk      clkb     vout     0        pump
+xstart   vin      clk      clkb     vout     0        pumpstart
 cload    vout     0        {C_OUTSIDE:.6g}
 
 .control

@@ -21,7 +21,7 @@ rhold    hold   vout   1k
 * ---------------------------------------------------------------------------
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
-xosc     vin    en     vout clk clkb 0   osc
+xosc     vin    en     vout gb   clk  clkb 0   osc
 cpump1   clk    0      0.36p
 cpump2   clkb   0      0.36p
 

@@ -21,7 +21,7 @@ rstrap   vin    en     150k
 * ---------------------------------------------------------------------------
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
-xosc     vin    en     vout clk clkb 0   osc
+xosc     vin    en     vout gb   clk  clkb 0   osc
 xcold    vin    en     0    clk  clkb 0   coldstart
 xpump    vin    clk    clkb vout 0       pump
 cload    vout   0      5p

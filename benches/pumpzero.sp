@@ -1,6 +1,6 @@
 pumpzero: pump from rest into 5 pF
 * ---------------------------------------------------------------------------
-* pumpzero.sp: pump output after 1 us from rest
+* pumpzero.sp: pump and start chain from rest
 * ---------------------------------------------------------------------------
 * Every node starts at 0 V (uic), as from rest, and the clocks have the small
 * swing that a cold-start oscillator gives before it has grown.
@@ -9,6 +9,7 @@ pumpzero: pump from rest into 5 pF
 .param freq   = 1.5e9
 
 .include ../spice/pump.spice
+.include ../spice/pumpstart.spice
 
 * ---------------------------------------------------------------------------
 * Supply, small clocks and output load
@@ -20,6 +21,7 @@ rclk      clksrc    clk       50
 vclkb     clkbsrc   0         sin({vdd} {clkpp/2} {freq} 0 0 180)
 rclkb     clkbsrc   clkb      50
 xpump     in        clk       clkb      out       0         pump
+xstart    in        clk       clkb      out       0         pumpstart
 cout      out       0         5p
 rload     out       0         1meg
 

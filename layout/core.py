@@ -450,7 +450,7 @@ def osc(library):
     via_m2_m3(cell, sub[0], ground[1], sub[0] + 0.41, ground[3])
     via_m1_m2(cell, sub[0], ground[1], sub[0] + 0.41, ground[3])
     label(cell, MET1, "vin", (deep[0] + deep[2]) / 2, deep[1] - 0.105)
-    for name in ("en", "vout", "clk", "clkb"):
+    for name in ("en", "vout", "clk", "clkb", "gb"):
         box = buses[name]
         label(cell, MET3, name, box[0] + 1.0, (box[1] + box[3]) / 2)
     return cell

@@ -6,7 +6,7 @@
 * vin while enabled and grounds the well when disabled. The deep n-well sits
 * at vin.
 
-.subckt osc vin en vout clk clkb vss
+.subckt osc vin en vout gb clk clkb vss
 
 * ---------------------------------------------------------------------------
 * Sizes

@@ -3,8 +3,10 @@
 * ---------------------------------------------------------------------------
 .include spiral10n.spice
 .include osc.spice
+.include gbfast.spice
 .include coldstart.spice
 .include pump.spice
+.include pumpstart.spice
 .include clamp.spice
 .include pgood.spice
 .include lshift.spice
@@ -17,9 +19,11 @@ xl1      vin   clk             spiral10n
 xl2      vin   clkb            spiral10n
 
 * core
-xosc     vin   en    vout clk clkb vss        osc
+xosc     vin   en    vout gb   clk clkb vss   osc
+xgbfast  vout  en    pg   gb   vss             gbfast
 xcold    vin   en    pg   clk clkb vss        coldstart
 xpump    vin   clk   clkb vout vss            pump
+xstart   vin   clk   clkb vout vss            pumpstart
 
 * output
 xclamp   vout  vss                            clamp
