@@ -7,17 +7,35 @@ disabled: input current at 600 mV with en pulled low
 .param vdd=0.6 vtest=1.8
 .param vio=0 iload=0 vstart=0 renable=50
 
-* The footer gate of the native path starts near its pumped level, as it is
-* after a hand-over with pg high, because from 0 V the pump takes about 1 us
-* to bring it there. Its settled level is about -0.27 V.
+* The footer gate of the native path starts near its pumped level, because
+* the ring and its pump at vin take a few microseconds to bring it there
+* from the level that the lift capacitor gives at the supply step. The run
+* therefore stands for a macro that has been disabled for that long. The
+* settled level is about -0.27 V.
 .ic v(xdut.xcold.ng)=-0.2
 
+* vout held by the node, open in the first case
+vhold    hold   0      1.5
+rhold    hold   vout   1e12
+
 .control
-save v(vout) i(vgen) v(en)
+save v(vout) i(vgen) v(en) v(pg) v(xdut.xcold.ng)
+
+* vout from 0 V
 tran 0.05n 300n
 meas tran iin_a avg i(vgen) from=250n to=300n
 let iin_ua = -iin_a * 1e6
 print iin_ua
 meas tran en_v avg v(en) from=250n to=300n
+meas tran ng_v avg v(xdut.xcold.ng) from=250n to=300n
+
+* vout held at 1.5 V, so pg is high
+alter rhold = 1k
+tran 0.05n 300n
+meas tran iin_held_a avg i(vgen) from=250n to=300n
+let iin_held_ua = -iin_held_a * 1e6
+print iin_held_ua
+meas tran pg_held_v avg v(pg) from=250n to=300n
+meas tran ng_held_v avg v(xdut.xcold.ng) from=250n to=300n
 .endc
 .end

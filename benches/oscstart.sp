@@ -22,7 +22,7 @@ rstrap   vin    en     150k
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
 xosc     vin    en     vout clk clkb 0   osc
-xcold    vin    en     0    clk  clkb 0   coldstart
+xcold    vin    en     vout 0    clk  clkb 0   coldstart
 xpump    vin    clk    clkb vout 0       pump
 cload    vout   0      5p
 
@@ -36,12 +36,17 @@ cload    vout   0      5p
 .param sigmanoise = 0.67u
 inoise   clk    clkb   dc 0 trrandom(2 10p 0 {sigmanoise} 0)
 
-* cold start
-.ic v(vout)=0
-
 .control
-save v(gen) v(clk) v(clkb)
-tran 10p 300n 0 10p
+save v(gen) v(clk) v(clkb) v(en) v(xcold.ng)
+
+* Every node starts at 0 V (uic), so the supply steps at t = 0 and the
+* enable path is part of the run.
+tran 10p 300n 0 10p uic
+
+meas tran en_100 find v(en) at=100n
+meas tran ng_100 find v(xcold.ng) at=100n
+let ng_lag_mv = (en_100 - ng_100) * 1e3
+print ng_lag_mv
 wrdata waves.txt v(gen) v(clk) v(clkb)
 .endc
 .end

@@ -2,11 +2,12 @@
 * coldstart.spice: native cold-start pair with a negative footer gate
 * ---------------------------------------------------------------------------
 * A native device still conducts at vgs = 0, so the footer gate ng is pumped
-* below ground whenever the pair must be off (en low or pg high). The only
-* path from the positive side into ng is rng, a resistor, because a
-* transistor there would take the negative node as its source and conduct.
+* below ground whenever the pair must be off. The only DC path from the
+* positive side into ng is rng, a resistor, because a transistor there would
+* take the negative node as its source and conduct. ng rises with the supply
+* step through a capacitor from vin, since rng alone takes microseconds.
 
-.subckt coldstart vin en pg clk clkb vss
+.subckt coldstart vin en vout pg clk clkb vss
 
 * ---------------------------------------------------------------------------
 * Sizes
@@ -27,6 +28,12 @@
 .param lring  = 2
 * 800 fF flying capacitors
 .param wfly   = 20
+* 20 pF against about 2 pF of footer gate and wiring, so ng starts at
+* 0.91 x vin, above en, which the strap and the p-well bring only to about
+* 0.6 x vin at the step. The footer loses a factor near 2.6 of current per
+* 35 mV of ng at ss, 0 C, and 9.8 pF (0.83 x vin) gave a start swing of
+* 0.90 x vin there.
+.param wlift  = 100
 
 * ---------------------------------------------------------------------------
 * Native pair
@@ -97,18 +104,27 @@ xfoot16  tail  ng     vss   vss  sky130_fd_pr__nfet_05v0_nvt w=100 l={lfoot} nf=
 * ---------------------------------------------------------------------------
 * Footer gate feed
 * ---------------------------------------------------------------------------
-* pg in the input domain
-xpgbp    pgb   pg     vin   vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpgbn    pgb   pg     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* lift with the supply step
+xlift    vin   ng     sky130_fd_pr__cap_mim_m3_1 w={wlift} l={wlift}
 
-* Series switch from en, opened by pg. Its gate sits at vin while pg is
-* low, so it passes en whole, and the charge of ng comes through the strap.
-xpass    en    pgb    ens   vss  sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2
+* Series switch gate. It is lifted with vin and held there by a native at
+* vgs = 0, so no lvt or standard device from vin sits in the enable path.
+* pg pulls it down from the vout domain, where a standard device at 1 V of
+* gate is hard on and leaks nothing at 0 V.
+xsglift  vin   sg     sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsgup    vin   sg     sg    vss  sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsgdown  sg    pg     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* series switch, open while pg is high
+xpass    en    sg     ens   vss  sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2
 + ad=2.9 as=2.9 pd=22.9 ps=22.9
-xensdown ens   pg     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ens must stay at or above ground while pg is high, because the switch
+* would take a negative ens as its source and conduct from en.
+xensdown ens   pg     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xrng     ens   ng     vss  sky130_fd_pr__res_high_po_0p35 l={lrng}
 

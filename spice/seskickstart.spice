@@ -18,7 +18,7 @@ xl2      vin   clkb            spiral10n
 
 * core
 xosc     vin   en    vout clk clkb vss        osc
-xcold    vin   en    pg   clk clkb vss        coldstart
+xcold    vin   en    vout pg   clk clkb vss        coldstart
 xpump    vin   clk   clkb vout vss            pump
 
 * output
