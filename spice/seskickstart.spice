@@ -21,7 +21,7 @@ xl2      vin   clkb            spiral10n
 * core
 xosc     vin   en    vout gb   clk clkb vss   osc
 xgbfast  vout  en    pg   gb   vss             gbfast
-xcold    vin   en    pg   clk clkb vss        coldstart
+xcold    vin   en    vout pg   clk clkb vss   coldstart
 xpump    vin   clk   clkb vout vss            pump
 xstart   vin   clk   clkb vout vss            pumpstart
 
