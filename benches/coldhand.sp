@@ -6,6 +6,8 @@ coldhand: hand-over from the native pair when pg rises
 .include ../spice/osc.spice
 .include ../spice/coldstart.spice
 .include ../spice/pump.spice
+.include ../spice/pumpstart.spice
+.include ../spice/gbfast.spice
 
 .param vdd=0.3
 
@@ -21,10 +23,12 @@ rstrap   vin    en     150k
 * ---------------------------------------------------------------------------
 xl1      vin    clk    spiral10n
 xl2      vin    clkb   spiral10n
-xosc     vin    en     vout clk clkb 0   osc
+xosc     vin    en     vout gb   clk  clkb 0   osc
+xgbfast  vout   en     pg   gb   0             gbfast
 vencold  en     encold 0
 xcold    vin    encold vout pg   clk  clkb 0   coldstart
 xpump    vin    clk    clkb vout 0       pump
+xstart   vin    clk    clkb vout 0       pumpstart
 cload    vout   0      5p
 
 * vout held near 1.1 V, pg raised at 200 ns
