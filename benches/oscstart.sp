@@ -49,7 +49,11 @@ tran 10p 300n 0 10p uic
 
 meas tran en_100 find v(en) at=100n
 meas tran ng_100 find v(xcold.ng) at=100n
+* ng above en counts as no lag, because the footer is then further on
 let ng_lag_mv = (en_100 - ng_100) * 1e3
+if ng_lag_mv < 0
+  let ng_lag_mv = 0
+end
 print ng_lag_mv
 wrdata waves.txt v(gen) v(clk) v(clkb)
 .endc
