@@ -1634,6 +1634,149 @@ then gave 16.0 mV at ff_hot and 11.7 mV at tt, vout of 1.444 V at ff_hot,
 100 um footer (row iin_300mV_typical, open), because the pair's sources
 sit lower. The oscillator's configuration passes DRC and LVS with it.
 
+4.36 Footer gate enable from rest
+---------------------------------
+
+Cause: ng was fed from en through a native series switch gated by an
+inverter of pg made of lvt devices at vin, and through 200 kohm. From rest at
+ss, 0 C that inverter passes nanoamperes, so ng stayed near 0.06 V for
+800 ns and the tank never started (design review, finding 35). Bench
+``oscstart`` hid it, because it started from the DC operating point.
+
+Fix: a 20 pF MIM (100 um square) from vin to ng lifts ng to about
+0.91 x vin with the supply step, against about 2.0 pF from ng to the rest
+of the circuit. The series switch's gate is lifted with vin by a 0.2 pF MIM
+and held there by a native device at vgs = 0, and pg pulls it down through a
+standard nfet driven from the vout domain, so no lvt or standard device at
+vin sits in the enable path. A standard nfet on pg holds ens at ground while
+pg is high. ``oscstart`` now starts from rest (uic, supplies stepped, en
+through the strap, the seeded tank noise the only start) and prints
+ng_lag_mv, en less ng 100 ns after the step. ng sits 18 to 36 mV above en at
+100 ns at every corner, because en itself jumps to about 0.6 x vin and then
+rises through the strap (row ng_enable, 0 mV at every corner in the
+clean-clone ``signoff run``).
+
+Attempt: a 9.8 pF lift put ng at 0.21 V and gave a swing ratio of 0.903 at
+ss_cold, 250 mV (``signoff sim`` of ``oscstart``). A hand run with ng forced
+to 0.44 V gave 1.40, so the footer's headroom limits the start. With the
+20 pF lift and without the start chain of section 4.37, ``oscstart`` gave
+1.292 (tt), 1.029 (ss_cold) and 1.211 V/V (ff_hot).
+
+Attempt at the hand-over: 0.1 pF flying capacitors from clk and clkb,
+cross-coupled lvt pfet ground switches enabled by pg and lvt output nfets in
+the ng p-well. At 250 mV, tt, with vout held at 1.1 V, clk swings only
+0.33 V peak to peak, below the switches' thresholds, and ng went from
+0.20 V to 0.178 V in 300 ns after pg rose (hand run of ``coldhand`` on the
+schematic). It was taken out. A drive from vout alone would move about 5 pC
+and drop vout by about 1 V. Open: a ring in the vout domain enabled by pg,
+driving nfet-only drivers supplied from vin, with two stages to reach
+-0.25 V (item handover_ng). Until then ng settles near 0 V through rng while
+pg is high.
+
+``disabled`` with vout held at 1.5 V (pg high) and en low reads 5.96 uA at
+ff_hot, 600 mV (row iin_disabled_held). The deck still starts ng at -0.2 V,
+standing for a macro disabled for a few microseconds.
+
+4.37 Start chain of native diodes
+---------------------------------
+
+Cause: section 4.30, and four further designs of a start path inside the
+pump stages, taken out by a flag near 0.6 V of vout (hand runs of
+``pumpzero`` on the schematic, 300 mV, 0.30 V clocks). Gate-pulled diodes
+gave 1.09 V after 1 us at tt and 0.71 V at ss_cold. Self-levelling switch
+gates gave a plateau of 0.84 to 0.96 V at tt. Those switches with plain
+diodes reached 1.05 V in 501 ns at ss_cold but plateaued at 1.007 V (tt)
+and 0.58 V (ff_hot), and cost the running pump 10.6 uA at ff_hot in
+``pumpload``. With the flag on vout, vout fell back to 0.52 to 0.55 V at
+every corner once the path was taken out, because the running pump's
+boost clamps set no level from those clocks (0.75 to 3.6 uA into 1.05 V).
+
+Fix: a separate cell, pumpstart, beside the pump on the same clocks and
+output: ten MIMs of 200 fF and eleven nfet_03v3_nvt diodes of 4 / 0.6 um
+from vin to vout. It has no boost node, pumps from the first cycles and is
+never taken out, because above its open-circuit level it only adds current.
+L 0.5 leaked back at ff, 70 C (0.69 V after 1 us at 0.30 V clocks), L 0.9
+gave 0.63 V at tt, and W 8 at L 0.5 stalled near 0.54 V at ff_hot (hand runs
+with the schematic pump). ``pumpzero`` (now the pump and the chain, 1 Mohm
+load) gives 0.974 V (tt), 0.806 V (ss_cold) and 0.972 V (ff_hot) after 1 us
+with 0.30 V clocks (``signoff sim``, extracted pump), and 1.05 V is reached
+at no corner within 1 us (row pump_rest_start, open). With 0.42 V clocks the
+schematic chain reached 1.05 V in 405 (tt), 543 (ss_cold) and 396 ns
+(ff_hot). At 600 mV the chain does not move vout_600mV_noload (1.825 V at
+worst, ss_cold, 0 C), and pg_delay_250mV reads 276.6 ns at ss_cold against
+120.0 ns before (clean-clone ``signoff run``).
+
+The chain loads the tank while its diodes conduct from rest, so the
+oscillator's start at 250 mV fell below 1 V/V (row osc_startup_250mV, open):
+0.841 (tt), 0.563 (ss_cold) and 0.416 V/V (ff_hot) in the clean-clone
+``signoff run``. Caps of 7 um gave 0.925 at tt, four stages of 10 um 1.130
+(tt), 0.879 (ss_cold) and 0.934 V/V (ff_hot), and six stages of 8 um 1.058
+at tt (``signoff sim`` of ``oscstart``, 250 mV). The disabled current at
+ff_hot, 600 mV read 12.81 uA, because at 250 to 300 ns the chain still
+charges the 5 pF output from vin (row iin_disabled, open). Both want a
+chain that joins once the tank has grown, or a stronger native start.
+
+4.38 Gate-bias fast path
+------------------------
+
+Cause: gb charges through 6 Mohm, so in a cold start it was 292 mV below
+its running value at power-good (design review, findings 22 and 32).
+
+Fix: cell gbfast, on the new osc port gb. While pg is low a pfet from vout
+feeds gb through 88 kohm into twenty fingers of W 0.42 L 4 in the p-well at
+en, 76 times the bias diode, so gb heads for the running current density.
+pg high opens the feed and the diodes' common source. Bench ``gbramp``
+(oscillator extracted, vout ramped from 0 to 1.05 V in 550 ns, pg raised at
+1.0 V) gives -45.8 mV (tt), -73.5 mV (ss_cold) and -39.1 mV (ff_hot) at
+power-good, with 2.1 to 3.4 uA from vout before it (row gb_handover, open).
+Five feeds were tried on the schematic: a 445 kohm ratio feed from fg
+(-192 mV), a native follower with a replica level (-17 to -33 mV of DC
+error), a follower with a ratio feed (-55 to -119 mV), a 117 kohm ratio feed
+from fg, which stays low at ss_cold until vout reaches 0.7 V, and the feed
+from vout as built. About 0.95 pC must reach the gate nodes while vout is
+above gb, so a feed that stops by itself near the target is still needed.
+
+4.39 Start from 0 V on the transistors
+--------------------------------------
+
+``make cold`` at 300 mV (``signoff sim`` of ``cold``, every node at 0 V,
+supplies stepped, 1 uA, tank noise only, oscillator and pump extracted, the
+cold-start cell, chain, gate-bias feed and output blocks schematic) now
+reaches power-good at every corner, for the first time. The run had the
+netlist of this version except the ng_lag_mv clamp of ``oscstart``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 300 mV
+     - Time to pg
+     - Peak input current
+     - gb at pg
+     - vout 200 ns after pg
+     - vout at 1.49 us
+   * - tt
+     - 1028.5 ns
+     - 2.92 mA
+     - 0.574 V
+     - 1.471 V
+     - 1.552 V
+   * - ss_cold
+     - 1496.4 ns
+     - 2.34 mA
+     - 0.599 V
+     - beyond the run
+     - 1.240 V
+   * - ff_hot
+     - 1322.3 ns
+     - 3.26 mA
+     - 0.507 V
+     - beyond the run
+     - 1.180 V
+
+Every corner misses the 1 us of the cold-start budget (item cold_1us). The
+runs at 250 and 600 mV were not made.
+
+
 5. Layout
 =========
 
@@ -2009,6 +2152,55 @@ seventh r2 unit early, so r2 is seven units long. It moves the rising
 threshold to 1.249 to 1.272 V (row pg_threshold), and on a patched copy at
 tt the model's vth_v moves from 1.0085 to 1.2845 V and t_pump_ns from 76.2
 to 113.6 ns (bench ``model``, 300 mV).
+
+
+8.3 Cold start from block runs
+------------------------------
+
+The cold start is now the sum of five terms, each from a block run at the
+corner. ng's enable is the time from which ng stays within 20 mV below en,
+in a run of the oscillator, cold-start cell, chain and pump from rest with
+no tank noise. The tank's growth is the envelope rate of a kick at the cold
+DC point (vout held at 0 V, pg low), from the tank's thermal noise up to the
+swing that the same run holds at rest with the pump and chain attached. The
+start is the time that the pump and chain alone take from rest to the
+lowest output of the running curve (0.5 V), on sine clocks of that rest
+swing, with 1 uA and the output blocks. Above 0.5 V the pump runs on the
+clocks that the oscillator gives with vout held there and pg low, so the
+curve now runs at 0.5, 0.75, 0.95, 0.975, 1.025 and 1.4 V, and the
+integral of C dV / I_net runs to the threshold. The detector's delay is
+added last.
+
+The clean-clone ``signoff run`` gives the figures below (row
+cold_start_model, met at every corner), with the transistor start of
+section 4.39.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 300 mV
+     - Model t_cold
+     - ``make cold``
+   * - tt
+     - 448.4 ns
+     - 1028.5 ns
+   * - ss_cold
+     - 599.9 ns
+     - 1496.4 ns
+   * - ff_hot
+     - 945.9 ns
+     - 1322.3 ns
+
+The model is 28 to 60% short of the transistors. Its tank grows at the DC
+point, where ng has settled and the tank starts in about 14 ns, while from
+rest the tank and the chain share the first hundreds of nanoseconds. Its
+running curve takes gb at its settled value for each held vout, where the
+gate-bias feed of section 4.38 leaves gb 40 to 75 mV low, and its rest run
+drives the chain from fixed clocks through 5 ohm, where the tank's swing
+falls as the chain loads it (section 4.37). The tt run of the model bench
+(``signoff sim``, tt, 300 mV) gave 0 ns of enable, 13.5 ns of growth at a
+rest swing of 0.283 V, 221.8 ns to 0.5 V, 160.8 ns to the threshold and
+52.3 ns of detector delay.
 
 
 9. Test mode on the transistors

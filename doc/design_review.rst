@@ -430,3 +430,69 @@ The review found no fault in the strap's current and en's rise, in the
 disabled budget at 600 mV, ff, 70 C (provided the pump holds -0.27 V), in
 the start margin at 245 mV, ss, 0 C, or in the gate coupling. It did not
 look at CPU time.
+
+6. Review of the start from 0 V
+===============================
+
+The plan's fourth version (start from 0 V, hand-over, throttle and stop) was
+reviewed against the specification by a review that had no part in it, with
+operating points on the kit and the figures of ``make cold``. Its findings
+35 to 39 are listed below with the state of the design as built. The
+throttle of finding 37 and the stop are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 35
+     - ng charges from en through about 230 kohm into 1.7 to 2.4 pF, so at
+       ss, 0 C the footer carries the pair's current only after about
+       0.7 us, and the inverter of pg at vin passes nanoamperes from rest.
+     - high
+     - Fixed. A 20 pF MIM from vin lifts ng to about 0.91 x vin with the
+       step, and the feed's switch is gated from the vout domain (design
+       notes, section 4.36).
+     - Row ng_enable (``oscstart`` from rest, every corner); ``make cold``.
+   * - 36
+     - Native start devices inside the pump stages can't meet the start
+       from rest and the running rows together.
+     - high
+     - A separate chain of native diodes beside the pump, never switched
+       out (design notes, section 4.37). It starts the macro from 0 V, but
+       it loads the tank from rest, and 1.05 V within 600 ns from 0.30 V
+       clocks is not met.
+     - Rows pump_rest_start and osc_startup_250mV (both open);
+       pg_delay_250mV; ``make cold``.
+   * - 37
+     - An over-voltage trip above 1.60 V never throttles, and the clamp must
+       keep its knee.
+     - high
+     - Not built yet. The clamp keeps its knee.
+     - Row iin_300mV_typical (open); rows vout_300mV_2uA and
+       vout_600mV_noload.
+   * - 38
+     - The throttle drains the lvt pair's gate bias.
+     - high
+     - Not built yet, as the throttle.
+     - The throttle bench, when built.
+   * - 39
+     - Native gates held at vss draw 2 vin / 40 kohm while pg is high.
+     - high
+     - The native gates keep their bias from vin. ng is not yet taken below
+       ground while pg is high (item handover_ng).
+     - Row iin_disabled_held (``disabled`` with vout held at 1.5 V,
+       5.96 uA at ff_hot, 600 mV).
+
+Earlier findings now have these covers. Findings 16 and 19: ``make cold``
+reaches power-good from 0 V at 300 mV at every corner (design notes,
+section 4.39), and bench ``recover`` (a load pulse below the falling
+threshold, outside CI, ``make recover``) was written but not run. Findings
+22 and 32: cell gbfast and row gb_handover (open, 39 to 74 mV low). Finding
+27: ng sits near 0 V while pg is high (item handover_ng). Finding 28: not
+changed. Finding 30: row cold_start_model, met at every corner, and row
+ng_enable.

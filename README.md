@@ -2,7 +2,7 @@
 
 seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit. A test controller, kick_test, counts tester clocks from enable to power-good in the 1.8 V domain, and a Python model gives output voltage, start-up time, ripple and threshold spread from block runs of the transistors. The datasheet is `doc/datasheet.rst`.
 
-The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, but it does not yet start from 0 V within the specified input range, because the pump does not pump from rest (section 3).
+The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, and since a chain of native diodes beside the pump carries vout from 0 V, it starts from 0 V at 300 mV at every corner, in 1.0 to 1.5 us against 1 us (section 3).
 
 ## 1. Block diagram
 
@@ -34,22 +34,23 @@ The table below gives each row of the specification with the figure that `signof
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
 | function_typical | startup, tt, 300 mV | at most 300 ns | 68.7 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 83.6 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 120.0 ns (ss_cold) | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 118.4 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 276.6 ns (ss_cold) | met |
 | vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.444 V (ff_hot, 70 C) | met |
 | vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.826 V (ss_cold, 0 C) | met |
 | iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.213 mA | open |
-| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 8.41 uA, of which 4.0 uA in the 150 kohm strap | met |
-| footer_drop_300mV | loaded, every corner | at most 20 mV | 16.0 mV (ff_hot) | met |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 12.81 uA, with the start chain still charging vout | open |
+| footer_drop_300mV | loaded, every corner | at most 20 mV | 17.7 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
 | pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.935 to 1.053 V | met |
 | pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.8 to 127.4 mV | met |
 | pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.8 to 134.9 mV | met |
-| osc_startup_250mV | oscstart, every corner | at least 1 V/V | 1.18 V/V (ss_cold), from tank noise | met |
+| osc_startup_250mV | oscstart from rest, every corner | at least 1 V/V | 0.416 V/V (ff_hot), from tank noise | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model, every corner, 300 mV | at most 1 us | no start: t_cold_ns prints inf (model); 51 to 87 ns from a running oscillator at 0.95 V | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 4.10% (ss_cold) | met |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | 945.9 ns (ff_hot) | met |
+| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 1028.5 ns (tt), 1496.4 ns (ss_cold), 1322.3 ns (ff_hot) to power-good | open |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.68% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
@@ -74,6 +75,9 @@ The project adds rows of its own, listed below from the same run.
 | clamp_cold | clamp, 1.90 V, 0 C | at least 300 uA | 379 uA (ff_hot) | met |
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
 | driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
+| ng_enable | oscstart from rest, 250 mV | at most 20 mV | 0 mV at every corner (ng above en) | met |
+| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 5.96 uA | met |
+| gb_handover | gbramp, 300 mV | within 20 mV | -73.5 mV (ss_cold) | open |
 | vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 0.34 nA (ff_hot) | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 2.13 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
@@ -91,7 +95,7 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 ## 3. Limitations
 
-The macro does not start from an output of 0 V anywhere in the input range. The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise at 250 mV at every corner. Its footer gate is pumped about 0.27 V below ground from vin while en is low or pg is high, because a native device still conducts at vgs = 0 (design notes, section 4.31). At 250 and 300 mV that pump does not run, so there the native footer is only at 0 V when disabled. The cell's capacitance on the tank adds about 0.18 mA at 300 mV, tt. The pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so the output still does not rise from 0 V.
+The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), but in 1.03 to 1.50 us against the 1 us of the cold-start row, which the model meets (design notes, sections 4.39 and 8.3). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
