@@ -420,6 +420,15 @@ The project's own rows, from the same run, are listed below.
      - 4.57 uA at ss_cold (extracted)
      - open
 
+The start from every node at 0 V at 300 mV is plotted below (``make
+cold``, ``signoff sim signoff/seskickstart.toml cold --corner
+tt,ss_cold,ff_hot --at vdd=0.3``, oscillator and pump extracted, drawn by
+``benches/plot.py cold``). Power-good asserts at 1028.5 ns (tt),
+1496.4 ns (ss_cold) and 1322.3 ns (ff_hot), against the 1 us that the model
+meets (design notes, sections 4.39 and 8.3).
+
+.. image:: cold_start.png
+
 The start-up at typical from 50 mV below the rising threshold is plotted
 below (run ``startup`` of the same sign-off run, tt, 250 and 300 mV).
 
@@ -444,12 +453,6 @@ it has no clocks (design notes, section 8).
 
 .. image:: model_load.png
 
-A start from vout = 0 V at 250 mV, ff_hot is plotted below (``make cold``,
-drawn by ``benches/plot.py cold``), from a run before the native cold-start
-cell was in the macro. The tank does not start, and vout creeps to 40 mV in
-1.5 us (design notes, section 4.8).
-
-.. image:: cold_ff_hot.png
 
 6. Test mode
 ============
