@@ -282,19 +282,25 @@ wrdata start.txt v(clk) v(clkb)
 """
 
 
+def pump_drive(vdd, clock_pp, f, supply_node):
+    """Supply behind 10 ohm and sine clocks at vdd behind 5 ohm.
+
+    The tank drives the pump from a low impedance. Behind 50 ohm the pump's
+    clock load took 12% of the swing, so the clocks come through 5 ohm.
+    """
+    return f"""vsupply  supply   0        {vdd:.6g}
+rsupply  supply   {supply_node:<8} 10
+vclk     clksrc   0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 0)
+rclk     clksrc   clk      5
+vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
+rclkb    clkbsrc  clkb     5"""
+
+
 def rest_deck(context, clock_pp, f):
     """Pump alone from rest (every node at 0 V) on the starting tank's clocks, 1 uA and the output loads."""
     vdd = context["vdd"]
     return f"""{preamble("model rest: pump from rest on the starting tank's clocks", context)}
-vsupply  supply   0        {vdd:.6g}
-rsupply  supply   vin      10
-
-* The clocks sit at vin, as the tank's do, and come through 5 ohm, as in
-* the stage runs, because the swing was read with the pump attached.
-vclk     clksrc   0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 0)
-rclk     clksrc   clk      5
-vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
-rclkb    clkbsrc  clkb     5
+{pump_drive(vdd, clock_pp, f, "vin")}
 xpump    vin      clk      clkb     vout     0        pump
 xstart   vin      clk      clkb     vout     0        pumpstart
 
@@ -321,15 +327,7 @@ def stage_deck(context, name, step, clock_pp, f, supply, stop):
         holds.append(f"vh{k}       h{k}       0        {level:.6g}")
         holds.append(f"rh{k}       h{k}       {node}       10")
     return f"""{preamble(f"model {name}: pump stage at {step} V a stage", context, context["held_pump"])}
-vsupply  supply   0        {vdd:.6g}
-rsupply  supply   in       10
-
-* The tank drives the pump from a low impedance. Behind 50 ohm the pump's
-* clock load took 12% of the swing, so the clocks come through 5 ohm.
-vclk     clksrc   0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 0)
-rclk     clksrc   clk      5
-vclkb    clkbsrc  0        sin({vdd:.6g} {clock_pp / 2:.6g} {f:.6g} 0 0 180)
-rclkb    clkbsrc  clkb     5
+{pump_drive(vdd, clock_pp, f, "in")}
 xpump    in       clk      clkb     n6       0        n1       n2       n3       n4       n5       n7       pumpheld
 xstart   in       clk      clkb     n6       0        pumpstart
 {chr(10).join(holds)}
