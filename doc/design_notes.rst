@@ -1776,6 +1776,15 @@ netlist of this version except the ng_lag_mv clamp of ``oscstart``.
 Every corner misses the 1 us of the cold-start budget (item cold_1us). The
 runs at 250 and 600 mV were not made.
 
+The waveforms of these runs show that the detector, not the pump, sets most
+of the miss at tt and ss_cold. vout crosses 1.0 V at 717.0 ns (tt),
+1071.9 ns (ss_cold) and 1286.0 ns (ff_hot), but pg rises only with vout at
+1.245 V (tt) and 1.238 V (ss_cold), 311 and 425 ns later, and at 1.006 V at
+ff_hot (read from the runs' waves.txt). In bench ``pgstart`` (pgood alone,
+ramp from 0 V at 1 V/us) the detector starts at every corner, so here it
+starts late with vout rising from rest in the whole circuit. The cause was
+not traced (item cold_pg_late).
+
 
 5. Layout
 =========
