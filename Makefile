@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 STARTUP := build/signoff/seskickstart.sim.startup
 DRAWN   := osc pump
 
-.PHONY: setup layout startup cold recover crossings model testmode ctrl flow test unit signoff gmid clean
+.PHONY: setup layout startup cold tester recover crossings model testmode ctrl flow test unit signoff gmid clean
 
 # python packages
 setup:
@@ -44,6 +44,16 @@ recover: setup layout
 	@signoff sim signoff/seskickstart.toml recover --at vdd=0.3 -j 3 \
 	  --out build/signoff/recover > build/recover.log 2>&1; echo "recover exit $$?"
 	@grep '^recover' build/recover.log
+
+# start with en released 400 ns after the supply step, outside CI
+tester: setup layout
+	@mkdir -p build
+	@for corner in tt ss_cold ff_hot; do \
+	  ( signoff sim signoff/seskickstart.toml tester --corner $$corner --at vdd=0.3 -j 1 \
+	      --out build/signoff/tester.$$corner > build/tester.$$corner.log 2>&1; \
+	    echo "tester $$corner exit $$?" ) & \
+	done; wait
+	@for corner in tt ss_cold ff_hot; do grep '^tester' build/tester.$$corner.log; done
 
 # shortest bench of each block at the crossed corners, outside CI
 CROSSED  := ss_hot ff_cold ss_rc_low ff_rc_high

@@ -21,11 +21,24 @@ rhold    hold   vout   1e12
 .control
 save v(vout) i(vgen) v(en) v(pg) v(xdut.xcold.ng)
 
-* vout from 0 V
+* vout from 0 V. The start chain charges the 5 pF output from vin through
+* its diodes for microseconds, so this case is not the disabled state.
+tran 0.05n 300n
+meas tran iin_zero_a avg i(vgen) from=250n to=300n
+let iin_zero_ua = -iin_zero_a * 1e6
+print iin_zero_ua
+
+* vout at its disabled operating point, where the chain has charged it
+op
+let vout_rest = v(vout)
+print vout_rest
+alterparam vstart = $&vout_rest
+reset
 tran 0.05n 300n
 meas tran iin_a avg i(vgen) from=250n to=300n
 let iin_ua = -iin_a * 1e6
 print iin_ua
+meas tran vout_v avg v(vout) from=250n to=300n
 meas tran en_v avg v(en) from=250n to=300n
 meas tran ng_v avg v(xdut.xcold.ng) from=250n to=300n
 

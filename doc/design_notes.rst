@@ -1786,6 +1786,54 @@ starts late with vout rising from rest in the whole circuit. The cause was
 not traced (item cold_pg_late).
 
 
+4.40 Disabled with the output at the chain's level
+--------------------------------------------------
+
+The disabled bench now starts its first case at the operating point, as
+the specification's transistor runs do. Since the start chain joined, that
+point has vout at 0.505 V (ff_hot, 600 mV), because the chain's diodes
+charge the output from vin with en low. There the bench reads 28.09 uA
+against 10 uA (``signoff sim`` of ``disabled``, ff_hot, 600 mV, extracted
+oscillator and pump). The run from vout at 0 V, which the bench still
+prints as iin_zero_ua, reads 12.81 uA because the chain is then charging
+the 5 pF output.
+
+Cause: at a vout of 0.5 V the footer driver is no longer logic. hold sits
+at vout with en low, but the driver's nfet_01v8 of W 1, L 0.15 at a gate of
+0.51 V carries less than the leakage of its lvt pfet at ff, 70 C, so fg
+rests at 0.41 V and the running footer conducts. gbfast feeds gb from vout
+while pg is low, whatever en does, so gb sits at 0.48 V and the lvt pair
+conducts too. A hand operating point of the oscillator alone (extracted,
+vin 0.6 V, en 0 V, vout 0.51 V) gave 0.07 uA from vin with gb at 0 V and
+20.7 uA with gb at 0.5 V, with fg at 0.33 to 0.41 V in both.
+
+No fix is in yet. The driver is rebuilt for the stop after en falls
+(row driver_stop), and the same rebuild must hold fg low at every vout
+from the chain's level up, and gbfast's feed must follow en (row
+iin_disabled, open).
+
+
+4.41 Tester's sequence
+----------------------
+
+Bench ``tester`` starts the whole circuit from every node at 0 V with the
+supply stepped, holds en low through the tester's 50 ohm switch for
+400 ns, and then lets it go, so en rises through the strap with vin
+already up. At tt and 300 mV (``signoff sim`` of ``tester``, oscillator and
+pump extracted) pg rose 702.4 ns after the release, with a peak input
+current of 2.86 mA and vout at 1.555 V at 1.89 us. The ss_cold and ff_hot
+runs were not made.
+
+The run shows a fault. While en was held low, the input drew 1.37 mA
+(mean of 300 to 400 ns), the native footer gate was still at 0.24 V at the
+release, and vout had reached 0.76 V. The lift capacitor raises the gate
+with the supply step whatever en does, and rng takes it back toward en
+only with a time constant near 4 us (200 kohm and 20 pF). So en does not
+hold the macro off at power-up (item coldstart_en_held_low). A clamp from
+the gate to en would undo the lift, which must leave the gate above en
+while en rises through the strap, so no fix is in yet.
+
+
 5. Layout
 =========
 

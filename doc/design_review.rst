@@ -496,3 +496,101 @@ threshold, outside CI, ``make recover``) was written but not run. Findings
 27: ng sits near 0 V while pg is high (item handover_ng). Finding 28: not
 changed. Finding 30: row cold_start_model, met at every corner, and row
 ng_enable.
+
+
+7. Review of the start chain and the gate-bias feed
+===================================================
+
+The start chain beside the pump, the gate-bias fast path and the enable
+lift of the cold-start cell changed the plan after its fourth version. They
+were reviewed against the specification by a review that had no part in
+them, with short hand-written decks on the kit (extracted oscillator and
+pump, the other cells schematic). Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - 40
+     - With en held low the chain's native diodes hold vout near vin
+       (0.290 V at tt, 300 mV, 0.50 V at ff, 70 C, 600 mV), so atest reads
+       23 to 124 mV and the tester's wait for a discharged vout (atest under
+       5 mV) never ends. The chain carries 0.9 to 10.8 uA from vin to a
+       grounded vout with the clocks static.
+     - high
+     - Not fixed. The tester holds vin at 0 V to discharge vout, and counts
+       from the vin step with en released, or a discharge device on vout
+       from the vddio domain while test is high and en is low.
+     - Item chain_dc_path; ``make testmode``, not run since the chain.
+   * - 41
+     - Disabled at 600 mV, ff, 70 C with vout left open, the chain lifts
+       vout to 0.505 V, the feed raises gb to 0.47 V while pg is low, and
+       the input draws 27.1 uA at 6 us (7.99 uA with the feed off, 6.92 uA
+       without the chain).
+     - high
+     - Not fixed. The feed must follow en, and the footer driver must hold
+       fg low at that vout (design notes, section 4.40).
+     - Row iin_disabled (28.09 uA from the operating point, open).
+   * - 42
+     - In the tester's sequence with vin settled, ng charges through the
+       strap, the series switch and rng into about 22 pF, and reaches
+       0.19 V only after 11.6 us (tt, 300 mV), 22.2 us (ss, 0 C) or not
+       within 40 us (ss, 0 C, 250 mV), past the counter's 10.23 us.
+     - high
+     - Not fixed. Count from a vin step with en already released, as the
+       field starts, with finding 40.
+     - Item tester_sequence; bench ``tester`` releases en 400 ns after the
+       step, while ng is still lifted.
+   * - 43
+     - A vin step with en held low starts the macro, because the lift puts
+       ng at 0.91 x vin whatever en does: 1.57 mA and vout at 0.87 V at
+       600 ns (tt, 300 mV), 6.36 mA and vout at 1.64 V (ff, 70 C, 600 mV).
+     - medium
+     - Not fixed. The datasheet's sequence never steps vin with en low. A
+       lift from en would need its own run.
+     - Item coldstart_en_held_low; bench ``tester`` (1.37 mA while en is
+       held low, tt, 300 mV).
+   * - 44
+     - After pg falls with vin steady, sg has no pull-up but the native
+       hold at vgs = 0, so 40 us later sg is at 0.12 V (tt), 21 mV (ss,
+       0 C) or 0.29 V (ff, 70 C), and the native path can't return after a
+       brown-out or an en cycle.
+     - high
+     - A pull-up of sg from vout while pg is low, with the native hold
+       unable to conduct back to vin.
+     - Bench ``recover`` (``make recover``).
+   * - 45
+     - The chain raises the input current at tt, 300 mV with vout held at
+       1.6 V from 2.237 to 2.474 mA, because its 7 uA go to the clamp and
+       the clock swing falls from 0.572 to 0.528 V.
+     - medium
+     - Not fixed. The throttle holds vout near the load.
+     - Row iin_300mV_typical (open), rerun with the chain.
+   * - 46
+     - The feed costs about half of the margin of pg_delay_250mV at ss,
+       0 C, 250 mV (278.3 ns with it, 145.1 ns without), since it draws
+       4.1 to 5.1 uA from vout near 0.95 V.
+     - minor
+     - Not fixed. A feed that stops near its target.
+     - Row pg_delay_250mV (met).
+   * - 47
+     - Disabled with vout held at 1.5 V at ff, 70 C, the chain returns
+       2.57 uA from vout into vin, so the input reads 4.86 uA against
+       7.44 uA without the chain, and the node's supply carries the rest.
+     - minor
+     - None in the circuit. The datasheet gives the draw on the node's
+       supply as well.
+     - Row iin_disabled_held (met).
+
+The review found no fault in pg_delay_250mV at ss with low resistance and
+capacitance (236.6 ns), in the negative gate at 600 mV, ff, 70 C with en low
+(-0.259 V), in the chain's 94 uA into 1.9 V at ff, 0 C with 1.2 V clocks,
+which bench ``noload`` already includes, or in the chain's node voltages
+against the device ratings. It did not run noload, the starts at 250 and
+600 mV, the decay of ng after power-good, mismatch, the extraction of the
+new cells or the test-mode logic.
