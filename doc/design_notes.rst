@@ -1834,6 +1834,78 @@ the gate to en would undo the lift, which must leave the gate above en
 while en rises through the strap, so no fix is in yet.
 
 
+4.42 Where the tank's power goes during the start
+-------------------------------------------------
+
+A hand run of the cold deck (300 mV, extracted oscillator and pump, zero-volt
+sense sources on each cell's clock, supply and output pins) splits the
+tank's power over each 100 ns window while vout is between 0.3 and 0.8 V.
+The power is the covariance of clock voltage and pin current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, window end
+     - vout
+     - clk peak to peak
+     - Native pair delivers
+     - Spirals
+     - Chain
+   * - ss_cold, 300 ns
+     - 0.52 V
+     - 0.32 V
+     - 101 uW at 1.05 mA
+     - 73 uW
+     - 27 uW
+   * - ss_cold, 700 ns
+     - 0.77 V
+     - 0.35 V
+     - 112 uW
+     - 91 uW
+     - 24 uW
+   * - ff_hot, 300 ns
+     - 0.39 V
+     - 0.22 V
+     - 63 uW at 2.02 mA
+     - 38 uW
+     - 24 uW
+   * - ff_hot, 700 ns
+     - 0.60 V
+     - 0.27 V
+     - 80 uW
+     - 57 uW
+     - 31 uW
+
+The tank runs at 0.96 to 1.02 GHz in this phase, so it carries 2.4 to
+2.8 pF a side against the 0.78 to 1.50 pF of the plan, and the spirals'
+loss grows with that capacitance. The boosted pump takes no tank power but
+drives 0.2 to 2 uA back out of vout until about 1 us. Of the chain's 7.3 uA
+into vout at ss_cold (500 to 700 ns), gbfast takes 1.6 to 2.9 uA, the pump
+0.7 to 1.3 uA, the detector 0.4 uA and the load 0.7 uA. The lvt pair joins
+only once vout passes about 0.65 V, because at ss_cold fg stays near 0.10 V
+until vout is near 0.6 V, and at ff_hot gb trails vout by 0.17 to 0.35 V.
+
+Attempts (hand runs of ``oscstart`` at 250 mV and of the cold deck at
+300 mV), none kept:
+
+- Chain diodes of 4 / 0.9 um raised the 250 mV start at ff_hot from 0.416
+  to 0.904 V/V. With 9.8 pF of native gate coupling as well it gave 1.080
+  (tt), 0.843 (ss_cold) and 0.948 V/V (ff_hot).
+- Chain diodes of 6 / 0.9 um and a native gb feed gated by pgb gave 0.834
+  V/V at ff_hot, and the cold deck at ss_cold reached only 0.634 V at
+  900 ns, because the chain's current fell to 4 to 6 uA.
+- Half the ratio diodes in gbfast and twice its feed resistance gained
+  14 mV of vout at 900 ns at ss_cold (0.886 against 0.872 V).
+- 9.8 pF of coupling alone gave 0.589 (ss_cold) and 0.507 V/V (ff_hot).
+- A native pair of 200 um a side, for less tank capacitance, gave 0.593
+  (tt), 0.192 (ss_cold) and 0.001 V/V (ff_hot), and 100 um a side did not
+  start within 300 ns at any corner (``signoff sim`` of ``oscstart``).
+
+So the chain's diode length trades the 250 mV start at ff_hot against the
+cold start's current at ss_cold, and no single native diode meets both. A
+smaller tank capacitance or an earlier join of the lvt pair is needed.
+
+
 5. Layout
 =========
 
