@@ -81,6 +81,46 @@ xcff   vout nx   sky130_fd_pr__cap_mim_m3_1  w=5.5 l=5.5
 xcff2  nt   nx   sky130_fd_pr__cap_mim_m3_1  w=5.5 l=5.5
 
 * ---------------------------------------------------------------------------
+* Start-up charge
+* ---------------------------------------------------------------------------
+* From rest the q2 junctions and the rb, r2 poly charge through about
+* 3.6 Mohm, and without help ne and nx lag by 60 to 240 mV when vout crosses
+* the threshold on a 1.5 mV/ns ramp. Three pfets charge ne, nx and na from
+* feed until the sensor finds nx about 10 to 20 mV below its settled level.
+* Only xcsense lifts sense, so the charge stays off at DC and on a settled
+* core.
+* The chargers' source is feed, which drops to vss when the charge ends,
+* because the three lvt pfets at zero gate drive would leak 2 nA into the
+* core at ff, 70 C. na is charged too because it also lags on fast ramps.
+* Without its charger pg rose at 0.937 V, below the 0.962 V threshold, on a
+* 4 mV/ns ramp at ff, 70 C.
+
+* 34 fF, several times the gates on sense
+xcsense   vout  sense  sky130_fd_pr__cap_mim_m3_1  w=4 l=4
+
+* Sensor on nx, 0.6 / 1 um. The lvt threshold falls more slowly with
+* temperature than the core levels, so the charge ends late when hot. A
+* 0.42 um sensor on ne let pg rise at 0.878 V, and one on nx at 0.908 V,
+* on a 1 mV/ns ramp at ss, 70 C.
+xmsense   sense nx    vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* stop is high once the charge ends, long pull-down for its leakage
+xmstop_p  stop  sense vout vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmstop_n  stop  sense vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* feed, 3 / 1 um so that it carries the chargers' current at ss, 0 C and
+* leaks only 3 nA to vss at ff, 70 C
+xmfeed_p  feed  stop  vout vout  sky130_fd_pr__pfet_01v8_lvt  w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmfeed_n  feed  stop  vss  vss   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* chargers, ne's for the q2 junctions, nx's so that nx arrives near its
+* level with ne, and na's the smallest because q1 carries four times the
+* q2 current
+xmcharge_e  ne  stop  feed vout  sky130_fd_pr__pfet_01v8_lvt  w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcharge_x  nx  stop  feed vout  sky130_fd_pr__pfet_01v8_lvt  w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmcharge_a  na  stop  feed vout  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---------------------------------------------------------------------------
 * Preamplifier
 * ---------------------------------------------------------------------------
 * Resistor loads match to 0.3%, far better than any pfet load at this
@@ -184,5 +224,8 @@ cwire_x  ox   vss  2f
 cwire_k  nk   vss  1f
 cwire_3  n3   vss  1f
 cwire_pg pg   vss  2f
+cwire_s  sense vss 1f
+cwire_t  stop vss  1f
+cwire_f  feed vss  2f
 
 .ends pgood
