@@ -1906,6 +1906,62 @@ cold start's current at ss_cold, and no single native diode meets both. A
 smaller tank capacitance or an earlier join of the lvt pair is needed.
 
 
+4.43 Power-good late on a start from rest
+-----------------------------------------
+
+Cause: in the cold runs pg rose 311 and 425 ns after vout crossed 1.0 V
+(section 4.39). From rest the eight q2 junctions and the rb and r2 poly,
+about 3.6 Mohm, must charge before the core holds its DC levels. On a
+1.5 mV/ns ramp ne and nx still lagged by 60 to 240 mV when vout crossed the
+threshold, and pg rose 165 to 335 ns later. Benches ``pgood``, ``pgdelay``
+and ``pgstart`` start settled or read late, so none of them showed it.
+
+Fix: three lvt pfets charge ne, nx and na while an lvt sensor on nx finds
+nx below its level. A 4 x 4 um MIM from vout lifts the sense node, so the
+charge is off at DC and on a settled core. The chargers draw from a
+switched feed that drops to vss once the charge ends, so they leak nothing
+into the core. Linear and switched feed-forward capacitors, native
+followers, smaller pnps (the threshold rose 66 mV), an nx against na
+comparator and an npn sensor were tried and did worse. A sensor on ne met
+the three corners but let pg rise at 0.878 V at ss, 70 C on a 1 mV/ns ramp.
+
+Bench ``pgramp`` (detector alone, ramps from rest) gives these figures
+(``signoff sim``, schematic, row pg_ramp_delay).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC threshold
+     - Trip at 1.5 mV/ns
+     - Delay
+     - Trip at 0.2 mV/ns
+   * - tt
+     - 1.0084 V
+     - 1.076 V
+     - 45.1 ns
+     - 1.0058 V
+   * - ss_cold
+     - 1.0315 V
+     - 1.157 V
+     - 83.6 ns
+     - 1.0291 V
+   * - ff_hot
+     - 0.9624 V
+     - 1.015 V
+     - 35.2 ns
+     - 0.9636 V
+
+The threshold, hysteresis, bias-start and false-start rows stay met, with a
+threshold sigma of 8.9 to 12.1 mV over 30 seeds and at most 0.909 uA of
+quiescent current. pg_delay_250mV reads 143.6 (tt), 278.2 (ss_cold) and
+209.4 ns (ff_hot). The lvt sensor's threshold falls about 1.7 mV/K while the
+core's levels fall about 2.2 mV/K, so at 70 C the charge ends late. At ss,
+70 C pg rises up to 46 mV before the DC threshold on fast ramps (0.936 V at
+worst, 1 mV/ns), inside the specification's 0.88 V but outside the row's
+three corners (item pg_ramp_hot).
+
+
 5. Layout
 =========
 
