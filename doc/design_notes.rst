@@ -1819,14 +1819,40 @@ iin_disabled, open).
 Bench ``tester`` starts the whole circuit from every node at 0 V with the
 supply stepped, holds en low through the tester's 50 ohm switch for
 400 ns, and then lets it go, so en rises through the strap with vin
-already up. At tt and 300 mV (``signoff sim`` of ``tester``, oscillator and
-pump extracted) pg rose 702.4 ns after the release, with a peak input
-current of 2.86 mA and vout at 1.555 V at 1.89 us. The ss_cold and ff_hot
-runs were not made.
+already up. The runs below are ``signoff sim`` of ``tester`` at 300 mV with
+the oscillator and pump extracted and the detector of section 4.43.
 
-The run shows a fault. While en was held low, the input drew 1.37 mA
-(mean of 300 to 400 ns), the native footer gate was still at 0.24 V at the
-release, and vout had reached 0.76 V. The lift capacitor raises the gate
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 300 mV
+     - pg after the release
+     - Input while en is held low
+     - ng at the release
+     - Peak input current
+     - vout at 1.89 us
+   * - tt
+     - 488.8 ns
+     - 1.37 mA
+     - 0.236 V
+     - 2.45 mA
+     - 1.542 V
+   * - ss_cold
+     - 964.0 ns
+     - 0.99 mA
+     - 0.249 V
+     - 1.77 mA
+     - 1.375 V
+   * - ff_hot
+     - 985.7 ns
+     - 2.00 mA
+     - 0.222 V
+     - 3.24 mA
+     - 1.354 V
+
+The runs show a fault. While en was held low, the input drew 0.99 to
+2.00 mA (mean of 300 to 400 ns), the native footer gate was still at 0.22
+to 0.25 V at the release, and vout had reached 0.76 V at tt. The lift capacitor raises the gate
 with the supply step whatever en does, and rng takes it back toward en
 only with a time constant near 4 us (200 kohm and 20 pF). So en does not
 hold the macro off at power-up (item coldstart_en_held_low). A clamp from
@@ -1960,6 +1986,35 @@ core's levels fall about 2.2 mV/K, so at 70 C the charge ends late. At ss,
 70 C pg rises up to 46 mV before the DC threshold on fast ramps (0.936 V at
 worst, 1 mV/ns), inside the specification's 0.88 V but outside the row's
 three corners (item pg_ramp_hot).
+
+
+4.44 Hand-over cell, not kept
+-----------------------------
+
+After power-good nothing takes the native footer gate ng below ground at
+250 and 300 mV (item handover_ng), and after pg falls with vin steady the
+series switch's gate sg has only the native hold at vgs = 0 to lift it
+(item sg_return). A cell for both was built and run but is not part of the
+design. While pg was high it ran a five-stage starved ring from vout and
+pumped ng from vin through two 12.8 pF flying capacitors, with lvt nfet
+drivers at vin and bottom switches in a p-well at ng whose gates were
+shifted through 0.2 pF to swing up from ng. While pg was low it lifted sg
+from vout through two pfets, the lower one in an n-well at sg, and lifted
+ng from vin while en was high. The hold of sg had its gate moved to vin.
+
+In bench ``coldhand`` at tt (``signoff sim``, vout held at 1.1 V, pg raised
+at 200 ns) ng reached -0.212 V (250 mV) and -0.247 V (300 mV) 300 ns after
+pg, against -0.2 V. But the tank then stopped (0.4 mV of clock swing), so
+with the native pair cut the lvt pair did not hold the oscillation at that
+vout. The same bench was not run before the change, so the stop is not
+known to come from the cell. Hand runs of the cell alone gave -0.186 V at
+ss, 0 C, and the cell drew 4.68 uA from vout at 1.5 V (tt) against about
+3 uA. After pg fell ng was back within 20 mV of en in 118 to 162 ns and sg
+reached vout. Bench ``loaded`` at tt read 2.343 mA of input current with it
+(not traced). Earlier cuts gave +0.006 V (ring bias from pg), no pumping
+(starved pull-downs only), -0.092 and -0.058 V (kick capacitors), -0.115 V
+(7.9 pF), -0.190 V (weaker ground switches) and -0.148 V at tt with
++0.003 V at ss, 0 C (a gate-voltage reference).
 
 
 5. Layout
