@@ -2017,6 +2017,78 @@ reached vout. Bench ``loaded`` at tt read 2.343 mA of input current with it
 +0.003 V at ss, 0 C (a gate-voltage reference).
 
 
+4.45 Start from 0 V, nine runs
+------------------------------
+
+``make cold`` was run at 250, 300 and 600 mV at tt, ss_cold and ff_hot on
+the netlist with the detector of section 4.43 (``signoff sim`` of ``cold``,
+every node at 0 V, supplies stepped, 1 Mohm load, tank noise only, 1.5 us,
+oscillator and pump extracted, the other cells schematic). The table gives
+the time to pg, the peak input current, gb at pg and vout 200 ns after pg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, corner
+     - Time to pg
+     - Peak input current
+     - gb at pg
+     - vout 200 ns after pg
+   * - 250 mV, tt
+     - none, vout 0.832 V at 1.49 us, clocks 0.32 V
+     - 1.35 mA
+     - none
+     - none
+   * - 250 mV, ss_cold
+     - none, vout 0.529 V, clocks 0.20 V
+     - 0.71 mA
+     - none
+     - none
+   * - 250 mV, ff_hot
+     - none, vout 0.328 V, clocks 0.12 V
+     - 1.59 mA
+     - none
+     - none
+   * - 300 mV, tt
+     - 776.1 ns
+     - 2.39 mA
+     - 0.524 V
+     - 1.280 V
+   * - 300 mV, ss_cold
+     - 1198.1 ns
+     - 1.88 mA
+     - 0.539 V
+     - 1.243 V
+   * - 300 mV, ff_hot
+     - 1320.6 ns
+     - 3.24 mA
+     - 0.504 V
+     - beyond the run (1.169 V at 1.49 us)
+   * - 600 mV, tt
+     - 108.5 ns
+     - 9.25 mA
+     - 0.528 V
+     - 1.730 V
+   * - 600 mV, ss_cold
+     - 127.6 ns
+     - 8.72 mA
+     - 0.564 V
+     - 1.765 V
+   * - 600 mV, ff_hot
+     - 123.8 ns
+     - 9.71 mA
+     - 0.492 V
+     - 1.607 V
+
+At 300 mV pg now follows vout's crossing of 1.0 V by 49 ns (tt) and 110 ns
+(ss_cold), against 311 and 425 ns before the detector's start-up charge, and
+at ff_hot it rises with vout at 0.994 V. tt meets the 1 us of the cold-start
+budget, ss_cold and ff_hot miss it by 198 and 321 ns, because vout itself
+crosses 1.0 V only at 1088 and 1335 ns (section 4.42, item cold_1us). At
+250 mV no corner reaches pg within 1.5 us. The specification's cold-start
+row is set at 300 mV, so those three runs are recorded misses, not rows.
+
+
 5. Layout
 =========
 
