@@ -2,7 +2,7 @@
 
 seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit. A test controller, kick_test, counts tester clocks from enable to power-good in the 1.8 V domain, and a Python model gives output voltage, start-up time, ripple and threshold spread from block runs of the transistors. The datasheet is `doc/datasheet.rst`.
 
-The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, and since a chain of native diodes beside the pump carries vout from 0 V, it starts from 0 V at 300 mV at every corner, in 1.0 to 1.5 us against 1 us (section 3).
+The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, and since a chain of native diodes beside the pump carries vout from 0 V, it starts from 0 V at 300 mV at every corner, in 0.78 us at tt and 1.20 to 1.32 us at ss_cold and ff_hot against 1 us (section 3).
 
 ## 1. Block diagram
 
@@ -33,23 +33,23 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 68.7 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 118.4 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 276.6 ns (ss_cold) | met |
-| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.444 V (ff_hot, 70 C) | met |
-| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.826 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.213 mA | open |
-| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 12.81 uA, with the start chain still charging vout | open |
+| function_typical | startup, tt, 300 mV | at most 300 ns | 92.7 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 119.0 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 278.2 ns (ss_cold) | met |
+| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.430 V (ff_hot, 70 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.825 V (ss_cold, 0 C) | met |
+| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.344 mA | open |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 28.17 uA, from the operating point with the start chain holding vout at 0.5 V | open |
 | footer_drop_300mV | loaded, every corner | at most 20 mV | 17.7 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
-| pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.935 to 1.053 V | met |
-| pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.8 to 127.4 mV | met |
-| pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.8 to 134.9 mV | met |
+| pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.932 to 1.045 V | met |
+| pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.7 to 127.9 mV | met |
+| pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.6 to 135.5 mV | met |
 | osc_startup_250mV | oscstart from rest, every corner | at least 1 V/V | 0.416 V/V (ff_hot), from tank noise | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model, every corner, 300 mV | at most 1 us | 945.9 ns (ff_hot) | met |
-| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 1028.5 ns (tt), 1496.4 ns (ss_cold), 1322.3 ns (ff_hot) to power-good | open |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | 962.3 ns (ff_hot) | met |
+| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 776.1 ns (tt), 1198.1 ns (ss_cold), 1320.6 ns (ff_hot) to power-good | open |
 | model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.68% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
@@ -59,7 +59,7 @@ The table below gives each row of the specification with the figure that `signof
 | ctrl_setup_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 3.16 ns | met |
 | ctrl_hold_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 0.21 ns | met |
 | divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
-| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 0.991 V/V | missed |
+| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 0.001 V/V, the start chain loads the tank | missed |
 
 The project adds rows of its own, listed below from the same run.
 
@@ -70,15 +70,16 @@ The project adds rows of its own, listed below from the same run.
 | pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 7.8 mV (ss_cold) | met |
 | fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 2.0e-5 mV | met |
 | pump_forward_bias | pumpbias, 600 mV | at most 400 mV | 831 mV (ss_cold); 357 mV (tt), 370 mV (ff_hot) | open |
-| pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.011 V (ss_cold) | open |
+| pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.806 V (ss_cold) | open |
 | clamp_hot | clamp, 1.40 V, 70 C | at most 5 uA | 8.63 uA (ff_hot) | open |
 | clamp_cold | clamp, 1.90 V, 0 C | at least 300 uA | 379 uA (ff_hot) | met |
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
 | driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
 | ng_enable | oscstart from rest, 250 mV | at most 20 mV | 0 mV at every corner (ng above en) | met |
-| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 5.96 uA | met |
+| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.49 uA | met |
 | gb_handover | gbramp, 300 mV | within 20 mV | -73.5 mV (ss_cold) | open |
-| vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 0.34 nA (ff_hot) | met |
+| pg_ramp_delay | pgramp, detector alone, ramp from rest at 1.5 mV/ns | 0 to 100 ns | 83.6 ns (ss_cold) | met |
+| vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 1.29 nA (ff_hot) | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 2.13 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
 
@@ -95,7 +96,7 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 ## 3. Limitations
 
-The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), but in 1.03 to 1.50 us against the 1 us of the cold-start row, which the model meets (design notes, sections 4.39 and 8.3). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
+The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 776 ns at tt but in 1.20 to 1.32 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us (design notes, sections 4.45 and 8.3). With en held low from the supply step the macro still runs for microseconds, and the start chain holds a disabled output near the input's level, which costs the disabled current and the tester's discharge step (design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
