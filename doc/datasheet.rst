@@ -212,27 +212,27 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 68.7 ns (extracted)
+     - 92.7 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV
      - at most 300 ns
-     - 83.6 ns at ss_cold (extracted)
+     - 119.0 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
      - startup, every corner, 250 mV
      - at most 300 ns
-     - 120.0 ns at ss_cold (extracted)
+     - 278.2 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C
      - at least 1.4 V
-     - 1.444 V at ff_hot, 70 C (extracted)
+     - 1.430 V at ff_hot, 70 C (extracted)
      - met
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
      - at most 1.95 V
-     - 1.826 V at ss_cold, 0 C (extracted)
+     - 1.825 V at ss_cold, 0 C (extracted)
      - met
    * - pg_threshold
      - pgood, every corner, 0, 27, 70 C
@@ -242,38 +242,38 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - pg_threshold_mismatch
      - pgood, 30 seeds at each corner and temperature
      - 0.88 to 1.12 V
-     - 0.935 to 1.053 V (schematic)
+     - 0.932 to 1.045 V (schematic)
      - met
    * - pg_hysteresis
      - pgood, every corner, 0, 27, 70 C
      - at least 50 mV
-     - 97.8 to 127.4 mV (schematic)
+     - 97.7 to 127.9 mV (schematic)
      - met
    * - pg_hysteresis_mismatch
      - pgood, 30 seeds at each corner and temperature
      - at least 50 mV
-     - 92.8 to 134.9 mV (schematic)
+     - 92.6 to 135.5 mV (schematic)
      - met
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 2.213 mA (extracted)
+     - 2.344 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
      - at most 10 uA
-     - 8.41 uA, of which 4.0 uA in the strap (extracted)
-     - met
+     - 28.17 uA from the disabled operating point, vout at 0.5 V (extracted)
+     - open
    * - footer_drop_300mV
      - loaded, every corner
      - at most 20 mV
-     - 16.0 mV at ff_hot (extracted)
+     - 17.7 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest
      - at least 1 V/V
-     - 1.18 V/V at ss_cold, from tank noise (extracted)
-     - met
+     - 0.416 V/V at ff_hot, from rest with tank noise (extracted)
+     - open
    * - pg_startup
      - pgstart, every corner
      - at least 0.9 A/A
@@ -287,14 +287,12 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - cold_start_model
      - model, every corner, 300 mV
      - at most 1 us
-     - no start at any corner: the tank decays at about -635 per us
-       at the cold DC point (model, printed as inf)
-     - open
+     - 962.3 ns at ff_hot (model)
+     - met
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 4.10% at ss_cold; 1.8 to 4.2% at 1.4 V (model against
-       extracted)
+     - 3.68% at ss_cold (model against extracted)
      - met
    * - ctrl_bench
      - ctrl_sim, Icarus
@@ -339,7 +337,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - osc_start_200mV (stretch)
      - oscstart, tt, 200 mV
      - at least 1 V/V
-     - 0.991 V/V (extracted)
+     - 0.001 V/V (extracted)
      - missed
 
 The project's own rows, from the same run, are listed below.
@@ -381,7 +379,7 @@ The project's own rows, from the same run, are listed below.
    * - pump_rest_start
      - pumpzero, 300 mV, 0.30 V clocks
      - at least 0.9 V
-     - 0.011 V at ss_cold (extracted)
+     - 0.806 V at ss_cold (extracted)
      - open
    * - clamp_hot
      - clamp, every corner, 1.40 V, 70 C
@@ -404,10 +402,30 @@ The project's own rows, from the same run, are listed below.
      - 1.61 us at tt, no stop within 2 us at ss_cold, 0.21 us at ff_hot
        (extracted)
      - open
+   * - ng_enable
+     - oscstart from rest, every corner, 250 mV
+     - at most 20 mV
+     - 0 mV, ng above en at every corner (schematic)
+     - met
+   * - iin_disabled_held
+     - disabled, vout held at 1.5 V, ff_hot, 600 mV
+     - at most 10 uA
+     - 6.49 uA (extracted)
+     - met
+   * - gb_handover
+     - gbramp, every corner, 300 mV
+     - within 20 mV
+     - -73.5 mV at ss_cold (schematic)
+     - open
+   * - pg_ramp_delay
+     - pgramp, every corner, ramp from rest at 1.5 mV/ns
+     - 0 to 100 ns
+     - 83.6 ns at ss_cold (schematic)
+     - met
    * - vddio_cold_current
      - modes, every corner, vout at 0 V, test low
      - at most 10 nA
-     - 0.34 nA at ff_hot (schematic)
+     - 1.29 nA at ff_hot (schematic)
      - met
    * - osc_swing
      - oscrun (``signoff/osc.toml``), 300 mV, vout at 1.0 V

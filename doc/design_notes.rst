@@ -1852,7 +1852,8 @@ the oscillator and pump extracted and the detector of section 4.43.
 
 The runs show a fault. While en was held low, the input drew 0.99 to
 2.00 mA (mean of 300 to 400 ns), the native footer gate was still at 0.22
-to 0.25 V at the release, and vout had reached 0.76 V at tt. The lift capacitor raises the gate
+to 0.25 V at the release, and vout had reached 0.67 V (tt), 0.60 V
+(ss_cold) and 0.44 V (ff_hot) by then. The lift capacitor raises the gate
 with the supply step whatever en does, and rng takes it back toward en
 only with a time constant near 4 us (200 kohm and 20 pF). So en does not
 hold the macro off at power-up (item coldstart_en_held_low). A clamp from

@@ -535,7 +535,8 @@ pump, the other cells schematic). Its findings are listed below.
      - high
      - Not fixed. The feed must follow en, and the footer driver must hold
        fg low at that vout (design notes, section 4.40).
-     - Row iin_disabled (28.09 uA from the operating point, open).
+     - Row iin_disabled (28.17 uA from the operating point in the
+       clean-clone ``signoff run``, open).
    * - 42
      - In the tester's sequence with vin settled, ng charges through the
        strap, the series switch and rng into about 22 pF, and reaches
