@@ -2089,6 +2089,11 @@ crosses 1.0 V only at 1088 and 1335 ns (section 4.42, item cold_1us). At
 250 mV no corner reaches pg within 1.5 us. The specification's cold-start
 row is set at 300 mV, so those three runs are recorded misses, not rows.
 
+The ss_cold run at 300 mV was repeated on the final netlist (commit
+131988b, ``signoff sim`` of ``cold``, every node at 0 V, supplies stepped),
+and gave pg at 1198.1 ns again, with 1.88 mA of peak input current, gb at
+0.539 V and vout at 1.243 V 200 ns after pg.
+
 
 5. Layout
 =========
