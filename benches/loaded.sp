@@ -7,12 +7,14 @@ loaded: output at 300 mV delivering 2 uA
 .param vdd=0.3 vtest=1.8
 .param vio=0 iload=2u vstart=1.40
 
-* pump stages at their loaded levels
-.include pumplevels.sp
+* start at the running state, pg free
+.include hold.sp
+.param gholdpg=0
 
 .control
 save v(vout) i(vgen) v(xdut.xosc.tail)
-tran 0.01n 300n
+* 1 us of hold (thold), then 300 ns from the release
+tran 0.01n 1.3u 1u
 wrdata waves.txt v(vout) i(vgen) v(xdut.xosc.tail)
 .endc
 .end

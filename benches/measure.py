@@ -185,12 +185,13 @@ def startup(folder):
     if abs(vout[0] - (threshold - 0.05)) > 0.01:
         raise MeasureError(f"vout starts at {vout[0]:.3f} V, not 50 mV below the threshold of {threshold:.3f} V")
     figures = {"vth_ramp_v": threshold}
+    # the waves begin where the macro is let go
     t_pg = first_assertion(time, pg, vout)
     t_pgt = first_assertion(time, pg_t, vddio)
     if t_pg is not None:
-        figures["t_pg_ns"] = t_pg * 1e9
+        figures["t_pg_ns"] = (t_pg - time[0]) * 1e9
     if t_pgt is not None:
-        figures["t_pgt_ns"] = t_pgt * 1e9
+        figures["t_pgt_ns"] = (t_pgt - time[0]) * 1e9
     figures["vout_start_v"] = vout[0]
     return figures
 

@@ -79,9 +79,10 @@ def main(bench, folder, out):
         time, vectors = measure.read_waves(path, len(names))
         for name, values in zip(names, vectors):
             if name != "vddio":
-                axis.plot([t * 1e9 for t in time], values, label=name, linewidth=0.8)
+                axis.plot([(t - time[0]) * 1e9 for t in time], values, label=name, linewidth=0.8)
         axis.set_title(f"{bench}, {path.parent.name}", fontsize=9)
-        axis.set_xlabel("time (ns)")
+        # the whole-circuit decks save their waves from the release of the hold
+        axis.set_xlabel("time from the first saved point (ns)")
         axis.set_ylabel("V")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8, loc="best")

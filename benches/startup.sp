@@ -15,13 +15,15 @@ rforce   force  vout   {rforce}
 
 .ic v(pg)=0 v(pg_t)=0
 
-* pump stages at their levels
-.include pumplevels.sp
+* start of the macro at its running state
+.include hold.sp
 
 .control
 save v(vout) v(pg) v(pg_t) v(vddio)
 
-* rising threshold, oscillator held off
+* rising threshold, oscillator held off, hold open
+alterparam ghold = 0
+reset
 alter rforce = 1
 alter renable = 50
 tran 5n 48u
@@ -29,12 +31,14 @@ wrdata threshold.txt v(vout) v(pg)
 meas tran vth_rise_v find v(vout) when v(pg)=0.5 rise=1
 let vstart_new = vth_rise_v - 0.05
 alterparam vstart = $&vstart_new
+alterparam ghold = 1
 reset
 
-* start-up from 50 mV below it
+* start-up from 50 mV below it, after the hold; the waves begin at the release
 alter rforce = 1e12
 alter renable = 1e12
-tran 0.01n 300n
+* 1 us of hold (thold), then 300 ns
+tran 0.01n 1.3u 1u
 wrdata waves.txt v(vout) v(pg) v(pg_t) v(vddio)
 .endc
 .end

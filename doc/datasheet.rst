@@ -212,27 +212,27 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 92.7 ns (extracted)
+     - 91.1 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV
      - at most 300 ns
-     - 119.0 ns at ss_cold (extracted)
+     - 112.3 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
-     - startup, every corner, 250 mV
+     - startup, every corner, 250 mV, 1 uA, after 1 us held at the running state
      - at most 300 ns
-     - 278.2 ns at ss_cold (extracted)
+     - 157.7 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C
      - at least 1.4 V
-     - 1.430 V at ff_hot, 70 C (extracted)
+     - 1.405 V at ff_hot, 70 C (extracted)
      - met
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
      - at most 1.95 V
-     - 1.825 V at ss_cold, 0 C (extracted)
+     - 1.834 V at ss_cold, 0 C (extracted)
      - met
    * - pg_threshold
      - pgood, every corner, 0, 27, 70 C
@@ -257,17 +257,17 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 2.344 mA (extracted)
+     - 2.281 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
      - at most 10 uA
-     - 28.17 uA from the disabled operating point, vout at 0.5 V (extracted)
+     - 20.45 uA from the disabled operating point, vout at 0.52 V (extracted)
      - open
    * - footer_drop_300mV
      - loaded, every corner
      - at most 20 mV
-     - 17.7 mV at ff_hot (extracted)
+     - 18.6 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest
@@ -447,8 +447,10 @@ meets (design notes, sections 4.45 and 8.3).
 
 .. image:: cold_start.png
 
-The start-up at typical from 50 mV below the rising threshold is plotted
-below (run ``startup`` of the same sign-off run, tt, 250 and 300 mV).
+The start-up at typical from 50 mV below the rising threshold, after 1 us
+held there at the running state, is plotted below from the release
+(``signoff sim signoff/seskickstart.toml startup --corner tt --at
+vdd=0.25,0.3``, drawn by ``benches/plot.py startup``).
 
 .. image:: startup_tt.png
 

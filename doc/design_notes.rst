@@ -2095,6 +2095,83 @@ and gave pg at 1198.1 ns again, with 1.88 mA of peak input current, gb at
 0.539 V and vout at 1.243 V 200 ns after pg.
 
 
+4.46 Power-good at 250 mV from the running state
+------------------------------------------------
+
+Cause: benches ``startup``, ``loaded`` and ``noload`` started the pump from
+set levels (``benches/pumplevels.sp``), with every nfet boost node half a
+clock swing above its clamp level. The boost nodes hold their charge for
+microseconds, so those runs kept a state that the pump does not reach by
+itself. From the DC point with vout held at 1 ohm and pg held low for 1 us,
+pg came 160.7 ns after the release at tt and not within 300 ns at ss_cold
+and ff_hot (``signoff sim`` of ``startup``, 250 mV).
+
+Hand runs with vout held at 0.95 V for 1.5 us at 250 mV (current into each
+cell from vout, mean of the last 200 ns, oscillator and pump extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Chain
+     - Boosted pump
+     - gbfast
+     - Detector
+     - Clocks, peak to peak
+   * - tt
+     - -12.0 uA
+     - -0.37 uA
+     - 4.66 uA
+     - 0.73 uA
+     - 0.397 V
+   * - ss_cold
+     - -8.36 uA
+     - -0.05 uA
+     - 3.91 uA
+     - 0.58 uA
+     - 0.395 V
+   * - ff_hot
+     - -8.93 uA
+     - -0.57 uA
+     - 5.58 uA
+     - 1.06 uA
+     - 0.355 V
+
+At these clocks the boosted pump gives almost nothing: its nfet boost
+clamps (W 1 L 0.15) conduct only in subthreshold, and stage 3's nfet boost
+node averages 0.10 V below its clamp level and dips 0.24 V below it (tt).
+The start chain carries the output, and gbfast took half of it.
+
+The held start was compared with a start from every node at 0 V (hand run
+of the cold deck, tt, 250 mV, 3.5 us, final netlist). As vout passes
+0.9585 V (1711 ns) stage 3's nfet boost node averages 0.095 V below its
+clamp level and dips 0.228 V below it, against 0.105 and 0.242 V at the
+release of the held start, so the boost nodes match within 15 mV. The stage
+outputs do not: nodes 3 and 4 sit at 0.326 and 0.332 V in the start from
+0 V and at 0.675 and 0.774 V at the release, because the DC point spreads
+them between vin and vout and the pump, barely pumping, does not bring them
+down within 1 us. The held start therefore still leaves the boosted pump
+its 0.39 uA (tt), which the start from 0 V does not have (item
+pump_boost_low_swing). In that run vout crossed the tt threshold of
+1.0085 V at 1815 ns and reached 1.449 V at 3.5 us.
+
+Fix: the benches start from the DC point with vout held for 1 us
+(``benches/hold.sp``; pg is held low in ``startup`` and free in ``loaded``
+and ``noload``), and gbfast feeds gb through 352 kohm into five fingers, a
+quarter of the diodes, at the same current density. It takes 1.24 uA at
+0.9585 V (tt). ``signoff sim`` of ``startup`` then gives pg at 250 mV
+115.2 ns (tt), 157.7 ns (ss_cold), 146.3 ns (ff_hot), 172.6 ns (ss, 70 C)
+and 85.4 ns (ff, 0 C) after the release, and pg_t at 300 mV 91.1, 112.3
+and 94.0 ns. ``loaded`` gives at least 1.405 V (ff_hot, 70 C), 2.281 mA at
+tt and a footer drop of at most 18.6 mV; ``noload`` at most 1.834 V
+(ss_cold, 0 C); ``disabled`` 20.45 uA at ff_hot, 600 mV.
+
+Attempt, not kept: nfet boost clamps of W 2 L 0.5 (the extraction edited
+by hand, old gbfast) gave pg at 141.3 ns (tt), 222.3 ns (ss_cold) and none
+within 300 ns (ff_hot). It needs the pump redrawn and does not meet the row
+alone.
+
+
 5. Layout
 =========
 

@@ -576,9 +576,11 @@ pump, the other cells schematic). Its findings are listed below.
      - The feed costs about half of the margin of pg_delay_250mV at ss,
        0 C, 250 mV (278.3 ns with it, 145.1 ns without), since it draws
        4.1 to 5.1 uA from vout near 0.95 V.
-     - minor
-     - Not fixed. A feed that stops near its target.
-     - Row pg_delay_250mV (met).
+     - major
+     - Fixed: 352 kohm into a quarter of the diodes. From the held running
+       state pg came at none within 300 ns with the old feed; now at most
+       172.6 ns (design notes, section 4.46).
+     - Row pg_delay_250mV, bench startup from the held state.
    * - 47
      - Disabled with vout held at 1.5 V at ff, 70 C, the chain returns
        2.57 uA from vout into vin, so the input reads 4.86 uA against

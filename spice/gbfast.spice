@@ -14,9 +14,11 @@
 * ---------------------------------------------------------------------------
 * pfet feed switch, L 1 for 2 nA/um off at ff, 70 C
 .param wfeed  = 8
-* 88 kohm feed, about 2 uA from vout over the start
-.param lfeed  = 79
-* 20 fingers of W 0.42 L 4, 76 times the bias diode (W 0.42 L 20), whose
+* 352 kohm feed, 1.0 to 1.4 uA from vout near the threshold at 250 mV.
+* 88 kohm took 3.9 to 5.6 uA there, most of what the macro gives at that
+* output, and power-good then came late (design notes, section 4.46).
+.param lfeed  = 316
+* 5 fingers of W 0.42 L 4, 19 times the bias diode (W 0.42 L 20), whose
 * ratio of 3.6 to 3.95 per finger holds over the corners
 .param lratio = 4
 
@@ -30,14 +32,8 @@ xrfeed   feed   gb     vss  sky130_fd_pr__res_high_po_0p35 l={lfeed}
 * ---------------------------------------------------------------------------
 * Ratio diodes
 * ---------------------------------------------------------------------------
-* five fingers each, because more than six of W 0.42 at L 4 leave the model
+* five fingers, because more than six of W 0.42 at L 4 leave the model
 xratio1  gb     gb     common en  sky130_fd_pr__nfet_01v8_lvt w=2.1 l={lratio} nf=5
-+ ad=0.37 as=0.37 pd=4.26 ps=4.26
-xratio2  gb     gb     common en  sky130_fd_pr__nfet_01v8_lvt w=2.1 l={lratio} nf=5
-+ ad=0.37 as=0.37 pd=4.26 ps=4.26
-xratio3  gb     gb     common en  sky130_fd_pr__nfet_01v8_lvt w=2.1 l={lratio} nf=5
-+ ad=0.37 as=0.37 pd=4.26 ps=4.26
-xratio4  gb     gb     common en  sky130_fd_pr__nfet_01v8_lvt w=2.1 l={lratio} nf=5
 + ad=0.37 as=0.37 pd=4.26 ps=4.26
 xopen    common pgb    vss   en   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -290,6 +290,19 @@ def test_frequency_ignores_a_single_edge():
     assert measure.frequency(time, edge, 0, 20e-9, 0.25) == 0.0
 
 
+def test_startup_measures_from_the_release(tmp_path):
+    # the deck writes its waves from the release of the hold on
+    write_threshold(tmp_path, 1.00)
+    release = 1e-6
+    time = [release + t for t in steps(300e-9, 3000)]
+    vout = [0.95] * len(time)
+    vddio = [1.8] * len(time)
+    write(tmp_path, time, vout, delayed_edge(time, release + 120e-9, 0.95), delayed_edge(time, release + 135e-9, 1.8), vddio)
+    figures = measure.startup(tmp_path)
+    assert figures["t_pg_ns"] == pytest.approx(120, abs=0.2)
+    assert figures["t_pgt_ns"] == pytest.approx(135, abs=0.2)
+
+
 @pytest.mark.parametrize("rise, start, says", [(0.30, 0.25, "below 0.88"), (1.00, 0.90, "not 50 mV below")])
 def test_startup_refuses_a_bad_start(tmp_path, rise, start, says):
     write_threshold(tmp_path, rise)

@@ -33,14 +33,14 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 92.7 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 119.0 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 278.2 ns (ss_cold) | met |
-| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.430 V (ff_hot, 70 C) | met |
-| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.825 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.344 mA | open |
-| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 28.17 uA, from the operating point with the start chain holding vout at 0.5 V | open |
-| footer_drop_300mV | loaded, every corner | at most 20 mV | 17.7 mV (ff_hot) | met |
+| function_typical | startup, tt, 300 mV | at most 300 ns | 91.1 ns | met |
+| function | startup, every corner, 300 mV | at most 300 ns | 112.3 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 157.7 ns (ss_cold) | met |
+| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.405 V (ff_hot, 70 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.834 V (ss_cold, 0 C) | met |
+| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.281 mA | open |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 20.45 uA, from the operating point with the start chain holding vout at 0.52 V | open |
+| footer_drop_300mV | loaded, every corner | at most 20 mV | 18.6 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
 | pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.932 to 1.045 V | met |
 | pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.7 to 127.9 mV | met |
