@@ -441,9 +441,9 @@ The project's own rows, from the same run, are listed below.
 The start from every node at 0 V at 300 mV is plotted below (``make
 cold``, ``signoff sim signoff/seskickstart.toml cold --corner
 tt,ss_cold,ff_hot --at vdd=0.3``, oscillator and pump extracted, drawn by
-``benches/plot.py cold``). Power-good asserts at 776.1 ns (tt),
-1198.1 ns (ss_cold) and 1320.6 ns (ff_hot), against the 1 us that the model
-meets (design notes, sections 4.45 and 8.3).
+``benches/plot.py cold``). Power-good asserts at 794.9 ns (tt),
+1255.1 ns (ss_cold) and 1335.9 ns (ff_hot), against the 1 us that the model
+meets (design notes, sections 4.45, 4.46 and 8.3).
 
 .. image:: cold_start.png
 

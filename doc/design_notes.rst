@@ -2166,6 +2166,12 @@ and 94.0 ns. ``loaded`` gives at least 1.405 V (ff_hot, 70 C), 2.281 mA at
 tt and a footer drop of at most 18.6 mV; ``noload`` at most 1.834 V
 (ss_cold, 0 C); ``disabled`` 20.45 uA at ff_hot, 600 mV.
 
+``make cold`` at 300 mV with the new feed (``signoff sim`` of ``cold``,
+every node at 0 V, supplies stepped) gives pg at 794.9 ns (tt), 1255.1 ns
+(ss_cold) and 1335.9 ns (ff_hot), against 776.1, 1198.1 and 1320.6 ns with
+the 88 kohm feed, since gb now charges four times more slowly; vout crosses
+1.0 V at 750, 1134 and 1354 ns. The 250 and 600 mV starts were not rerun.
+
 Attempt, not kept: nfet boost clamps of W 2 L 0.5 (the extraction edited
 by hand, old gbfast) gave pg at 141.3 ns (tt), 222.3 ns (ss_cold) and none
 within 300 ns (ff_hot). It needs the pump redrawn and does not meet the row

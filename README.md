@@ -2,7 +2,7 @@
 
 seskickstart is a cold-start macro on SKY130 for a thermoelectric sensor node. A bulk-switched inductive-load cross-coupled oscillator, its nfet_01v8_lvt pair in an isolated p-well tied to the enable pin, drives a six-stage cross-coupled charge pump on cap_mim_m3_1, so that the harvester's 250 to 600 mV becomes a supply of about 1.5 V for the node's main converter, with no battery and no off-chip part. A self-biased detector signals power-good near 1.0 V, a level shifter carries it into a 1.8 V tester domain, and a switched res_high_po divider shows a quarter of the output at a pad in test mode. The circuits are hand-written ngspice netlists sized from gm/ID tables that ngspice generates from the kit. A test controller, kick_test, counts tester clocks from enable to power-good in the 1.8 V domain, and a Python model gives output voltage, start-up time, ripple and threshold spread from block runs of the transistors. The datasheet is `doc/datasheet.rst`.
 
-The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, and since a chain of native diodes beside the pump carries vout from 0 V, it starts from 0 V at 300 mV at every corner, in 0.78 us at tt and 1.20 to 1.32 us at ss_cold and ff_hot against 1 us (section 3).
+The oscillator and the pump are drawn by a gdstk script, clean in Magic and KLayout DRC and in netgen LVS, and every whole-circuit bench simulates their capacitance-only extraction. A native cold-start pair (schematic) starts the tank from noise at 250 mV. The macro runs from an output near its operating point, and since a chain of native diodes beside the pump carries vout from 0 V, it starts from 0 V at 300 mV at every corner, in 0.79 us at tt and 1.26 to 1.34 us at ss_cold and ff_hot against 1 us (section 3).
 
 ## 1. Block diagram
 
@@ -49,7 +49,7 @@ The table below gives each row of the specification with the figure that `signof
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
 | cold_start_model | model, every corner, 300 mV | at most 1 us | 962.3 ns (ff_hot) | met |
-| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 776.1 ns (tt), 1198.1 ns (ss_cold), 1320.6 ns (ff_hot) to power-good | open |
+| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 794.9 ns (tt), 1255.1 ns (ss_cold), 1335.9 ns (ff_hot) to power-good | open |
 | model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.68% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
@@ -96,7 +96,7 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 ## 3. Limitations
 
-The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 776 ns at tt but in 1.20 to 1.32 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us (design notes, sections 4.45 and 8.3). With en held low from the supply step the macro still runs for microseconds, and the start chain holds a disabled output near the input's level, which costs the disabled current and the tester's discharge step (design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
+The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 795 ns at tt but in 1.26 to 1.34 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us (design notes, sections 4.45 and 8.3). With en held low from the supply step the macro still runs for microseconds, and the start chain holds a disabled output near the input's level, which costs the disabled current and the tester's discharge step (design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards. The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
