@@ -415,7 +415,7 @@ The project's own rows, from the same run, are listed below.
    * - gb_handover
      - gbramp, every corner, 300 mV
      - within 20 mV
-     - -73.5 mV at ss_cold (schematic)
+     - -214.1 mV at ss_cold (schematic)
      - open
    * - pg_ramp_delay
      - pgramp, every corner, ramp from rest at 1.5 mV/ns

@@ -2170,7 +2170,9 @@ tt and a footer drop of at most 18.6 mV; ``noload`` at most 1.834 V
 every node at 0 V, supplies stepped) gives pg at 794.9 ns (tt), 1255.1 ns
 (ss_cold) and 1335.9 ns (ff_hot), against 776.1, 1198.1 and 1320.6 ns with
 the 88 kohm feed, since gb now charges four times more slowly; vout crosses
-1.0 V at 750, 1134 and 1354 ns. The 250 and 600 mV starts were not rerun.
+1.0 V at 750, 1134 and 1354 ns. The 250 and 600 mV starts were not rerun. Row gb_handover (open) falls to
+-126.7 to -214.1 mV (worst at ss_cold) in the clean-clone ``signoff run``,
+against -39.1 to -73.5 mV with the 88 kohm feed.
 
 Attempt, not kept: nfet boost clamps of W 2 L 0.5 (the extraction edited
 by hand, old gbfast) gave pg at 141.3 ns (tt), 222.3 ns (ss_cold) and none

@@ -77,7 +77,7 @@ The project adds rows of its own, listed below from the same run.
 | driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
 | ng_enable | oscstart from rest, 250 mV | at most 20 mV | 0 mV at every corner (ng above en) | met |
 | iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.49 uA | met |
-| gb_handover | gbramp, 300 mV | within 20 mV | -73.5 mV (ss_cold) | open |
+| gb_handover | gbramp, 300 mV | within 20 mV | -214.1 mV (ss_cold) | open |
 | pg_ramp_delay | pgramp, detector alone, ramp from rest at 1.5 mV/ns | 0 to 100 ns | 83.6 ns (ss_cold) | met |
 | vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 1.29 nA (ff_hot) | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 2.13 V/V (ss_cold) | met |
