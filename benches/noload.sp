@@ -9,11 +9,13 @@ noload: highest output at 600 mV with no load
 
 * start at the running state, pg free
 .include hold.sp
+* released at 1 us; the tran line below saves from there
+.param thold=1u
 .param gholdpg=0
 
 .control
 save v(vout)
-* 1 us of hold (thold), then 300 ns from the release
+* saved from thold, then 300 ns
 tran 0.01n 1.3u 1u
 wrdata waves.txt v(vout)
 .endc

@@ -17,6 +17,8 @@ rforce   force  vout   {rforce}
 
 * start of the macro at its running state
 .include hold.sp
+* released at 1 us; the tran line below saves from there
+.param thold=1u
 
 .control
 save v(vout) v(pg) v(pg_t) v(vddio)
@@ -37,7 +39,7 @@ reset
 * start-up from 50 mV below it, after the hold; the waves begin at the release
 alter rforce = 1e12
 alter renable = 1e12
-* 1 us of hold (thold), then 300 ns
+* saved from thold, then 300 ns
 tran 0.01n 1.3u 1u
 wrdata waves.txt v(vout) v(pg) v(pg_t) v(vddio)
 .endc

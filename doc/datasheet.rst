@@ -287,12 +287,12 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - cold_start_model
      - model, every corner, 300 mV
      - at most 1 us
-     - 962.3 ns at ff_hot (model)
+     - 948.8 ns at ff_hot (model)
      - met
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 3.68% at ss_cold (model against extracted)
+     - 3.54% at ss_cold (model against extracted)
      - met
    * - ctrl_bench
      - ctrl_sim, Icarus
@@ -410,7 +410,7 @@ The project's own rows, from the same run, are listed below.
    * - iin_disabled_held
      - disabled, vout held at 1.5 V, ff_hot, 600 mV
      - at most 10 uA
-     - 6.49 uA (extracted)
+     - 6.47 uA (extracted)
      - met
    * - gb_handover
      - gbramp, every corner, 300 mV

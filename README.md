@@ -48,9 +48,9 @@ The table below gives each row of the specification with the figure that `signof
 | osc_startup_250mV | oscstart from rest, every corner | at least 1 V/V | 0.416 V/V (ff_hot), from tank noise | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model, every corner, 300 mV | at most 1 us | 962.3 ns (ff_hot) | met |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | 948.8 ns (ff_hot) | met |
 | start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 794.9 ns (tt), 1255.1 ns (ss_cold), 1335.9 ns (ff_hot) to power-good | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.68% (ss_cold) | met |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.54% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
@@ -76,7 +76,7 @@ The project adds rows of its own, listed below from the same run.
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
 | driver_stop | modes, en pulled low while running | at most 1 us | 1.61 us (tt), no stop within 2 us (ss_cold), 0.21 us (ff_hot) | open |
 | ng_enable | oscstart from rest, 250 mV | at most 20 mV | 0 mV at every corner (ng above en) | met |
-| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.49 uA | met |
+| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.47 uA | met |
 | gb_handover | gbramp, 300 mV | within 20 mV | -214.1 mV (ss_cold) | open |
 | pg_ramp_delay | pgramp, detector alone, ramp from rest at 1.5 mV/ns | 0 to 100 ns | 83.6 ns (ss_cold) | met |
 | vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 1.29 nA (ff_hot) | met |
