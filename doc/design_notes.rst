@@ -2174,6 +2174,11 @@ the 88 kohm feed, since gb now charges four times more slowly; vout crosses
 -126.7 to -214.1 mV (worst at ss_cold) in the clean-clone ``signoff run``,
 against -39.1 to -73.5 mV with the 88 kohm feed.
 
+The ss_cold run at 300 mV was repeated on the final netlist (commit
+57a1433, ``signoff sim`` of ``cold``, every node at 0 V, supplies stepped)
+and gave pg at 1255.1 ns again, with 1.55 mA of peak input current, gb at
+0.533 V at pg and vout at 1.177 V 200 ns after pg.
+
 Attempt, not kept: nfet boost clamps of W 2 L 0.5 (the extraction edited
 by hand, old gbfast) gave pg at 141.3 ns (tt), 222.3 ns (ss_cold) and none
 within 300 ns (ff_hot). It needs the pump redrawn and does not meet the row
