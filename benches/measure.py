@@ -8,6 +8,7 @@ Usage: python3 benches/measure.py BENCH [FOLDER]
 FOLDER defaults to $SIGNOFF_DIR. Figures are printed as "name = value".
 """
 
+import bisect
 import math
 import os
 import pathlib
@@ -196,6 +197,71 @@ def startup(folder):
     return figures
 
 
+def running(folder):
+    _, (ramp, detector) = read_waves(folder / "threshold.txt", 2)
+    threshold, _ = thresholds(ramp, detector)
+    if threshold is None or threshold < LOWEST_THRESHOLD_V:
+        raise MeasureError(f"the detector's rising threshold on the ramp from 0 V is {threshold}, "
+                           f"below {LOWEST_THRESHOLD_V} V, so the start point is not 50 mV below a threshold")
+    time, (vout, pg, en, fg, hold, gb, ng) = read_waves(folder / "waves.txt", 7)
+    if time[-1] - time[0] < RUNNING_LENGTH_S * (1 - 1e-6):
+        raise MeasureError(f"the waves span {(time[-1] - time[0]) * 1e6:.3f} us, not {RUNNING_LENGTH_S * 1e6:g} us from the release")
+    if abs(vout[0] - (threshold - 0.05)) > 0.01:
+        raise MeasureError(f"vout starts at {vout[0]:.3f} V, not 50 mV below the threshold of {threshold:.3f} V")
+    t_pg = first_assertion(time, pg, vout)
+    figures = {"vth_ramp_v": threshold}
+    if t_pg is None:
+        return figures
+    figures["t_pg_ns"] = (t_pg - time[0]) * 1e9
+    # pg must stay high from its rise to the end of the run
+    figures["pg_low_ns"] = 1e9 * sum(t1 - t0 for t0, t1, p, v in zip(time, time[1:], pg, vout)
+                                     if t0 > t_pg and not is_high(p, v))
+    # vout in 10 ns means, about ten oscillator periods, so the pump's ripple
+    # doesn't count; from 200 ns after pg, so the detector's delay and an
+    # early trip on the rising edge don't count either
+    settled = t_pg + 200e-9
+    if settled + RUNNING_MEAN_S > time[-1]:
+        raise MeasureError(f"the run ends {(time[-1] - t_pg) * 1e9:.0f} ns after power-good, too soon to judge")
+    lowest = min(window_means(time, vout, settled, time[-1], RUNNING_MEAN_S))
+    figures["vout_margin_mv"] = (lowest - threshold) * 1e3
+    start, stop = time[-1] - 100e-9, time[-1]
+    figures["vout_peak_v"] = max(vout)
+    figures["vout_end_v"] = mean(time, vout, start, stop)
+    figures["en_end_v"] = mean(time, en, start, stop)
+    figures["fg_gap_end_mv"] = (mean(time, vout, start, stop) - mean(time, fg, start, stop)) * 1e3
+    figures["hold_end_v"] = mean(time, hold, start, stop)
+    figures["gb_end_v"] = mean(time, gb, start, stop)
+    figures["ng_end_v"] = mean(time, ng, start, stop)
+    return figures
+
+
+RUNNING_MEAN_S = 10e-9
+# how long the macro runs after the release
+RUNNING_LENGTH_S = 6e-6
+
+
+def window_means(time, values, start, stop, width):
+    """Time-weighted means over consecutive windows of `width` from `start`,
+    the last one ending at or before `stop`."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    area = [0.0]
+    for index in range(1, len(time)):
+        area.append(area[-1] + (time[index] - time[index - 1]) * (values[index] + values[index - 1]) / 2)
+
+    def integral(at):
+        index = max(1, bisect.bisect_left(time, at))
+        span = time[index] - time[index - 1]
+        share = (at - time[index - 1]) / span if span else 1.0
+        value = values[index - 1] + share * (values[index] - values[index - 1])
+        return area[index - 1] + (at - time[index - 1]) * (values[index - 1] + value) / 2
+
+    count = int((stop - start) / width + 1e-9)
+    if count < 1:
+        raise MeasureError(f"no window of {width:g} s fits between {start:g} and {stop:g} s")
+    return [(integral(start + (k + 1) * width) - integral(start + k * width)) / width for k in range(count)]
+
+
 def last_50ns(time):
     return time[-1] - 50e-9, time[-1]
 
@@ -250,7 +316,8 @@ def oscstart(folder):
     return {"swing_ratio": swing / supply[0], "freq_ghz": frequency(time, difference, start, stop, level) / 1e9}
 
 
-BENCHES = {"oscstart": oscstart, "startup": startup, "loaded": loaded, "noload": noload, "pgood": pgood, "pgstart": pgstart}
+BENCHES = {"oscstart": oscstart, "startup": startup, "loaded": loaded, "noload": noload, "pgood": pgood, "pgstart": pgstart,
+           "running": running}
 
 
 def main(argv):

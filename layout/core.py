@@ -360,7 +360,7 @@ def osc(library):
         cursor = device["right"] + UNIT_GAP
     row_right = cursor - UNIT_GAP
     rect(cell, MET1, 0.05, -0.75, row_right - 0.05, -0.45)
-    sense = _device(cell, cursor + 0.6, 0, 40, 0.15, 8)
+    sense = _device(cell, cursor + 0.6, 0, 80, 0.15, 16)
     bias = _device(cell, sense["right"] + UNIT_GAP + 0.6, 0, 0.42, 20, 1)
     tallest = max(device["top"] for device, *_ in placed) + 1.35
     inner = (-1.4, -1.3, bias["right"] + 0.6, tallest + 0.6)

@@ -117,9 +117,14 @@ xsgup    vin   sg     sg    vss  sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1
 xsgdown  sg    pg     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* series switch, open while pg is high
-xpass    en    sg     ens   vss  sky130_fd_pr__nfet_05v0_nvt w=20 l=2 nf=2
-+ ad=2.9 as=2.9 pd=22.9 ps=22.9
+* Series switch, open while pg is high. There it sits at vgs = 0 and
+* passes 9 nA (tt) to 65 nA (ff, 70 C) from en, under 10 mV of sag through
+* the 150 kohm strap; W 20 passed five times more, and at 250 mV, 70 C en
+* then fell far enough that the oscillator's footer driver let fg drop
+* below vout. At vgs = 0.25 V it passes 1.4 uA (ss, 0 C), above the
+* 1.25 uA that rng takes.
+xpass    en    sg     ens   vss  sky130_fd_pr__nfet_05v0_nvt w=4 l=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ens must stay at or above ground while pg is high, because the switch
 * would take a negative ens as its source and conduct from en.

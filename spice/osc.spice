@@ -72,9 +72,12 @@ xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf
 * ---------------------------------------------------------------------------
 * Footer gate driver, supplied from vout
 * ---------------------------------------------------------------------------
-* en against a constant pull-up
-xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.3 ps=52.9
+* en against a constant pull-up. 80 um, so that at 250 mV and 70 C, with
+* en some 20 mV below vin and vout at 1.2 V, hold sits at 0.03 to 0.10 V
+* and fg at vout; with 40 um hold rose to 0.43 to 0.66 V and fg fell 21 mV
+* below vout at ss (operating points, vout forced).
+xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
++ ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * The pull-up mirrors a native device at vgs = 0, a current that barely
 * grows with vout, so the sense device holds fg at vout over the whole
@@ -84,7 +87,7 @@ xsink    mirror vss   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmirror  mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Mirrored at 3 to 1, about 11 nA at ss, 0 C against 24 nA of sense at en
+* Mirrored at 3 to 1, about 11 nA at ss, 0 C against 48 nA of sense at en
 * 0.25 V, so that hold and its long wire rise within the stop time.
 xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -317,3 +317,84 @@ def test_startup_needs_its_threshold_run(tmp_path):
     write(tmp_path, time, [0.95] * len(time), [0.0] * len(time), [0.0] * len(time), [1.8] * len(time))
     with pytest.raises(measure.MeasureError, match="threshold.txt is missing"):
         measure.startup(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Running after power-good
+# ---------------------------------------------------------------------------
+
+def write_running(folder, vout, pg, step=1e-9, release=1e-6):
+    time = [release + index * step for index in range(len(vout))]
+    rest = [0.2] * len(time)
+    write(folder, time, vout, pg, rest, vout, rest, rest, rest)
+
+
+def running_case(peak, end, ripple=0.0, count=6001):
+    """vout from 0.95 V up to peak at 1 us after the release, then straight
+    to end at 6 us; pg follows a 1.00 V rise and 0.90 V fall threshold on
+    the output without its ripple."""
+    vout, pg, high = [], [], False
+    for index in range(count):
+        t = index * 1e-9
+        level = 0.95 + (peak - 0.95) * t / 1e-6 if t < 1e-6 else peak + (end - peak) * (t - 1e-6) / 5e-6
+        high = level >= 1.00 or (high and level > 0.90)
+        level += ripple * (1 if index % 2 else -1) if index else 0.0
+        vout.append(level)
+        pg.append(level if high else 0.0)
+    return vout, pg
+
+
+def test_running_holding_output_has_a_positive_margin(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, *running_case(1.20, 1.20))
+    figures = measure.running(tmp_path)
+    assert figures["t_pg_ns"] == pytest.approx(200, abs=1.5)
+    assert figures["pg_low_ns"] == 0
+    # lowest 10 ns mean starts 200 ns after pg: 1.0 + 0.25 * 0.2 + half a window
+    assert figures["vout_margin_mv"] == pytest.approx(50 + 1.25, abs=0.5)
+
+
+def test_running_falling_output_reads_negative_and_pg_low(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, *running_case(1.20, 0.80))
+    figures = measure.running(tmp_path)
+    assert figures["vout_margin_mv"] == pytest.approx(-200, abs=2)
+    # vout passes 0.90 V at 4.75 us after the release and stays below
+    assert figures["pg_low_ns"] == pytest.approx(1250, abs=2)
+
+
+def test_running_output_sagging_inside_the_band_fails_with_pg_high(tmp_path):
+    # pg stays high in the hysteresis band, but vout is below the rising threshold
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, *running_case(1.20, 0.95))
+    figures = measure.running(tmp_path)
+    assert figures["pg_low_ns"] == 0
+    assert figures["vout_margin_mv"] == pytest.approx(-50, abs=1)
+
+
+def test_running_ignores_the_ripple(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, *running_case(1.20, 1.20, ripple=0.02))
+    assert measure.running(tmp_path)["vout_margin_mv"] == pytest.approx(51.25, abs=0.5)
+
+
+def test_running_without_power_good_gives_no_margin(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, [0.95] * 6001, [0.0] * 6001)
+    assert "vout_margin_mv" not in measure.running(tmp_path)
+
+
+def test_running_refuses_a_short_run(tmp_path):
+    write_threshold(tmp_path, 1.00)
+    write_running(tmp_path, *running_case(1.20, 1.20, count=3001))
+    with pytest.raises(measure.MeasureError, match="not 6 us"):
+        measure.running(tmp_path)
+
+
+def test_window_means_of_a_ramp():
+    time = steps(100e-9, 1000)
+    values = [t * 1e7 for t in time]
+    means = measure.window_means(time, values, 5e-9, 100e-9, 10e-9)
+    assert len(means) == 9
+    assert means[0] == pytest.approx(0.1, abs=1e-9)
+    assert means[-1] == pytest.approx(0.9, abs=1e-9)
