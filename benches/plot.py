@@ -23,6 +23,7 @@ import measure  # noqa: E402
 VECTORS = {
     "startup": ["vout", "pg", "pg_t", "vddio"],
     "cold": ["vout", "pg", "clk", "clkb"],
+    "running": ["vout", "pg", "en", "fg", "hold", "gb", "ng"],
 }
 
 

@@ -29,7 +29,9 @@ disabled or power-good is high, because a native device conducts at
 vgs = 0. The test controller kick_test counts tester clocks from the start of a
 measurement to power-good and checks the count against a programmed window.
 
-The macro runs from 250 mV once its output is up. The tank starts from
+The macro runs from 250 mV once its output is up: at 250 mV and 1 uA,
+from 0 to 70 C, pg stays high and vout at least 120 mV above the rising
+threshold to 6 us after the start (row pg_hold_250mV). The tank starts from
 noise, but the pump does not pump from rest, so the macro does not start
 from an output of 0 V (section 8).
 
@@ -212,22 +214,22 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 91.1 ns (extracted)
+     - 91.0 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV
      - at most 300 ns
-     - 112.3 ns at ss_cold (extracted)
+     - 112.5 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
      - startup, every corner, 250 mV, 1 uA, after 1 us held at the running state
      - at most 300 ns
-     - 157.7 ns at ss_cold (extracted)
+     - 157.8 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C
      - at least 1.4 V
-     - 1.405 V at ff_hot, 70 C (extracted)
+     - 1.403 V at ff_hot, 70 C (extracted)
      - met
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
@@ -257,17 +259,17 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 2.281 mA (extracted)
+     - 2.278 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
      - at most 10 uA
-     - 20.45 uA from the disabled operating point, vout at 0.52 V (extracted)
+     - 20.99 uA from the disabled operating point, vout at 0.52 V (extracted)
      - open
    * - footer_drop_300mV
      - loaded, every corner
      - at most 20 mV
-     - 18.6 mV at ff_hot (extracted)
+     - 18.3 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest
@@ -287,12 +289,12 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - cold_start_model
      - model, every corner, 300 mV
      - at most 1 us
-     - 948.8 ns at ff_hot (model)
+     - 955.2 ns at ff_hot (model)
      - met
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 3.54% at ss_cold (model against extracted)
+     - 3.73% at ss_cold (model against extracted)
      - met
    * - ctrl_bench
      - ctrl_sim, Icarus
@@ -364,12 +366,12 @@ The project's own rows, from the same run, are listed below.
    * - pgt_cold
      - modes, vout at 0 V, vddio on
      - at most 0.18 V
-     - 7.8 mV at ss_cold (schematic)
+     - 8.2 mV at ss_cold (schematic)
      - met
    * - fg_monotonic
      - fgsweep, 250 and 600 mV
      - at most 10 mV
-     - 2.0e-5 mV at ff_hot, 250 mV (extracted)
+     - 1.2e-7 mV at ss_cold, 250 mV (extracted)
      - met
    * - pump_forward_bias
      - pumpbias, 600 mV
@@ -399,7 +401,8 @@ The project's own rows, from the same run, are listed below.
    * - driver_stop
      - modes, every corner, en pulled low while running
      - at most 1 us
-     - 1.61 us at tt, no stop within 2 us at ss_cold, 0.21 us at ff_hot
+     - no stop within the 2 us run at tt and ss_cold (2.24 and 2.55 us in
+       hand runs of the same deck to 6 us), 0.33 us at ff_hot
        (extracted)
      - open
    * - ng_enable
@@ -410,12 +413,12 @@ The project's own rows, from the same run, are listed below.
    * - iin_disabled_held
      - disabled, vout held at 1.5 V, ff_hot, 600 mV
      - at most 10 uA
-     - 6.47 uA (extracted)
+     - 6.43 uA (extracted)
      - met
    * - gb_handover
      - gbramp, every corner, 300 mV
      - within 20 mV
-     - -214.1 mV at ss_cold (schematic)
+     - -214.0 mV at ss_cold (schematic)
      - open
    * - pg_ramp_delay
      - pgramp, every corner, ramp from rest at 1.5 mV/ns
@@ -426,6 +429,18 @@ The project's own rows, from the same run, are listed below.
      - modes, every corner, vout at 0 V, test low
      - at most 10 nA
      - 1.29 nA at ff_hot (schematic)
+     - met
+   * - pg_hold_250mV
+     - running, every corner, 0 and 70 C, 250 mV, 1 uA, from 50 mV below
+       the threshold to 6 us after the release; lowest 10 ns mean of vout
+       from 200 ns after power-good, less the rising threshold
+     - at least 0 mV
+     - 120.4 mV at ff_hot, 70 C (extracted)
+     - met
+   * - pg_stays_250mV
+     - running, as pg_hold_250mV; time that pg spends low after its rise
+     - 0 ns
+     - 0 ns at every corner (extracted)
      - met
    * - osc_swing
      - oscrun (``signoff/osc.toml``), 300 mV, vout at 1.0 V
@@ -453,6 +468,15 @@ held there at the running state, is plotted below from the release
 vdd=0.25,0.3``, drawn by ``benches/plot.py startup``).
 
 .. image:: startup_tt.png
+
+The macro left running at 250 mV and 70 C for 6 us after the release from
+50 mV below the rising threshold, with 1 uA on vout, is plotted below at
+the three corners (``signoff sim signoff/seskickstart.toml running
+--corner C --at vdd=0.25 --at temp=0,70`` on the netlist of this version,
+the 70 C runs drawn by ``benches/plot.py running``). fg lies on vout, and
+ng decays through rng after power-good while the lvt pair keeps the output.
+
+.. image:: running_70C.png
 
 The detector's thresholds over 30 seeds at tt, 0, 27 and 70 C are plotted
 below (``signoff sim signoff/seskickstart.toml pgood --corner tt --samples
@@ -666,8 +690,9 @@ The other open figures are listed below with their causes.
    * - Clamp current at 1.40 V, 70 C
      - 5.7 to 8.6 uA against a budget of 5 uA (sections 4.17 and 4.19).
    * - Stop after en falls
-     - 1.61 us at tt, and not within 2 us at ss_cold and at ff, 0 C
-       (sections 4.25, 4.33 and 6).
+     - 2.24 us at tt and 2.55 us at ss_cold (hand runs of bench modes to
+       6 us), and not within 2 us at ff, 0 C (sections 4.25, 4.33, 4.47
+       and 6).
    * - Pump current into 1.40 V at 300 mV, ss, 70 C
      - 17.6 uA on the extracted pump against a budget of 25 uA (sections
        4.15 and 4.29).

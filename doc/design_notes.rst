@@ -99,7 +99,7 @@ stands beside its device in the netlist.
      - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
        6 Mohm from fg. Footers 200 um (en) and 140 um (fg).
-       Driver: 40 um en sense device against a 3 : 1 pfet mirror of a native
+       Driver: 80 um en sense device against a 3 : 1 pfet mirror of a native
        10 / 2 um device at vgs = 0.
      - About 1 mA peak at 0.6 V of gate; 5.6 mV of footer drop at 0.5 mA with
        a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 2.13 to 2.17 x vin with
@@ -2184,6 +2184,85 @@ by hand, old gbfast) gave pg at 141.3 ns (tt), 222.3 ns (ss_cold) and none
 within 300 ns (ff_hot). It needs the pump redrawn and does not meet the row
 alone.
 
+
+
+4.47 Output kept at 250 mV after power-good
+--------------------------------------------
+
+Cause: while pg is high, xsgdown holds the series switch's gate sg at 0 V
+and xensdown holds ens at 0 V, so the native series switch xpass (then W 20
+L 2) sits at vgs = 0 and draws its subthreshold current from en. en sags
+through the 150 kohm strap. With vout forced to 0.95 V at 250 mV, 70 C
+(operating points, oscillator and pump extracted), en fell from 0.227 to
+0.212 V (tt), from 0.231 to 0.228 V (ss_cold) and from 0.221 to 0.193 V
+(ff_hot). The footer driver senses en against a pull-up that mirrors a
+native device at vgs = 0, which grows faster with temperature than the
+sense device's current; with the lower en, hold rose to 0.63 to 0.67 V and
+fg fell to 0.72 to 0.90 V. fg gates the running footer and feeds gb through
+6 Mohm once gbfast is off, so the lvt pair lost drive while ng decayed
+through rng and the native pair faded.
+
+The whole-circuit benches ended 300 ns after the release, before en, hold
+and ng had moved. Bench ``running`` (250 mV, 1 uA, from 50 mV below the
+rising threshold after 1 us held, 6 us after the release; rows
+pg_hold_250mV and pg_stays_250mV) showed it on the old circuit at 70 C
+(``signoff sim``): vout's lowest 10 ns mean after power-good was 23.3 mV
+below the threshold at tt, and pg fell again at ss_cold (for 1255.9 ns,
+vout 0.534 V at the end) and ff_hot (879.4 ns, 140.9 mV below).
+
+The bench steps at most 25 ps, against 10 ps in the other whole-circuit
+benches, which takes 2.3 times less time (201.7 s against 468.2 s for
+300 ns at tt, 70 C); over those 300 ns vout agreed within 0.3 mV and pg's
+rise within 0.4 ns. One point takes about 25 minutes.
+
+Fix:
+
+* xpass is W 4 L 2. At vgs = 0 and 0.1 V across it passes 9.1 nA (tt,
+  27 C) to 65 nA (ff, 70 C), a fifth of W 20; at vgs = 0.25 V it still
+  passes 1.44 uA at ss, 0 C, above the 1.25 uA that rng takes at 250 mV.
+  W 2 L 4 cut the sag further but passes only 0.32 uA there, so ng would
+  follow en more slowly than rng allows.
+* The driver's en sense device is 80 um (16 fingers) instead of 40 um.
+  Operating points at 250 mV, 70 C, pg high, vout forced to 1.2 V, with the
+  new switch: hold at 0.100 V (ss_cold), 0.045 V (tt) and 0.033 V (ff_hot),
+  against 0.659, 0.487 and 0.430 V with 40 um, where fg sat 21 mV below
+  vout at ss_cold; at 1.5 V, fg 168 mV below vout at ss_cold with 40 um and
+  at vout with 80 um. With en at 0 V hold stays within 24 mV of vout at
+  every corner at 0 and 70 C. Lengthening the inverter's nfet to L 0.5
+  instead left hold where it was and raised fg by only 5 mV at 1.2 V and
+  42 mV at 1.5 V (ss_cold), so it was not kept.
+
+Runs on the new circuit (``signoff sim`` of ``running``, every corner, 0
+and 70 C): the lowest margin is 120.4 mV (ff_hot, 70 C), against 151.7
+(ss_cold, 70 C), 175.5 (tt, 70 C), 156.2 (ss_cold, 0 C), 251.8 (tt, 0 C)
+and 319.1 mV (ff_hot, 0 C); pg stays high in all six. At the end en sits
+at 0.213 to 0.237 V, hold at 0.06 to 0.26 V and fg within 0.24 mV of vout,
+and vout at 1.261 to 1.600 V. The clean-clone ``signoff run`` of commit
+17e3c14 gave the same six margins.
+
+ng is still at 0.03 to 0.08 V at the end of those runs. Hand runs of the
+same deck at 70 C with ng forced to 0 V from 300 ns after the release, so
+that only the lvt pair runs, kept vout rising: 1.314 V (tt) and 1.300 V
+(ss_cold) 2.5 us after the release, with fg at vout and hold under 0.18 V.
+The hand runs at 0 and 27 C and at ff_hot were not made.
+
+The wider sense device costs the stop after en falls (row driver_stop,
+open). In the clean-clone ``signoff run`` of commit 17e3c14 it takes
+328.5 ns at ff_hot (210 ns with 40 um), and tt and ss_cold do not stop
+within the bench's 2 us: at 2 us fg is still at 1.25 V with the clocks at
+0.49 V peak to peak (tt), and at 0.59 V (ss_cold). Hand runs of the same
+deck to 6 us give 2245 ns (tt; 1.61 us with 40 um) and 2545 ns (ss_cold).
+hold starts from a lower level and has twice the sense device's drain and
+overlap capacitance to charge from the same nanoamperes of pull-up. The
+stop and the hold at 250 mV, 70 C pull the sense device's width in
+opposite directions; a width between 40 and 80 um was not tried.
+
+In the same run ``oscstart`` gives ng_lag 0 mV at every corner and a swing
+ratio of 0.563 at ss_cold as before, and ``disabled`` 20.99 uA at ff_hot,
+600 mV (20.45 uA before): with en at 0 V the wider sense device leaks a
+little more, and fg rests about 10 mV higher there (operating point).
+Every other row met before is still met; README gives the figures of that
+run.
 
 5. Layout
 =========

@@ -589,6 +589,12 @@ pump, the other cells schematic). Its findings are listed below.
      - None in the circuit. The datasheet gives the draw on the node's
        supply as well.
      - Row iin_disabled_held (met).
+   * - 48
+     - 250 mV, 70 C, pg high: the series switch at vgs = 0 sags en, fg
+       falls, vout drops below threshold.
+     - major
+     - Switch W 4, sense 80 um (design notes, section 4.47).
+     - Rows pg_hold_250mV, pg_stays_250mV.
 
 The review found no fault in pg_delay_250mV at ss with low resistance and
 capacitance (236.6 ns), in the negative gate at 600 mV, ff, 70 C with en low
