@@ -75,7 +75,8 @@ xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf
 * en against a constant pull-up. 80 um, so that at 250 mV and 70 C, with
 * en some 20 mV below vin and vout at 1.2 V, hold sits at 0.03 to 0.10 V
 * and fg at vout; with 40 um hold rose to 0.43 to 0.66 V and fg fell 21 mV
-* below vout at ss (operating points, vout forced).
+* below vout at ss (operating points, vout forced). The width slows the
+* stop after en falls: 2.2 us at tt, against 1.6 us with 40 um.
 xsense   hold  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22
 
@@ -88,7 +89,9 @@ xsink    mirror vss   vss   vss  sky130_fd_pr__nfet_05v0_nvt w=10 l=2 nf=1
 xmirror  mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Mirrored at 3 to 1, about 11 nA at ss, 0 C against 48 nA of sense at en
-* 0.25 V, so that hold and its long wire rise within the stop time.
+* 0.25 V. A larger pull-up would raise hold and its long wire sooner after
+* en falls, which takes 2.2 us at tt against the 1 us of row driver_stop,
+* but would overcome the sense device at 250 mV, ss, 70 C.
 xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
