@@ -176,15 +176,23 @@ def frequency(time, values, start, stop, level):
 LOWEST_THRESHOLD_V = 0.88
 
 
-def startup(folder):
+def held_start(folder, count):
+    """Rising threshold of the deck's ramp run, and the `count` vectors of
+    its waves, which must start with vout 50 mV below that threshold."""
     _, (ramp, detector) = read_waves(folder / "threshold.txt", 2)
     threshold, _ = thresholds(ramp, detector)
     if threshold is None or threshold < LOWEST_THRESHOLD_V:
         raise MeasureError(f"the detector's rising threshold on the ramp from 0 V is {threshold}, "
                            f"below {LOWEST_THRESHOLD_V} V, so the start point is not 50 mV below a threshold")
-    time, (vout, pg, pg_t, vddio) = read_waves(folder / "waves.txt", 4)
+    time, vectors = read_waves(folder / "waves.txt", count)
+    vout = vectors[0]
     if abs(vout[0] - (threshold - 0.05)) > 0.01:
         raise MeasureError(f"vout starts at {vout[0]:.3f} V, not 50 mV below the threshold of {threshold:.3f} V")
+    return threshold, time, vectors
+
+
+def startup(folder):
+    threshold, time, (vout, pg, pg_t, vddio) = held_start(folder, 4)
     figures = {"vth_ramp_v": threshold}
     # the waves begin where the macro is let go
     t_pg = first_assertion(time, pg, vout)
@@ -198,16 +206,9 @@ def startup(folder):
 
 
 def running(folder):
-    _, (ramp, detector) = read_waves(folder / "threshold.txt", 2)
-    threshold, _ = thresholds(ramp, detector)
-    if threshold is None or threshold < LOWEST_THRESHOLD_V:
-        raise MeasureError(f"the detector's rising threshold on the ramp from 0 V is {threshold}, "
-                           f"below {LOWEST_THRESHOLD_V} V, so the start point is not 50 mV below a threshold")
-    time, (vout, pg, en, fg, hold, gb, ng) = read_waves(folder / "waves.txt", 7)
+    threshold, time, (vout, pg, en, fg, hold, gb, ng) = held_start(folder, 7)
     if time[-1] - time[0] < RUNNING_LENGTH_S * (1 - 1e-6):
         raise MeasureError(f"the waves span {(time[-1] - time[0]) * 1e6:.3f} us, not {RUNNING_LENGTH_S * 1e6:g} us from the release")
-    if abs(vout[0] - (threshold - 0.05)) > 0.01:
-        raise MeasureError(f"vout starts at {vout[0]:.3f} V, not 50 mV below the threshold of {threshold:.3f} V")
     t_pg = first_assertion(time, pg, vout)
     figures = {"vth_ramp_v": threshold}
     if t_pg is None:
