@@ -458,7 +458,10 @@ cold``, ``signoff sim signoff/seskickstart.toml cold --corner
 tt,ss_cold,ff_hot --at vdd=0.3``, oscillator and pump extracted, drawn by
 ``benches/plot.py cold``). Power-good asserts at 794.9 ns (tt),
 1255.1 ns (ss_cold) and 1335.9 ns (ff_hot), against the 1 us that the model
-meets (design notes, sections 4.45, 4.46 and 8.3).
+meets (design notes, sections 4.45, 4.46 and 8.3). The plot and those
+figures come from the netlist before the series switch and sense device of
+section 4.47; on the present netlist ss_cold reaches power-good at
+1256.0 ns, and tt and ff_hot were not rerun.
 
 .. image:: cold_start.png
 

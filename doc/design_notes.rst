@@ -2264,6 +2264,12 @@ little more, and fg rests about 10 mV higher there (operating point).
 Every other row met before is still met; README gives the figures of that
 run.
 
+The start from every node at 0 V, supplies stepped, at 300 mV, ss_cold
+(``signoff sim`` of ``cold`` on commit 395d429) reaches power-good at
+1256.0 ns, against 1255.1 ns before the change, with 1.55 mA of peak input
+current, gb at 0.533 V at pg and vout at 1.178 V 200 ns after pg; row
+cold_1us stays open. tt and ff_hot were not rerun.
+
 5. Layout
 =========
 

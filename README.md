@@ -49,7 +49,7 @@ The table below gives each row of the specification with the figure that `signof
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
 | cold_start_model | model, every corner, 300 mV | at most 1 us | 955.2 ns (ff_hot) | met |
-| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 794.9 ns (tt), 1255.1 ns (ss_cold), 1335.9 ns (ff_hot) to power-good | open |
+| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 1256.0 ns (ss_cold, on this netlist); 794.9 ns (tt) and 1335.9 ns (ff_hot) on the netlist before the series switch and sense device of design notes, section 4.47 | open |
 | model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.73% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
