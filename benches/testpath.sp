@@ -30,6 +30,9 @@ rtest   tsrc   test  50
 xtp     vout  vddio  test  atest  0  testpath
 rload   atest 0  1g
 cload   atest 0  10p
+* a meter on the pad, absent but in its own case below
+.param rmeter = 1e15
+rmeter  atest 0  {rmeter}
 
 .control
 save v(vout) v(atest) i(vvout)
@@ -51,8 +54,21 @@ meas tran va find v(atest) at=120u
 meas tran vo find v(vout) at=120u
 let error_pct = abs(va/(vo/4) - 1)*100
 print error_pct
+set va_fixture = "$&va"
+
+* test mode at 1.0 V with a meter of 10 Mohm on the pad. The pad's source
+* resistance follows from the two readings, with the fixture's 1 Gohm in
+* parallel with the meter.
+alterparam rmeter = 10e6
+reset
+tran 50n 120u 0 200n
+meas tran vm find v(atest) at=120u
+let meter_low_pct = (1 - vm/$va_fixture)*100
+let atest_rsrc_mohm = ($va_fixture/vm - 1) * (10 * 1000 / 1010)
+print meter_low_pct atest_rsrc_mohm
 
 * outside test mode, vddio at 0 V
+alterparam rmeter = 1e15
 alterparam vset = 1.95
 alterparam vdio = 0
 alterparam vtst = 0
