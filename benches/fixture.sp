@@ -5,6 +5,8 @@
 
 * defaults, set again by each deck below its include
 .param vio=1.8 iload=1u renable=1e12 kick=0.01 vstart=0.95
+* common level of the tank's kick
+.param vtank={0.97*vdd}
 .param rio=50 rtst=50
 
 * harvester behind 10 ohm
@@ -32,6 +34,8 @@ xdut vin en vout pg vddio test atest pg_t 0 seskickstart
 
 * Start the tank off balance by kick each side, as noise would, because the
 * symmetric netlist can't leave its balanced point in ngspice. The spirals are
-* shorts at DC, so the op carries kick/12.6 ohm in each of them.
-.ic v(xdut.clk)={0.97*vdd+kick} v(xdut.clkb)={0.97*vdd-kick}
+* shorts at DC, so the op carries kick/12.6 ohm in each of them. A deck that
+* needs the start to leave gb and en undisturbed sets vtank to the tank's
+* running common level.
+.ic v(xdut.clk)={vtank+kick} v(xdut.clkb)={vtank-kick}
 .ic v(vout)={vstart}

@@ -268,14 +268,24 @@ def last_50ns(time):
 
 
 def loaded(folder):
-    time, (vout, iin, tail) = read_waves(folder / "waves.txt", 3)
+    time, (vout, iin, tail, clk, clkb, gb, en) = read_waves(folder / "waves.txt", 7)
     start, stop = last_50ns(time)
+    # gb and en start at their running levels; how far they moved shows it
+    first = (time[0], time[0] + 50e-9)
+    difference = [a - b for a, b in zip(clk, clkb)]
+    # crossings armed at a quarter of the differential amplitude
+    level = peak_to_peak(time, difference, start, stop) / 8
     # ngspice counts the current that the generator delivers as negative
     return {
         "vout_v": mean(time, vout, start, stop),
         "iin_ma": -mean(time, iin, start, stop) * 1e3,
         "footer_drop_mv": mean(time, tail, start, stop) * 1e3,
         "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,
+        "freq_ghz": frequency(time, difference, start, stop, level) / 1e9,
+        "gb_v": mean(time, gb, start, stop),
+        "gb_change_mv": (mean(time, gb, start, stop) - mean(time, gb, *first)) * 1e3,
+        "en_v": mean(time, en, start, stop),
+        "en_change_mv": (mean(time, en, start, stop) - mean(time, en, *first)) * 1e3,
     }
 
 

@@ -15,25 +15,30 @@ converter, and signals power-good near 1.0 V so that the converter can take
 over. It needs no battery and no off-chip part.
 
 A cross-coupled nfet_01v8_lvt pair with two 10 nH spiral inductors as loads
-oscillates near 1.3 to 1.6 GHz. The pair and its footers sit in an isolated
-p-well tied to the enable pin, so the sources are forward-biased by about
-the input while enabled and the well is grounded when disabled. The drains
-swing from near ground to about twice the input and drive a six-stage
-cross-coupled charge pump on cap_mim_m3_1 directly. A two-junction clamp
-limits the output, a self-biased detector asserts power-good, a level
-shifter carries power-good into a 1.8 V tester domain, and a switched
-res_high_po divider shows a quarter of the output at a pad in test mode.
-A native nfet_05v0_nvt pair shares the tank and starts it from noise at
-250 mV. Its footer gate is pumped below ground from vin while the macro is
-disabled or power-good is high, because a native device conducts at
-vgs = 0. The test controller kick_test counts tester clocks from the start of a
-measurement to power-good and checks the count against a programmed window.
+oscillates at 0.91 to 0.94 GHz at 300 mV and 2 uA (bench loaded). The pair
+and its footers sit in an isolated p-well tied to the enable pin, so the
+sources are forward-biased by about the input while enabled and the well is
+grounded when disabled. The drains swing from near ground to about twice
+the input and drive a six-stage cross-coupled charge pump on cap_mim_m3_1
+directly. A two-junction clamp limits the output, a self-biased detector
+asserts power-good, a level shifter carries power-good into a 1.8 V tester
+domain, and a switched res_high_po divider shows a quarter of the output at
+a pad in test mode. A native nfet_05v0_nvt pair shares the tank and starts
+it from noise; at 250 mV its swing from rest reaches 0.42 to 0.84 of the
+input against the 1 V/V of row osc_startup_250mV. Its footer gate is
+pumped below ground from vin while the macro is disabled at 600 mV, because
+a native device conducts at vgs = 0; at 250 and 300 mV the ring that pumps
+it does not run (section 8). The test controller kick_test counts tester
+clocks from the start of a measurement to power-good and checks the count
+against a programmed window.
 
-The macro runs from 250 mV once its output is up: at 250 mV and 1 uA,
-from 0 to 70 C, pg stays high and vout at least 120 mV above the rising
-threshold to 6 us after the start (row pg_hold_250mV). The tank starts from
-noise, but the pump does not pump from rest, so the macro does not start
-from an output of 0 V (section 8).
+From every node at 0 V with the supplies stepped and no load, the macro
+reaches power-good at 300 mV at every corner, in 802.6 ns (tt), 1263.1 ns
+(ss_cold) and 1333.1 ns (ff_hot) (section 5). At 250 mV the start from 0 V
+does not reach power-good (section 8). Once its output is up, the macro
+runs from 250 mV: at 250 mV and 1 uA, from 0 to 70 C, pg stays high and
+vout at least 120 mV above the rising threshold to 6 us after the start
+(row pg_hold_250mV).
 
 2. Block diagram
 ================
@@ -84,7 +89,8 @@ The analog pins of the macro are listed below.
      - in
      - vin
      - Enable, high to run. Tied to vin by the node through 150 kohm and
-       pulled low at hand-over. Supplies the p-well.
+       pulled low at hand-over. Supplies the p-well. Held low from the
+       supply step, it does not hold the macro off (section 8)
    * - vout
      - out
      - up to 1.95 V
@@ -104,7 +110,8 @@ The analog pins of the macro are listed below.
    * - atest
      - out
      - analog
-     - vout / 4 in test mode, isolated otherwise
+     - vout / 4 in test mode, isolated otherwise. Source resistance 1.0 to
+       1.2 Mohm (section 6.1)
    * - pg_t
      - out
      - vddio
@@ -160,8 +167,8 @@ listed below, all at vddio level.
 4. Operating conditions
 =======================
 
-Every figure in section 5 holds under the conditions below unless its row
-says otherwise.
+Every figure in section 5 holds under the conditions below, with the load
+on vout that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +185,7 @@ says otherwise.
      -
    * - Load on vout
      - 5 pF, 0 to 2 uA
-     -
+     - The 250 mV rows were run at 1 uA only
    * - Strap from vin to en
      - 150 kohm
      - Part of the node
@@ -217,7 +224,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
      - 91.0 ns (extracted)
      - met
    * - function
-     - startup, every corner, 300 mV
+     - startup, every corner, 300 mV, 1 uA
      - at most 300 ns
      - 112.5 ns at ss_cold (extracted)
      - met
@@ -227,7 +234,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
      - 157.8 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
-     - loaded, every corner, 0 and 70 C
+     - loaded, every corner, 0 and 70 C, 2 uA
      - at least 1.4 V
      - 1.403 V at ff_hot, 70 C (extracted)
      - met
@@ -453,15 +460,14 @@ The project's own rows, from the same run, are listed below.
      - 4.57 uA at ss_cold (extracted)
      - open
 
-The start from every node at 0 V at 300 mV is plotted below (``make
-cold``, ``signoff sim signoff/seskickstart.toml cold --corner
-tt,ss_cold,ff_hot --at vdd=0.3``, oscillator and pump extracted, drawn by
-``benches/plot.py cold``). Power-good asserts at 794.9 ns (tt),
-1255.1 ns (ss_cold) and 1335.9 ns (ff_hot), against the 1 us that the model
-meets (design notes, sections 4.45, 4.46 and 8.3). The plot and those
-figures come from the netlist before the series switch and sense device of
-section 4.47; on the present netlist ss_cold reaches power-good at
-1256.0 ns, and tt and ff_hot were not rerun.
+The start from every node at 0 V at 300 mV, supplies stepped and no load,
+is plotted below (``signoff sim signoff/seskickstart.toml cold --corner C
+--at vdd=0.25,0.3`` on the netlist of this version, oscillator and pump
+extracted, drawn by ``benches/plot.py cold``). Power-good asserts at
+802.6 ns (tt), 1263.1 ns (ss_cold) and 1333.1 ns (ff_hot), against the 1 us
+that the model meets (design notes, sections 4.45, 4.48 and 8.3). At
+250 mV no corner reaches power-good within the 1.5 us of the run; vout ends
+at 0.842 V (tt), 0.525 V (ss_cold) and 0.332 V (ff_hot).
 
 .. image:: cold_start.png
 
@@ -509,11 +515,47 @@ it has no clocks (design notes, section 8).
 
 The tester powers vddio, raises test, loads a window into kick_test, and
 raises en and start on the same tclk edge. kick_test counts tclk cycles
-until power-good arrives as pg_t, and reports done and pass. Before each
-measurement the tester holds en low until atest is below 5 mV, because a
-start is accepted only while the synchronised pg_t is low and a charged
-output would give a short count. In test mode atest shows vout / 4 through
-the switched divider.
+until power-good arrives as pg_t, and reports done and pass. A start is
+accepted only while the synchronised pg_t is low, and a charged output
+gives a short count, so the output must be discharged before each
+measurement.
+
+The discharge step does not work yet. The intended step holds en low until
+atest is below 5 mV, but atest shows vout / 4 only while vout is above the
+threshold of the divider's top switch, and below it atest reads near 0 V.
+Operating points of the macro at 300 mV with en at 0 V, test high and vddio
+at 1.8 V (hand runs on the netlist of bench loaded) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, load
+     - vout
+     - atest
+   * - tt, 1 uA
+     - 0.148 V
+     - 0.26 mV
+   * - tt, none
+     - 0.290 V
+     - 23.1 mV
+   * - ss_cold, none
+     - 0.294 V
+     - 0.43 mV
+   * - ff_hot, none
+     - 0.282 V
+     - 66.1 mV
+
+So the wait ends at once with vout not discharged at tt with 1 uA and at
+ss_cold, and never ends at tt and ff_hot with no load, where the start
+chain holds vout near the input. Both are open in ``signoff/pending``
+(chain_dc_path, tester_sequence).
+
+In test mode atest shows vout / 4 through the switched divider. The pad's
+source resistance is 1.12 Mohm at tt (1.01 at ff_hot, 1.22 at ss_cold),
+three units of the divider in parallel with the fourth, so a meter of
+10 Mohm reads 10.2% low at tt (9.3 to 11.0% over the corners). The
+divider figures of section 5 assume the fixture's load of 1 Gohm and 10 pF
+on atest (``signoff sim`` of ``testpath``, 1.0 V).
 
 6.2 Measurement
 ---------------
@@ -660,18 +702,29 @@ mirrored about it.
 8. Limitations
 ==============
 
-The macro does not start from an output of 0 V anywhere in its input range.
-The lvt pair can't start from noise at its own input, because a
-cross-coupled pair on this tank starts only when its fT exceeds about
-200 MHz x C / Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body
-at 300 mV. The native pair of cell coldstart starts the tank from noise at
-250 mV at every corner (row osc_startup_250mV), but the pump does not pump
-from rest with the small clocks of a starting tank (design notes, sections
-4.18 and 4.30), so the output stays near 0 V. The whole-circuit rows
-therefore start near their operating point, as the specification allows.
-The ring that pumps the native footer gate below ground does not oscillate
-at 250 and 300 mV, so there the native stack is not cut while disabled or
-after power-good (section 4.31).
+At 300 mV the macro starts from every node at 0 V at every corner, but at
+ss_cold and ff_hot later than the 1 us of the cold-start row (section 5).
+At 250 mV the start from 0 V does not reach power-good: no corner reached
+it within the 1.5 us of ``make cold``. The lvt pair can't start from noise
+at its own input, because a cross-coupled pair on this tank starts only
+when its fT exceeds about 200 MHz x C / Cgg, and nfet_01v8_lvt reaches 9 to
+60 MHz with gate and body at 300 mV. The native pair of cell coldstart
+starts the tank from noise, and a chain of native diodes (cell pumpstart)
+carries vout from 0 V, because the boosted pump does not pump from rest
+with the small clocks of a starting tank (design notes, sections 4.18 and
+4.30). The chain loads the tank, so the oscillator's start from rest at
+250 mV reaches 0.416 V/V at ff_hot against 1 V/V (row osc_startup_250mV).
+The whole-circuit rows of section 5 start near their operating point, as
+the specification allows.
+
+en held low does not hold the macro off at power-up. The lift capacitor
+leaves the native footer gate above ground after the supply step, so the
+native path runs for microseconds: with en held low from the step (bench
+``tester``, tt, 300 mV) vout reaches 0.67 V at 400 ns and the macro draws
+1.37 mA. The 20.99 uA of row iin_disabled holds only once the footer gate
+has been pumped below ground. The ring that pumps it does not oscillate at
+250 and 300 mV, so there the native stack is not cut while disabled or
+after power-good (design notes, section 4.31).
 
 The other open figures are listed below with their causes.
 

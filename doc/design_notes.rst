@@ -98,9 +98,10 @@ stands beside its device in the netlist.
    * - osc
      - Pair 300 um / 0.15 um a side, 40 fingers. Coupling MIM 1 pF. Gate
        bias 37 kohm a side from gb, gb from a 0.42 / 20 um diode fed through
-       6 Mohm from fg. Footers 200 um (en) and 140 um (fg).
+       6 Mohm from fg. Footers 200 um (en) and 200 um (fg).
        Driver: 80 um en sense device against a 3 : 1 pfet mirror of a native
-       10 / 2 um device at vgs = 0.
+       10 / 2 um device at vgs = 0, inverter of a 4 / 0.35 um lvt pfet and
+       a 4 / 0.15 um nfet.
      - About 1 mA peak at 0.6 V of gate; 5.6 mV of footer drop at 0.5 mA with
        a 1.0 V gate at ss, 0 C (gm/ID tables). Swing 2.13 to 2.17 x vin with
        vout held at 1.0 V (bench ``oscrun``, extracted, every corner, in
@@ -2269,6 +2270,86 @@ The start from every node at 0 V, supplies stepped, at 300 mV, ss_cold
 1256.0 ns, against 1255.1 ns before the change, with 1.55 mA of peak input
 current, gb at 0.533 V at pg and vout at 1.178 V 200 ns after pg; row
 cold_1us stays open. tt and ff_hot were not rerun.
+
+4.48 Datasheet statements against the runs
+------------------------------------------
+
+Cause: the datasheet said that the macro does not start from an output of
+0 V, put the tank near 1.3 to 1.6 GHz, gave no source resistance for atest,
+described a discharge wait that does not work, and gave en held low only
+the disabled operating point's current. The 1.3 GHz of sections 4.15 to
+4.29 is the drive of the pump's own benches, not the tank.
+
+Fix, documents only, with these runs:
+
+* Bench ``loaded`` prints the tank's frequency from clk less clkb over its
+  last 50 ns: 0.905 (ff_hot, 70 C) to 0.941 GHz (ss_cold, 0 C) at 300 mV
+  and 2 uA (``signoff sim`` of ``loaded`` at every corner, 0, 27 and 70 C).
+* Bench ``testpath`` reads atest at 1.0 V in test mode with a meter of
+  10 Mohm beside the fixture's 1 Gohm and 10 pF: source resistance
+  1.12 Mohm (tt), 1.22 (ss_cold) and 1.01 (ff_hot), three divider units in
+  parallel with the fourth; the meter reads 10.2, 11.0 and 9.3% low.
+* Operating points of the macro at 300 mV with en at 0 V, test high and
+  vddio at 1.8 V (hand runs on the extracted netlist of bench ``loaded``):
+  vout 0.148 V and atest 0.26 mV (tt, 1 uA), 0.290 V and 23.1 mV (tt, no
+  load), 0.294 V and 0.43 mV (ss_cold, no load), 0.282 V and 66.1 mV
+  (ff_hot, no load). Below the top switch's threshold atest reads near 0 V
+  whatever vout is, so the wait for 5 mV ends with vout charged or never
+  ends (items chain_dc_path and tester_sequence stay open).
+* The start from every node at 0 V, supplies stepped, no load
+  (``signoff sim`` of ``cold`` on the netlist of section 4.49): power-good
+  at 802.6 ns (tt), 1263.1 ns (ss_cold) and 1333.1 ns (ff_hot) at 300 mV.
+  At 250 mV none of the three reaches it within the run's 1.5 us; vout
+  ends at 0.842, 0.525 and 0.332 V.
+
+4.49 Footer drop with gb and en at their running levels
+-------------------------------------------------------
+
+Cause: bench ``loaded`` kicked the tank about 0.97 x vin, the fixture's
+level, while the drains run some 36 mV lower under load at 300 mV
+(0.255 V against 0.291 V at ff, 70 C). The drains' step reached the gates
+through the 1 pF coupling capacitors and pulled gb about 30 mV down at once,
+and gb climbs back through its 6 Mohm feed over several microseconds. The
+bench read the footer 1.3 us after the start, with gb still low, so the
+pair ran at less than its running current: 18.3 mV at ff_hot, 70 C. A hand
+run of 7 us from the same start (25 ps step) still had gb rising at the end.
+
+The time step matters here: over the bench's 300 ns at ff, 70 C the drop
+reads 18.267 mV at 5 ps, 18.272 mV at 10 ps (the bench's step) and
+19.036 mV at 25 ps, so the 25 ps of bench ``running`` is not used for it.
+
+Fix, bench: ``loaded`` first runs 200 ns to find the drains' mean, then
+kicks the tank about that level (fixture parameter vtank, which the other
+decks leave at 0.97 x vdd). gb and en then start from their DC levels with
+vout held at 1.40 V, which are their running levels, and the bench prints
+how far they move in the measured 300 ns (gb_change_mv, en_change_mv).
+On the 140 um footer the drop reads 17.5 (tt), 17.2 (ss_cold) and 20.0 mV
+(ff_hot) at 70 C, with gb moving 0.4 to 0.8 mV. A hand run of the same
+deck to 6 us at ff, 70 C read 19.9 mV at 1.3 us and 21.1 mV at 6 us, with
+gb up 10.8 mV and vout up 33 mV: the start removes the kick's 30 mV, but gb
+still creeps, about a third of it with vout after the release, and the
+bench's 300 ns reads some 6% under the drop 5 us later.
+
+Attempt: the 200 um footer alone gave 15.4 mV at ff, 70 C, but the
+disabled current at 600 mV, ff_hot rose from 22.1 to 33.7 uA (hand runs of
+bench ``disabled``, row iin_disabled, a listed miss): with en low and vout
+at 0.52 V the driver's nfet of W 1 lost to its pfet's leakage and left fg
+at 0.39 V, so the wider footer and the pair conducted. Not kept alone.
+
+Fix, circuit: the running footer is 200 um (40 fingers of 5 um) and the
+driver's nfet is W 4, which holds fg at 0.06 V there. The en footer can't
+take the current: at vgs 0.26 V it passes 7 nA per 10 um (tt, 27 C)
+against 169 uA for the fg footer at 1.40 V. ``signoff sim`` of ``loaded``
+on the drawn and extracted cells, every corner at 0 and 70 C and tt at
+27 C: footer drop 8.1 to 14.6 mV (ff_hot, 70 C), with gb moving 0.5 to
+2.7 mV in the measured 300 ns; vout 1.419 V at ff_hot, 70 C (row
+vout_300mV_2uA; 1.410 V with 140 um); input current 2.512 mA at tt
+(row iin_300mV_typical, open). On the same bench the input current at tt
+reads 2.426 mA with the 140 um footer (hand run), so the circuit adds 3.5%;
+the settled start alone moved it from 2.278 mA.
+``disabled`` at ff_hot, 600 mV: iin_disabled 10.25 uA (20.99 uA before),
+iin_disabled_held 6.36 uA. The oscillator's configuration passes DRC and
+LVS.
 
 5. Layout
 =========

@@ -595,6 +595,13 @@ pump, the other cells schematic). Its findings are listed below.
      - major
      - Switch W 4, sense 80 um (design notes, section 4.47).
      - Rows pg_hold_250mV, pg_stays_250mV.
+   * - 49
+     - Bench loaded read the footer with gb 30 mV low after its kick;
+       settled, 20.0 mV at ff, 70 C.
+     - minor
+     - Kick about the running level; footer 200 um, driver nfet W 4
+       (design notes, section 4.49).
+     - Row footer_drop_300mV.
 
 The review found no fault in pg_delay_250mV at ss with low resistance and
 capacitance (236.6 ns), in the negative gate at 600 mV, ff, 70 C with en low

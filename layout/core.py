@@ -301,9 +301,9 @@ UNIT_GAP = 1.3
 # The tank's buses come first and vss shields them from hold, gb and mirror,
 # whose weak pull-ups a few fF of clock coupling would overwhelm.
 OSC_BUSES = ["clk", "clkb", "gate1", "gate2", "vss", "en", "fg", "hold", "gb", "mirror", "vout"]
-PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 70, 14), ("clk", "gate1", 150, 20),
+PAIR_UNITS = [("vss", "en", 100, 10), ("vss", "fg", 100, 20), ("clk", "gate1", 150, 20),
               ("clkb", "gate2", 150, 20), ("clkb", "gate2", 150, 20), ("clk", "gate1", 150, 20),
-              ("vss", "fg", 70, 14), ("vss", "en", 100, 10)]
+              ("vss", "fg", 100, 20), ("vss", "en", 100, 10)]
 
 
 def _check_risers(name, risers):
@@ -375,7 +375,7 @@ def osc(library):
                (4.0, 0.35, 2, ("fg", "hold", "vout"))]
     group, well_tap, group_end = _nwell_group(cell, group_x, 0, devices, "vout")
     sink = _device(cell, group_end + 2.5, 0, 10, 2, 1, kind="native")
-    driven = _device(cell, sink["right"] + 2.0, 0, 1, 0.15, 1, lvt=False)
+    driven = _device(cell, sink["right"] + 2.0, 0, 4, 0.15, 1, lvt=False)
     # substrate tap beside the native and standard devices
     tap_x = driven["right"] + 1.0
     rect(cell, TAP, tap_x, 0, tap_x + 0.41, 10.0)

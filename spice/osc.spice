@@ -23,9 +23,10 @@
 .param lgbias = 20
 * cold-start footer, 0.1 pF on en
 .param wfoot1 = 200
-* 5.6 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV). 100 um gave
-* 21.6 mV at 300 mV, ff, 70 C with the native pair on the tank.
-.param wfoot2 = 140
+* 5.6 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV). With gb and en
+* at their running levels, 140 um dropped 20.0 mV at 300 mV, ff, 70 C and
+* 200 um drops 14.6 mV; the en footer adds nothing there (7 nA at vgs 0.26 V).
+.param wfoot2 = 200
 
 * ---------------------------------------------------------------------------
 * Cross-coupled pair
@@ -65,9 +66,9 @@ xgbcap   gb    vss    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xfoot1   tail  en     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot1} l=0.15 nf=20
 + ad={wfoot1*0.29*10/20} as={wfoot1*0.29*11/20} pd={2*10*(wfoot1/20+0.29)} ps={2*11*(wfoot1/20+0.29)}
 
-* running footer on fg
-xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf=28
-+ ad={wfoot2*0.29*14/28} as={wfoot2*0.29*15/28} pd={2*14*(wfoot2/28+0.29)} ps={2*15*(wfoot2/28+0.29)}
+* running footer on fg, 40 fingers of 5 um
+xfoot2   tail  fg     vss   en  sky130_fd_pr__nfet_01v8_lvt w={wfoot2} l=0.15 nf=40
++ ad={wfoot2*0.29*20/40} as={wfoot2*0.29*21/40} pd={2*20*(wfoot2/40+0.29)} ps={2*21*(wfoot2/40+0.29)}
 
 * ---------------------------------------------------------------------------
 * Footer gate driver, supplied from vout
@@ -95,11 +96,13 @@ xmirror  mirror mirror vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1
 xpull    hold  mirror vout  vout sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* inverter
+* inverter. The nfet holds fg low against the pfet's leakage when en is low
+* and vout rests near 0.52 V (600 mV, ff, 70 C): W 4 leaves fg at 0.06 V,
+* W 1 left it at 0.39 V, where the 200 um footer and the pair drew 34 uA.
 xdrivep  fg    hold   vout  vout sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdriven  fg    hold   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdriven  fg    hold   vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------------------
 * Wells and wiring

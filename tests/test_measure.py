@@ -2,6 +2,7 @@
 # test_measure.py: known answers for the bench figures
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -20,6 +21,12 @@ def write(folder, time, *vectors):
 
 def steps(stop, count):
     return [stop * index / count for index in range(count + 1)]
+
+
+def clocks(time, hertz):
+    """Two clocks in antiphase about 0.3 V, 0.6 V peak to peak each."""
+    phase = [2 * math.pi * hertz * t for t in time]
+    return [0.3 + 0.3 * math.sin(p) for p in phase], [0.3 - 0.3 * math.sin(p) for p in phase]
 
 
 # ---------------------------------------------------------------------------
@@ -83,21 +90,36 @@ def test_window_outside_the_run_fails():
 
 
 def test_loaded_known_answer(tmp_path):
-    time = steps(300e-9, 600)
+    time = steps(300e-9, 30000)
     vout = [1.40 + 1e5 * t for t in time]
     iin = [-0.8e-3] * len(time)
     tail = [0.012] * len(time)
-    write(tmp_path, time, vout, iin, tail)
+    clk, clkb = clocks(time, 0.93e9)
+    gb = [0.60 + 1e4 * t for t in time]
+    en = [0.25] * len(time)
+    write(tmp_path, time, vout, iin, tail, clk, clkb, gb, en)
     figures = measure.loaded(tmp_path)
     assert figures["vout_v"] == pytest.approx(1.40 + 1e5 * 275e-9)
     assert figures["iin_ma"] == pytest.approx(0.8)
     assert figures["footer_drop_mv"] == pytest.approx(12)
     assert figures["vout_slope_mv_per_us"] == pytest.approx(100)
+    assert figures["freq_ghz"] == pytest.approx(0.93, rel=0.01)
+    assert figures["gb_v"] == pytest.approx(0.60 + 1e4 * 275e-9)
+    assert figures["gb_change_mv"] == pytest.approx(1e4 * 250e-9 * 1e3)
+    assert figures["en_change_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_loaded_still_clocks_give_no_frequency(tmp_path):
+    time = steps(300e-9, 600)
+    flat = [0.3] * len(time)
+    write(tmp_path, time, [1.4] * len(time), [-0.8e-3] * len(time), [0.0] * len(time), flat, flat, flat, flat)
+    assert measure.loaded(tmp_path)["freq_ghz"] == 0
 
 
 def test_loaded_keeps_the_sign_of_the_input_current(tmp_path):
     time = steps(300e-9, 300)
-    write(tmp_path, time, [1.4] * len(time), [0.8e-3] * len(time), [0.0] * len(time))
+    clk, clkb = clocks(time, 0.93e9)
+    write(tmp_path, time, [1.4] * len(time), [0.8e-3] * len(time), [0.0] * len(time), clk, clkb, clk, clk)
     assert measure.loaded(tmp_path)["iin_ma"] == pytest.approx(-0.8)
 
 

@@ -33,10 +33,10 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV | at most 300 ns | 91.0 ns | met |
-| function | startup, every corner, 300 mV | at most 300 ns | 112.5 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV | at most 300 ns | 157.8 ns (ss_cold) | met |
-| vout_300mV_2uA | loaded, 0 and 70 C | at least 1.4 V | 1.403 V (ff_hot, 70 C) | met |
+| function_typical | startup, tt, 300 mV, 1 uA | at most 300 ns | 91.0 ns | met |
+| function | startup, every corner, 300 mV, 1 uA | at most 300 ns | 112.5 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV, 1 uA | at most 300 ns | 157.8 ns (ss_cold) | met |
+| vout_300mV_2uA | loaded, 0 and 70 C, 2 uA | at least 1.4 V | 1.403 V (ff_hot, 70 C) | met |
 | vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.834 V (ss_cold, 0 C) | met |
 | iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.278 mA | open |
 | iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 20.99 uA, from the operating point with the start chain holding vout at 0.52 V | open |
@@ -49,7 +49,7 @@ The table below gives each row of the specification with the figure that `signof
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
 | cold_start_model | model, every corner, 300 mV | at most 1 us | 955.2 ns (ff_hot) | met |
-| start from 0 V (transistors) | cold, 300 mV, every corner, outside CI | at most 1 us | 1256.0 ns (ss_cold, on this netlist); 794.9 ns (tt) and 1335.9 ns (ff_hot) on the netlist before the series switch and sense device of design notes, section 4.47 | open |
+| start from 0 V (transistors) | cold, 300 mV, no load, every corner, outside CI | at most 1 us | 1333.1 ns (ff_hot); 802.6 ns (tt), 1263.1 ns (ss_cold) | open |
 | model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.73% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
@@ -98,7 +98,7 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 ## 3. Limitations
 
-The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 795 ns at tt but in 1.26 to 1.34 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us (design notes, sections 4.45 and 8.3). With en held low from the supply step the macro still runs for microseconds, and the start chain holds a disabled output near the input's level, which costs the disabled current and the tester's discharge step (design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
+The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 803 ns at tt but in 1.26 to 1.33 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us at any corner (design notes, sections 4.45, 4.48 and 8.3). With en held low from the supply step the macro still runs for microseconds and draws 1.37 mA (bench `tester`, tt, 300 mV), and the start chain holds a disabled output near the input's level, which costs the disabled current; the tester's discharge step, a wait for atest below 5 mV, does not work yet (datasheet, section 6.1; design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
 
 Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards: at 250 mV and 1 uA, from 0 to 70 C, pg stays high and vout at least 120 mV above the rising threshold to 6 us after the start (bench `running`), and hand runs at 70 C with the native footer gate forced to 0 V, so that only the lvt pair runs, keep vout rising (design notes, section 4.47). The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
@@ -111,12 +111,12 @@ The pins of the analog top level (`spice/seskickstart.spice`) are listed below. 
 | Pin | Dir | Level | Function |
 |---|---|---|---|
 | vin | in | 0.25 to 0.6 V | Harvester input, source of 10 ohm |
-| en | in | vin | Enable, high to run. The node ties it to vin through 150 kohm and pulls it low at hand-over |
+| en | in | vin | Enable, high to run. The node ties it to vin through 150 kohm and pulls it low at hand-over. Held low from the supply step it does not hold the macro off |
 | vout | out | up to 1.95 V | Pump output, 5 pF load |
 | pg | out | vout | Power-good |
 | vddio | in | 1.8 V | Tester supply, 0 V or open in the field |
 | test | in | vddio | Test mode, weak pull-down inside |
-| atest | out | analog | vout/4 in test mode, isolated otherwise |
+| atest | out | analog | vout/4 in test mode, isolated otherwise; source resistance 1.0 to 1.2 Mohm |
 | pg_t | out | vddio | Power-good in the tester domain |
 | vss | | 0 V | Ground and substrate |
 
