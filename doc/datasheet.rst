@@ -24,7 +24,7 @@ directly. A two-junction clamp limits the output, a self-biased detector
 asserts power-good, a level shifter carries power-good into a 1.8 V tester
 domain, and a switched res_high_po divider shows a quarter of the output at
 a pad in test mode. A native nfet_05v0_nvt pair shares the tank and starts
-it from noise; at 250 mV its swing from rest reaches 0.42 to 0.84 of the
+it from noise; at 250 mV its swing from rest reaches 0.41 to 0.84 of the
 input against the 1 V/V of row osc_startup_250mV. Its footer gate is
 pumped below ground from vin while the macro is disabled at 600 mV, because
 a native device conducts at vgs = 0; at 250 and 300 mV the ring that pumps
@@ -37,7 +37,7 @@ reaches power-good at 300 mV at every corner, in 802.6 ns (tt), 1263.1 ns
 (ss_cold) and 1333.1 ns (ff_hot) (section 5). At 250 mV the start from 0 V
 does not reach power-good (section 8). Once its output is up, the macro
 runs from 250 mV: at 250 mV and 1 uA, from 0 to 70 C, pg stays high and
-vout at least 120 mV above the rising threshold to 6 us after the start
+vout at least 134 mV above the rising threshold to 6 us after the start
 (row pg_hold_250mV).
 
 2. Block diagram
@@ -221,27 +221,27 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - function_typical
      - startup, tt, 300 mV, 1 uA
      - at most 300 ns
-     - 91.0 ns (extracted)
+     - 89.8 ns (extracted)
      - met
    * - function
      - startup, every corner, 300 mV, 1 uA
      - at most 300 ns
-     - 112.5 ns at ss_cold (extracted)
+     - 110.8 ns at ss_cold (extracted)
      - met
    * - pg_delay_250mV
      - startup, every corner, 250 mV, 1 uA, after 1 us held at the running state
      - at most 300 ns
-     - 157.8 ns at ss_cold (extracted)
+     - 152.1 ns at ss_cold (extracted)
      - met
    * - vout_300mV_2uA
      - loaded, every corner, 0 and 70 C, 2 uA
      - at least 1.4 V
-     - 1.403 V at ff_hot, 70 C (extracted)
+     - 1.419 V at ff_hot, 70 C (extracted)
      - met
    * - vout_600mV_noload
      - noload, every corner, 0 and 70 C
      - at most 1.95 V
-     - 1.834 V at ss_cold, 0 C (extracted)
+     - 1.838 V at ss_cold, 0 C (extracted)
      - met
    * - pg_threshold
      - pgood, every corner, 0, 27, 70 C
@@ -266,22 +266,23 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 2.278 mA (extracted)
+     - 2.512 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
      - at most 10 uA
-     - 20.99 uA from the disabled operating point, vout at 0.52 V (extracted)
+     - 10.25 uA from the disabled operating point, vout at 0.50 V (extracted)
      - open
    * - footer_drop_300mV
-     - loaded, every corner
+     - loaded, every corner, 2 uA, gb and en started at their running
+       levels
      - at most 20 mV
-     - 18.3 mV at ff_hot (extracted)
+     - 14.6 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest
      - at least 1 V/V
-     - 0.416 V/V at ff_hot, from rest with tank noise (extracted)
+     - 0.415 V/V at ff_hot, from rest with tank noise (extracted)
      - open
    * - pg_startup
      - pgstart, every corner
@@ -296,12 +297,12 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - cold_start_model
      - model, every corner, 300 mV
      - at most 1 us
-     - 955.2 ns at ff_hot (model)
+     - 948.9 ns at ff_hot (model)
      - met
    * - model_agreement
      - model, every corner, 300 mV, 1.0 V
      - at most 15%
-     - 3.73% at ss_cold (model against extracted)
+     - 3.91% at ss_cold (model against extracted)
      - met
    * - ctrl_bench
      - ctrl_sim, Icarus
@@ -346,7 +347,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - osc_start_200mV (stretch)
      - oscstart, tt, 200 mV
      - at least 1 V/V
-     - 0.001 V/V (extracted)
+     - 0.0007 V/V (extracted)
      - missed
 
 The project's own rows, from the same run, are listed below.
@@ -373,12 +374,12 @@ The project's own rows, from the same run, are listed below.
    * - pgt_cold
      - modes, vout at 0 V, vddio on
      - at most 0.18 V
-     - 8.2 mV at ss_cold (schematic)
+     - 8.1 mV at ss_cold (schematic)
      - met
    * - fg_monotonic
      - fgsweep, 250 and 600 mV
      - at most 10 mV
-     - 1.2e-7 mV at ss_cold, 250 mV (extracted)
+     - 4.7e-7 mV at tt, 250 mV (extracted)
      - met
    * - pump_forward_bias
      - pumpbias, 600 mV
@@ -408,8 +409,8 @@ The project's own rows, from the same run, are listed below.
    * - driver_stop
      - modes, every corner, en pulled low while running
      - at most 1 us
-     - no stop within the 2 us run at tt and ss_cold (2.24 and 2.55 us in
-       hand runs of the same deck to 6 us), 0.33 us at ff_hot
+     - no stop within the 2 us run at tt and ss_cold (2.12 and 2.60 us in
+       hand runs of the same deck to 6 us), 0.30 us at ff_hot
        (extracted)
      - open
    * - ng_enable
@@ -420,12 +421,12 @@ The project's own rows, from the same run, are listed below.
    * - iin_disabled_held
      - disabled, vout held at 1.5 V, ff_hot, 600 mV
      - at most 10 uA
-     - 6.43 uA (extracted)
+     - 6.36 uA (extracted)
      - met
    * - gb_handover
      - gbramp, every corner, 300 mV
      - within 20 mV
-     - -214.0 mV at ss_cold (schematic)
+     - -214.2 mV at ss_cold (schematic)
      - open
    * - pg_ramp_delay
      - pgramp, every corner, ramp from rest at 1.5 mV/ns
@@ -435,14 +436,14 @@ The project's own rows, from the same run, are listed below.
    * - vddio_cold_current
      - modes, every corner, vout at 0 V, test low
      - at most 10 nA
-     - 1.29 nA at ff_hot (schematic)
+     - 1.28 nA at ff_hot (schematic)
      - met
    * - pg_hold_250mV
      - running, every corner, 0 and 70 C, 250 mV, 1 uA, from 50 mV below
        the threshold to 6 us after the release; lowest 10 ns mean of vout
        from 200 ns after power-good, less the rising threshold
      - at least 0 mV
-     - 120.4 mV at ff_hot, 70 C (extracted)
+     - 134.5 mV at ff_hot, 70 C (extracted)
      - met
    * - pg_stays_250mV
      - running, as pg_hold_250mV; time that pg spends low after its rise
@@ -473,16 +474,15 @@ at 0.842 V (tt), 0.525 V (ss_cold) and 0.332 V (ff_hot).
 
 The start-up at typical from 50 mV below the rising threshold, after 1 us
 held there at the running state, is plotted below from the release
-(``signoff sim signoff/seskickstart.toml startup --corner tt --at
-vdd=0.25,0.3``, drawn by ``benches/plot.py startup``).
+(bench ``startup`` of the same run, tt, 250 and 300 mV, drawn by
+``benches/plot.py startup``).
 
 .. image:: startup_tt.png
 
 The macro left running at 250 mV and 70 C for 6 us after the release from
 50 mV below the rising threshold, with 1 uA on vout, is plotted below at
-the three corners (``signoff sim signoff/seskickstart.toml running
---corner C --at vdd=0.25 --at temp=0,70`` on the netlist of this version,
-the 70 C runs drawn by ``benches/plot.py running``). fg lies on vout, and
+the three corners (bench ``running`` of the clean-clone ``signoff run``
+of this version, the 70 C runs drawn by ``benches/plot.py running``). fg lies on vout, and
 ng decays through rng after power-good while the lvt pair keeps the output.
 
 .. image:: running_70C.png
@@ -713,7 +713,7 @@ starts the tank from noise, and a chain of native diodes (cell pumpstart)
 carries vout from 0 V, because the boosted pump does not pump from rest
 with the small clocks of a starting tank (design notes, sections 4.18 and
 4.30). The chain loads the tank, so the oscillator's start from rest at
-250 mV reaches 0.416 V/V at ff_hot against 1 V/V (row osc_startup_250mV).
+250 mV reaches 0.415 V/V at ff_hot against 1 V/V (row osc_startup_250mV).
 The whole-circuit rows of section 5 start near their operating point, as
 the specification allows.
 
@@ -721,7 +721,7 @@ en held low does not hold the macro off at power-up. The lift capacitor
 leaves the native footer gate above ground after the supply step, so the
 native path runs for microseconds: with en held low from the step (bench
 ``tester``, tt, 300 mV) vout reaches 0.67 V at 400 ns and the macro draws
-1.37 mA. The 20.99 uA of row iin_disabled holds only once the footer gate
+1.37 mA. The 10.25 uA of row iin_disabled holds only once the footer gate
 has been pumped below ground. The ring that pumps it does not oscillate at
 250 and 300 mV, so there the native stack is not cut while disabled or
 after power-good (design notes, section 4.31).
@@ -738,6 +738,9 @@ The other open figures are listed below with their causes.
      - The boosted pump lifts vout to about 1.6 V, where the clamp takes
        the surplus, and the native pair loads the tank (sections 4.14,
        4.20 and 4.31).
+   * - Input current when disabled at 600 mV, ff_hot
+     - 10.25 uA against 10 uA, with the start chain holding vout at 0.50 V
+       and 4 uA in the node's strap (sections 4.40 and 4.49).
    * - Pump current into 1.12 V at 250 mV, ss_cold (pump alone)
      - 4.57 uA on the extracted pump against a budget of 6 uA. Power-good
        at 250 mV is met without it (sections 4.29 and 4.32).
@@ -746,9 +749,9 @@ The other open figures are listed below with their causes.
    * - Clamp current at 1.40 V, 70 C
      - 5.7 to 8.6 uA against a budget of 5 uA (sections 4.17 and 4.19).
    * - Stop after en falls
-     - 2.24 us at tt and 2.55 us at ss_cold (hand runs of bench modes to
-       6 us), and not within 2 us at ff, 0 C (sections 4.25, 4.33, 4.47
-       and 6).
+     - 2.12 us at tt and 2.60 us at ss_cold (hand runs of bench modes to
+       6 us), and not within 2 us at ff, 0 C (sections 4.25, 4.33, 4.47,
+       4.49 and 6).
    * - Pump current into 1.40 V at 300 mV, ss, 70 C
      - 17.6 uA on the extracted pump against a budget of 25 uA (sections
        4.15 and 4.29).

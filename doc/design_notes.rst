@@ -2326,8 +2326,8 @@ how far they move in the measured 300 ns (gb_change_mv, en_change_mv).
 On the 140 um footer the drop reads 17.5 (tt), 17.2 (ss_cold) and 20.0 mV
 (ff_hot) at 70 C, with gb moving 0.4 to 0.8 mV. A hand run of the same
 deck to 6 us at ff, 70 C read 19.9 mV at 1.3 us and 21.1 mV at 6 us, with
-gb up 10.8 mV and vout up 33 mV: the start removes the kick's 30 mV, but gb
-still creeps, about a third of it with vout after the release, and the
+gb up 10.1 mV and vout up 27 mV from 1.3 us: the start removes the kick's
+30 mV, but gb still creeps, part of it with vout after the release, and the
 bench's 300 ns reads some 6% under the drop 5 us later.
 
 Attempt: the 200 um footer alone gave 15.4 mV at ff, 70 C, but the
@@ -2347,9 +2347,21 @@ vout_300mV_2uA; 1.410 V with 140 um); input current 2.512 mA at tt
 (row iin_300mV_typical, open). On the same bench the input current at tt
 reads 2.426 mA with the 140 um footer (hand run), so the circuit adds 3.5%;
 the settled start alone moved it from 2.278 mA.
+The same 6 us hand run on this circuit at ff, 70 C read 14.6 mV at 1.3 us
+and 15.6 mV at 6 us, rising by 0.17 mV per us at the end, with gb up
+11.5 mV and vout up 26 mV from 1.3 us.
 ``disabled`` at ff_hot, 600 mV: iin_disabled 10.25 uA (20.99 uA before),
 iin_disabled_held 6.36 uA. The oscillator's configuration passes DRC and
 LVS.
+
+The clean-clone ``signoff run`` of commit 3bb2cee gave the same figures
+for these rows, and every row met before is still met: pg_hold_250mV
+134.5 mV at worst (120.4 mV before), pg_delay_250mV 152.1 ns, function
+110.8 ns. The driver's stronger nfet takes fg down sooner after en falls:
+row driver_stop reads 301.2 ns at ff_hot (328.5 ns before), and tt and
+ss_cold still do not stop within the bench's 2 us (fg at 0.95 and 0.60 V
+at 2 us). Hand runs of the same deck to 6 us give 2125 ns (tt, 2245 ns
+before) and 2597 ns (ss_cold, 2545 ns before).
 
 5. Layout
 =========

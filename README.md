@@ -33,24 +33,24 @@ The table below gives each row of the specification with the figure that `signof
 
 | Row | Bench | Limit | Figure | Status |
 |---|---|---|---|---|
-| function_typical | startup, tt, 300 mV, 1 uA | at most 300 ns | 91.0 ns | met |
-| function | startup, every corner, 300 mV, 1 uA | at most 300 ns | 112.5 ns (ss_cold) | met |
-| pg_delay_250mV | startup, every corner, 250 mV, 1 uA | at most 300 ns | 157.8 ns (ss_cold) | met |
-| vout_300mV_2uA | loaded, 0 and 70 C, 2 uA | at least 1.4 V | 1.403 V (ff_hot, 70 C) | met |
-| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.834 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt | at most 1.5 mA | 2.278 mA | open |
-| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 20.99 uA, from the operating point with the start chain holding vout at 0.52 V | open |
-| footer_drop_300mV | loaded, every corner | at most 20 mV | 18.3 mV (ff_hot) | met |
+| function_typical | startup, tt, 300 mV, 1 uA | at most 300 ns | 89.8 ns | met |
+| function | startup, every corner, 300 mV, 1 uA | at most 300 ns | 110.8 ns (ss_cold) | met |
+| pg_delay_250mV | startup, every corner, 250 mV, 1 uA | at most 300 ns | 152.1 ns (ss_cold) | met |
+| vout_300mV_2uA | loaded, 0 and 70 C, 2 uA | at least 1.4 V | 1.419 V (ff_hot, 70 C) | met |
+| vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.838 V (ss_cold, 0 C) | met |
+| iin_300mV_typical | loaded, tt, 2 uA | at most 1.5 mA | 2.512 mA | open |
+| iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 10.25 uA, from the operating point with the start chain holding vout at 0.50 V | open |
+| footer_drop_300mV | loaded, every corner, 2 uA, gb and en started at their running levels | at most 20 mV | 14.6 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
 | pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.932 to 1.045 V | met |
 | pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.7 to 127.9 mV | met |
 | pg_hysteresis_mismatch | pgood, 30 seeds | at least 50 mV | 92.6 to 135.5 mV | met |
-| osc_startup_250mV | oscstart from rest, every corner | at least 1 V/V | 0.416 V/V (ff_hot), from tank noise | open |
+| osc_startup_250mV | oscstart from rest, every corner | at least 1 V/V | 0.415 V/V (ff_hot), from tank noise | open |
 | pg_startup | pgstart, every corner | at least 0.9 A/A | 1.00 A/A | met |
 | divider_current | testpath, every corner | at most 0.5 uA | 0.361 uA (ff_hot) | met |
-| cold_start_model | model, every corner, 300 mV | at most 1 us | 955.2 ns (ff_hot) | met |
+| cold_start_model | model, every corner, 300 mV | at most 1 us | 948.9 ns (ff_hot) | met |
 | start from 0 V (transistors) | cold, 300 mV, no load, every corner, outside CI | at most 1 us | 1333.1 ns (ff_hot); 802.6 ns (tt), 1263.1 ns (ss_cold) | open |
-| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.73% (ss_cold) | met |
+| model_agreement | model, every corner, 300 mV, 1.0 V | at most 15% | 3.91% (ss_cold) | met |
 | ctrl_bench | ctrl_sim, Icarus | 0 failures | 0 in 646 checks | met |
 | ctrl_reset | ctrl_sim, Icarus | 0 unknown outputs | 0 in 294 samples | met |
 | ctrl_routed | ctrl_flow | 0 violations | 0 | met |
@@ -59,7 +59,7 @@ The table below gives each row of the specification with the figure that `signof
 | ctrl_setup_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 3.16 ns | met |
 | ctrl_hold_fast | ctrl_flow, ff -40 C 1.95 V, 5% derate | at least 0 ns | 0.21 ns | met |
 | divider_error (stretch) | testpath, every corner | at most 1% | 0.29% (ss_cold) | met |
-| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 0.001 V/V, the start chain loads the tank | missed |
+| osc_start_200mV (stretch) | oscstart, tt, 200 mV | at least 1 V/V | 0.0007 V/V, the start chain loads the tank | missed |
 
 The project adds rows of its own, listed below from the same run.
 
@@ -67,20 +67,20 @@ The project adds rows of its own, listed below from the same run.
 |---|---|---|---|---|
 | testpath_ioff | testpath, vddio at 0 V or open | at most 10 nA | 5.2 nA (ff_hot) | met |
 | pg_false_start | pgstart, ramp from 0 V | 0 V | 0 V | met |
-| pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 8.2 mV (ss_cold) | met |
-| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 1.2e-7 mV | met |
+| pgt_cold | modes, vout at 0 V, vddio on | at most 0.18 V | 8.1 mV (ss_cold) | met |
+| fg_monotonic | fgsweep, 250 and 600 mV | at most 10 mV | 4.7e-7 mV (tt, 250 mV) | met |
 | pump_forward_bias | pumpbias, 600 mV | at most 400 mV | 831 mV (ss_cold); 357 mV (tt), 370 mV (ff_hot) | open |
 | pump_rest_start | pumpzero, 300 mV, 0.30 V clocks | at least 0.9 V | 0.806 V (ss_cold) | open |
 | clamp_hot | clamp, 1.40 V, 70 C | at most 5 uA | 8.63 uA (ff_hot) | open |
 | clamp_cold | clamp, 1.90 V, 0 C | at least 300 uA | 379 uA (ff_hot) | met |
 | pump_hot | pumpchain, ss, 70 C, 300 mV, into 1.40 V | at least 25 uA | 17.6 uA | open |
-| driver_stop | modes, en pulled low while running | at most 1 us | no stop within the 2 us run at tt and ss_cold (2.24 and 2.55 us in hand runs of the same deck to 6 us), 0.33 us (ff_hot) | open |
+| driver_stop | modes, en pulled low while running | at most 1 us | no stop within the 2 us run at tt and ss_cold (2.12 and 2.60 us in hand runs of the same deck to 6 us), 0.30 us (ff_hot) | open |
 | ng_enable | oscstart from rest, 250 mV | at most 20 mV | 0 mV at every corner (ng above en) | met |
-| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.43 uA | met |
-| gb_handover | gbramp, 300 mV | within 20 mV | -214.0 mV (ss_cold) | open |
+| iin_disabled_held | disabled, vout held at 1.5 V, ff_hot, 600 mV | at most 10 uA | 6.36 uA | met |
+| gb_handover | gbramp, 300 mV | within 20 mV | -214.2 mV (ss_cold) | open |
 | pg_ramp_delay | pgramp, detector alone, ramp from rest at 1.5 mV/ns | 0 to 100 ns | 83.6 ns (ss_cold) | met |
-| vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 1.29 nA (ff_hot) | met |
-| pg_hold_250mV | running, 250 mV, 1 uA, 0 and 70 C, 6 us after the release | at least 0 mV above the rising threshold | 120.4 mV (ff_hot, 70 C) | met |
+| vddio_cold_current | modes, vout at 0 V, test low | at most 10 nA | 1.28 nA (ff_hot) | met |
+| pg_hold_250mV | running, 250 mV, 1 uA, 0 and 70 C, 6 us after the release | at least 0 mV above the rising threshold | 134.5 mV (ff_hot, 70 C) | met |
 | pg_stays_250mV | running, 250 mV, 1 uA, 0 and 70 C, 6 us after the release | 0 ns of pg low | 0 ns | met |
 | osc_swing (osc alone) | oscrun, 300 mV, vout held at 1.0 V | at least 1.6 V/V | 2.13 V/V (ss_cold) | met |
 | pump_current_250mV (pump alone) | pumpload, 250 mV, 0.40 V clocks | at least 6 uA | 4.57 uA (ss_cold) | open |
@@ -100,9 +100,9 @@ The drawn oscillator and pump are shown below (`layout/picture.py` on the GDS th
 
 The macro starts from every node at 0 V at 300 mV at every corner (``make cold``), in 803 ns at tt but in 1.26 to 1.33 us at ss_cold and ff_hot against the 1 us of the cold-start row, which the model meets, and at 250 mV it does not reach power-good within 1.5 us at any corner (design notes, sections 4.45, 4.48 and 8.3). With en held low from the supply step the macro still runs for microseconds and draws 1.37 mA (bench `tester`, tt, 300 mV), and the start chain holds a disabled output near the input's level, which costs the disabled current; the tester's discharge step, a wait for atest below 5 mV, does not work yet (datasheet, section 6.1; design review, section 7). The lvt pair can't start from noise at its own input: a cross-coupled pair on this tank starts only when its fT exceeds about 200 MHz x C/Cgg, and nfet_01v8_lvt reaches 9 to 60 MHz with gate and body at 300 mV. A native nfet_05v0_nvt pair (cell coldstart) shares the tank and starts it from noise. Its footer gate ng is lifted with the supply step through a 20 pF MIM from vin, and is pumped about 0.27 V below ground from vin while en is low at 600 mV (design notes, sections 4.31 and 4.36). While pg is high at 250 and 300 mV nothing takes ng below ground yet, so it sits near 0 V. The boosted pump does not pump from rest with the small clocks of a starting tank (design notes, section 4.18), so a chain of ten native diodes (cell pumpstart) beside it carries vout from 0 V. That chain loads the tank while it conducts from rest, so the oscillator's start from rest at 250 mV now falls below 1 V/V, and at 600 mV, disabled, it still charges vout 300 ns after the step (section 4.37). A fast feed from vout (cell gbfast) charges the lvt pair's gate bias while pg is low, to within 39 to 74 mV of its running value at power-good (section 4.38).
 
-Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards: at 250 mV and 1 uA, from 0 to 70 C, pg stays high and vout at least 120 mV above the rising threshold to 6 us after the start (bench `running`), and hand runs at 70 C with the native footer gate forced to 0 V, so that only the lvt pair runs, keep vout rising (design notes, section 4.47). The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
+Once vout is up, a driver supplied from vout biases the pair's gates near 0.52 V and drives a second footer, and the oscillator runs from 250 mV upwards: at 250 mV and 1 uA, from 0 to 70 C, pg stays high and vout at least 134 mV above the rising threshold to 6 us after the start (bench `running`), and hand runs at 70 C with the native footer gate forced to 0 V, so that only the lvt pair runs, keep vout rising (design notes, section 4.47). The whole-circuit benches therefore start near the operating point, as the specification allows, with the tank 10 mV off balance. The node's strap from vin to en is 150 kohm. It carries 4 uA of the disabled current at 600 mV.
 
-The drawn pump loses about 40% of its schematic current to wiring, but with the pair's gate bias fed from fg alone power-good still asserts within 300 ns at 250 mV at every corner (design notes, section 4.32). The pump lifts vout to about 1.6 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C, the pump gives less than its 25 uA into 1.40 V at ss, 70 C, and after en falls the oscillator takes 2.2 us to stop at tt and 2.5 us at ss_cold (design notes, section 4.47). `signoff/pending` lists every open item with its figure.
+The drawn pump loses about 40% of its schematic current to wiring, but with the pair's gate bias fed from fg alone power-good still asserts within 300 ns at 250 mV at every corner (design notes, section 4.32). The pump lifts vout to about 1.6 V at 300 mV, tt, where the clamp takes the surplus, and the input current there exceeds 1.5 mA. The clamp draws more than its 5 uA budget at 1.40 V and 70 C, the pump gives less than its 25 uA into 1.40 V at ss, 70 C, and after en falls the oscillator takes 2.1 us to stop at tt and 2.6 us at ss_cold (design notes, sections 4.47 and 4.49). `signoff/pending` lists every open item with its figure.
 
 ## 4. Pins
 
