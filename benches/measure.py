@@ -168,6 +168,17 @@ def frequency(time, values, start, stop, level):
     return (len(rising) - 1) / (rising[-1] - rising[0])
 
 
+def clock_pair(time, clk, clkb, start, stop):
+    """Mean peak-to-peak swing of two clocks in antiphase (V) and their
+    frequency (Hz), with crossings armed at a quarter of that swing; clocks
+    that swing under 1 mV give a frequency of 0."""
+    swing = (peak_to_peak(time, clk, start, stop) + peak_to_peak(time, clkb, start, stop)) / 2
+    if swing <= 1e-3:
+        return swing, 0.0
+    difference = [a - b for a, b in zip(clk, clkb)]
+    return swing, frequency(time, difference, start, stop, swing / 4)
+
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -272,16 +283,14 @@ def loaded(folder):
     start, stop = last_50ns(time)
     # gb and en start at their running levels; how far they moved shows it
     first = (time[0], time[0] + 50e-9)
-    difference = [a - b for a, b in zip(clk, clkb)]
-    # crossings armed at a quarter of the differential amplitude
-    level = peak_to_peak(time, difference, start, stop) / 8
+    _, hertz = clock_pair(time, clk, clkb, start, stop)
     # ngspice counts the current that the generator delivers as negative
     return {
         "vout_v": mean(time, vout, start, stop),
         "iin_ma": -mean(time, iin, start, stop) * 1e3,
         "footer_drop_mv": mean(time, tail, start, stop) * 1e3,
         "vout_slope_mv_per_us": slope(time, vout, start, stop) * 1e3 / 1e6,
-        "freq_ghz": frequency(time, difference, start, stop, level) / 1e9,
+        "freq_ghz": hertz / 1e9,
         "gb_v": mean(time, gb, start, stop),
         "gb_change_mv": (mean(time, gb, start, stop) - mean(time, gb, *first)) * 1e3,
         "en_v": mean(time, en, start, stop),

@@ -474,9 +474,7 @@ def clocks(time, clk, clkb, window, must_run=True):
     Still clocks fail, or with must_run false give a frequency of 0.
     """
     start, stop = time[-1] - window, time[-1]
-    swing = (measure.peak_to_peak(time, clk, start, stop) + measure.peak_to_peak(time, clkb, start, stop)) / 2
-    difference = [a - b for a, b in zip(clk, clkb)]
-    f = measure.frequency(time, difference, start, stop, swing / 4) if swing > 1e-3 else 0.0
+    swing, f = measure.clock_pair(time, clk, clkb, start, stop)
     if f <= 0 and must_run:
         raise BenchError("the clocks do not oscillate in the reading window")
     return swing, f

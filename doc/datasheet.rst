@@ -543,7 +543,7 @@ at 1.8 V (hand runs on the netlist of bench loaded) give:
      - 0.43 mV
    * - ff_hot, none
      - 0.282 V
-     - 66.1 mV
+     - 65.9 mV
 
 So the wait ends at once with vout not discharged at tt with 1 uA and at
 ss_cold, and never ends at tt and ff_hot with no load, where the start

@@ -2290,9 +2290,9 @@ Fix, documents only, with these runs:
   1.12 Mohm (tt), 1.22 (ss_cold) and 1.01 (ff_hot), three divider units in
   parallel with the fourth; the meter reads 10.2, 11.0 and 9.3% low.
 * Operating points of the macro at 300 mV with en at 0 V, test high and
-  vddio at 1.8 V (hand runs on the extracted netlist of bench ``loaded``):
-  vout 0.148 V and atest 0.26 mV (tt, 1 uA), 0.290 V and 23.1 mV (tt, no
-  load), 0.294 V and 0.43 mV (ss_cold, no load), 0.282 V and 66.1 mV
+  vddio at 1.8 V (hand runs on the extracted netlist of bench ``loaded``,
+  with the footer and driver of section 4.49): vout 0.148 V and atest 0.26 mV (tt, 1 uA), 0.290 V and 23.1 mV (tt, no
+  load), 0.294 V and 0.43 mV (ss_cold, no load), 0.282 V and 65.9 mV
   (ff_hot, no load). Below the top switch's threshold atest reads near 0 V
   whatever vout is, so the wait for 5 mV ends with vout charged or never
   ends (items chain_dc_path and tester_sequence stay open).
@@ -2320,7 +2320,13 @@ reads 18.267 mV at 5 ps, 18.272 mV at 10 ps (the bench's step) and
 
 Fix, bench: ``loaded`` first runs 200 ns to find the drains' mean, then
 kicks the tank about that level (fixture parameter vtank, which the other
-decks leave at 0.97 x vdd). gb and en then start from their DC levels with
+decks leave at 0.97 x vdd). A single such run measures the mean with gb
+still low, so at ff, 70 C it found 0.253 V against 0.244 V in the measured
+run, and gb started some 6 mV under its DC level; the bench therefore runs
+it twice, the second kicked about the first's mean, which finds 0.2455 V
+against 0.2428 V in the measured run (the footer figures below before
+this change read 14.6 mV at ff_hot, 70 C; with it ``signoff sim`` reads
+14.9 mV, gb 3.3 mV higher). gb and en then start from their DC levels with
 vout held at 1.40 V, which are their running levels, and the bench prints
 how far they move in the measured 300 ns (gb_change_mv, en_change_mv).
 On the 140 um footer the drop reads 17.5 (tt), 17.2 (ss_cold) and 20.0 mV
