@@ -266,7 +266,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
    * - iin_300mV_typical
      - loaded, tt, 300 mV, 2 uA
      - at most 1.5 mA
-     - 2.512 mA (extracted)
+     - 2.537 mA (extracted)
      - open
    * - iin_disabled
      - disabled, ff_hot, 600 mV
@@ -277,7 +277,7 @@ last line is SIGNOFF OPEN. Open rows are listed in ``signoff/pending``.
      - loaded, every corner, 2 uA, gb and en started at their running
        levels
      - at most 20 mV
-     - 14.6 mV at ff_hot (extracted)
+     - 14.9 mV at ff_hot (extracted)
      - met
    * - osc_startup_250mV
      - oscstart, every corner, from rest

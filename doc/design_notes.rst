@@ -2283,7 +2283,7 @@ the disabled operating point's current. The 1.3 GHz of sections 4.15 to
 Fix, documents only, with these runs:
 
 * Bench ``loaded`` prints the tank's frequency from clk less clkb over its
-  last 50 ns: 0.905 (ff_hot, 70 C) to 0.941 GHz (ss_cold, 0 C) at 300 mV
+  last 50 ns: 0.905 (ff_hot, 70 C) to 0.940 GHz (ss_cold, 0 C) at 300 mV
   and 2 uA (``signoff sim`` of ``loaded`` at every corner, 0, 27 and 70 C).
 * Bench ``testpath`` reads atest at 1.0 V in test mode with a meter of
   10 Mohm beside the fixture's 1 Gohm and 10 pF: source resistance
@@ -2353,6 +2353,10 @@ vout_300mV_2uA; 1.410 V with 140 um); input current 2.512 mA at tt
 (row iin_300mV_typical, open). On the same bench the input current at tt
 reads 2.426 mA with the 140 um footer (hand run), so the circuit adds 3.5%;
 the settled start alone moved it from 2.278 mA.
+The clean-clone ``signoff run`` of commit 2235c04, with the two finding
+runs, reads a footer drop of 8.1 to 14.9 mV (ff_hot, 70 C) and an input
+current of 2.537 mA at tt; the circuit's share is taken from the
+comparison above on the bench with one finding run.
 The same 6 us hand run on this circuit at ff, 70 C read 14.6 mV at 1.3 us
 and 15.6 mV at 6 us, rising by 0.17 mV per us at the end, with gb up
 11.5 mV and vout up 26 mV from 1.3 us.
@@ -2368,6 +2372,12 @@ row driver_stop reads 301.2 ns at ff_hot (328.5 ns before), and tt and
 ss_cold still do not stop within the bench's 2 us (fg at 0.95 and 0.60 V
 at 2 us). Hand runs of the same deck to 6 us give 2125 ns (tt, 2245 ns
 before) and 2597 ns (ss_cold, 2545 ns before).
+
+The start from every node at 0 V, supplies stepped, at 300 mV, ss_cold
+(``signoff sim`` of ``cold`` on commit 2235c04, whose circuit is that of
+3bb2cee) reaches power-good at 1263.1 ns, as in the run of section 4.48,
+with 1.57 mA of peak input current, gb at 0.535 V at pg and vout at
+1.181 V 200 ns after pg; row cold_1us stays open.
 
 5. Layout
 =========

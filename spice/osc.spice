@@ -25,7 +25,7 @@
 .param wfoot1 = 200
 * 5.6 mV at 0.5 mA, vgs 1.0 V, ss 0 C (9.6 uA/um at 15 mV). With gb and en
 * at their running levels, 140 um dropped 20.0 mV at 300 mV, ff, 70 C and
-* 200 um drops 14.6 mV; the en footer adds nothing there (7 nA at vgs 0.26 V).
+* 200 um drops 14.9 mV; the en footer adds nothing there (7 nA at vgs 0.26 V).
 .param wfoot2 = 200
 
 * ---------------------------------------------------------------------------

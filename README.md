@@ -38,9 +38,9 @@ The table below gives each row of the specification with the figure that `signof
 | pg_delay_250mV | startup, every corner, 250 mV, 1 uA | at most 300 ns | 152.1 ns (ss_cold) | met |
 | vout_300mV_2uA | loaded, 0 and 70 C, 2 uA | at least 1.4 V | 1.419 V (ff_hot, 70 C) | met |
 | vout_600mV_noload | noload, 0 and 70 C | at most 1.95 V | 1.838 V (ss_cold, 0 C) | met |
-| iin_300mV_typical | loaded, tt, 2 uA | at most 1.5 mA | 2.512 mA | open |
+| iin_300mV_typical | loaded, tt, 2 uA | at most 1.5 mA | 2.537 mA | open |
 | iin_disabled | disabled, ff_hot, 600 mV | at most 10 uA | 10.25 uA, from the operating point with the start chain holding vout at 0.50 V | open |
-| footer_drop_300mV | loaded, every corner, 2 uA, gb and en started at their running levels | at most 20 mV | 14.6 mV (ff_hot) | met |
+| footer_drop_300mV | loaded, every corner, 2 uA, gb and en started at their running levels | at most 20 mV | 14.9 mV (ff_hot) | met |
 | pg_threshold | pgood, 0, 27, 70 C | 0.88 to 1.12 V | 0.956 to 1.029 V | met |
 | pg_threshold_mismatch | pgood, 30 seeds | 0.88 to 1.12 V | 0.932 to 1.045 V | met |
 | pg_hysteresis | pgood, 0, 27, 70 C | at least 50 mV | 97.7 to 127.9 mV | met |
